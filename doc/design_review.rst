@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+The table follows the Design review of the plan (DR1 to DR11, found by reading alops architecture,
+with the severities of that review) and a second review of the plan (DR12 to DR14, also found by
+reading). Nothing was simulated for DR12 to DR14, because the parts they concern are not built yet.
+A finding whose part is not built yet has its rule written here and a row in signoff/pending. Rows
+and faults are those of the lock, signoff/rxchain.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - On a fresh checkout ``make signoff`` finds no compiled Verilog-A model, LEF or symbol, so the
+       va rows and the LEF and rebuilt checks fail on missing files.
+     - ``make signoff`` depends on ``make views``, which writes the LEF and symbol from the fresh
+       GDS and compiles the committed model, and the fit is the separate target ``make va-fit``.
+     - Not built yet. The va_gain and va_band rows and the LEF and rebuilt checks will cover it.
+   * - DR2
+     - high
+     - With a fixed reference current every weak-inversion gm falls as 1/T, so at ss_hot the gain
+       lands near 58 to 59.7 dB and the band-pass centre falls to about 0.76 of its tt value.
+     - An on-chip constant-gm reference makes stage gains ratios of resistors or transconductances,
+       the budget asks for 63 dB at every corner, and the tt band is about 80 to 220 kHz.
+     - Not built yet. The gain, band_lo and band_hi rows at all three corners will cover it.
+   * - DR3
+     - high
+     - Signoff patches a copy of the project, but an alops installed in the venv still runs the
+       original code, so a planted fault is never seen.
+     - The Makefile runs ``PYTHONPATH=$(CURDIR)/src .venv/bin/python -m alops``, and the KLayout
+       scripts are found relative to the module file and import alops.kit from the same tree.
+     - Built, and the venv holds only click, klayout and pytest. In signoff's faults check the
+       spacing_cut and shorted_net patches, applied to a copy of the project and rebuilt with
+       ``make build`` in that copy, are caught by drc and lvs, so the copy ran its own patched
+       generator.
+   * - DR4
+     - high
+     - A psub ring around an NMOS pair adds a substrate port while the pair keeps its own, Magic
+       extracts both as one net, and LVS fails on the ring example.
+     - A psub ring takes over the enclosed cell's substrate port and an nwell ring its well port,
+       and a pair draws no substrate port it does not tap.
+     - Partly built. The Pair draws only the port it taps (B on the tap of nmos and pmos, VSS and
+       VDD on the taps of stacked). The Ring is not built yet, and LVS of its example will cover it.
+   * - DR5
+     - medium
+     - ngspice gives a sourcing supply's current as negative, so a lone maximum passes on the sign,
+       and ``i()`` of a current source does not exist, which voids the run.
+     - With the bias on chip the figure is ``idd_ua = -1e6*i(vdd)`` alone, and a unit test runs
+       the supply deck on a 3 MOhm load and expects 1.0.
+     - Not built yet. The current row and that unit test will cover it.
+   * - DR6
+     - high
+     - Three 50 ms bursts at three corners on the extracted block need about 2.4 M time points,
+       which at 2.2 ms of CPU a point is 90 CPU-minutes or more, beyond the CI limit.
+     - Each burst is one deck from the operating point with a step of at most T/40 and ``minutes``
+       set, the burst rows run at tt only, and ``make bursts-corners`` runs the extremes outside CI.
+     - Not built yet. The burst1m_134, burst1m_124 and burst40u rows at tt will cover it.
+   * - DR7
+     - high
+     - Make echoes ``--centroid ABBA`` and signoff refuses a fault whose clean run prints its word,
+       so the AABB fault could never count. A stale GDS would pass, and the ring gap had no fault.
+     - ``make check-prims`` rebuilds every example from src with silent recipes and names an item
+       only on failure, a test keeps the clean output free of those words, and a ring-gap patch
+       comes with the Ring generator.
+     - Not built yet. The faults pair_abba_to_aabb and ring_gap and the test of the clean output
+       will cover it.
+   * - DR8
+     - medium
+     - A patch on sizes.toml stops applying after the next ``alops size``, and a 1:5 mirror has no
+       common-centroid row, so the rebuild errors and no catch is counted.
+     - The stage-1 tail is a row of 8k units, and the patch changes one line of the block writer
+       to connect one unit in eight, with the rest as shorted dummies.
+     - Not built yet. Faults stage1_bias_eighth_gain and stage1_bias_eighth_noise will cover it.
+   * - DR9
+     - high
+     - A sampled row without named corners runs mismatch at tt only, though the offset limit binds
+       at all three corners.
+     - The lock adds offset_extremes, the same limit on 40 samples at ss_hot and ff_cold.
+     - Not built yet. The offset and offset_extremes rows will cover it.
+   * - DR10
+     - high
+     - The thesis's 112 nA loop OTAs need about 90 pF for f_u under 5 kHz at ff_cold, over 60,000
+       um2 of MIM, and a 3 pF capacitor puts f_u near 50 to 85 kHz, so band_lo fails.
+     - Each loop OTA has its own 5 nA tail (Gm about 65 nS) with CR about 5 pF, and hand.py prints
+       f_u at every corner.
+     - Not built yet. The band_lo row at ff_cold and the area row will cover it.
+   * - DR11
+     - high
+     - A legal 30 mV residual offset cuts the band-pass input gm by 1.7 to 2.7 dB, and the gain and
+       band rows run without mismatch, so CI would stay green on dies that fail.
+     - The plan sets offset budgets of 8 mV after stage 1 and 10 mV after stage 2, a band-pass
+       feedback tail of at least half its input tail, and 60 dB on each of 40 mismatch samples.
+     - Not built yet. The gain_mc row will cover it.
+   * - DR12
+     - high
+     - If start-up fails at ss_hot the bias stays at zero and the startup bench times the dead
+       output as ready at once. Every other bench starts from the live operating point.
+     - The startup bench takes the final level from the live operating point, times the last entry
+       into its 10 mV band, and fails unless the bias current at the end matches that point.
+     - Not built yet. Listed in signoff/pending as ``alops:miss:dr12_startup_dead_bias``.
+   * - DR13
+     - high
+     - No bench loads VOUT, where C2 (0.25 pF) sits. A 0.1 pF next stage moves the upper edge at
+       the slow corner to about 138 kHz, under 150 kHz, while the unloaded block passes.
+     - VOUT has a stated maximum load of 0.1 pF (the next stage and its wiring), the ac, noise and
+       burst benches run unloaded and at that load, and C2 is enlarged or VOUT buffered until every
+       row holds in both.
+     - Not built yet. Listed in signoff/pending as ``alops:miss:dr13_vout_load``.
+   * - DR14
+     - medium
+     - ``make crossings`` runs only the supply bench, whose maximum is met more easily by a chain
+       that has lost headroom or its bias. Gain or band can also fail with the current unchanged.
+     - ``make crossings`` runs the supply, ac, noise and corrected startup benches at every crossing
+       and judges each figure against its row's limit.
+     - Not built yet. Listed in signoff/pending as ``alops:miss:dr14_crossings_benches``.

@@ -1,0 +1,3 @@
+from alops.prim.pair import Pair
+
+__all__ = ["Pair"]

@@ -1,0 +1,3 @@
+from alops.cli import main
+
+main(prog_name="alops")

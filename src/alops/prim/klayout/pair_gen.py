@@ -1,0 +1,237 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import draw  # noqa: E402
+from draw import kit, nm  # noqa: E402
+
+RULES = kit.RULES
+PLACE = kit.PLACE
+
+
+def pattern(centroid, fingers):
+    """Finger sequences of the rows of one device, bottom row first."""
+    if centroid == "ABBA":
+        return [list("ABBA" * (fingers // 2))]
+    return [list("AB" * (fingers // 2)), list("BA" * (fingers // 2))]
+
+
+def islands(sequence):
+    """Split a row into diffusion islands that share strips.
+
+    Each gate sits between its source strip and its drain strip, so neighbours may share a
+    strip only where it is the same net for both: S between A and B, DA between two A, and
+    the rail between two dummies. Elsewhere the diffusion breaks.
+    """
+    result = []
+    for label in sequence:
+        if label == "X":
+            nets = ("rail", "rail")
+        else:
+            nets = (f"D{label}", "S")
+        if result and result[-1]["strips"][-1] in nets:
+            left = result[-1]["strips"][-1]
+            right = nets[1] if nets[0] == left else nets[0]
+            result[-1]["gates"].append(label)
+            result[-1]["strips"].append(right)
+        else:
+            result.append({"gates": [label], "strips": [nets[0], nets[1]]})
+    return result
+
+
+class Row:
+    """One row of fingers with its dummies, gate and source-drain buses and tap.
+
+    Drawn with the gate side up; a mirrored row has its gate side down, so two rows can face
+    each other across their gate buses.
+    """
+
+    def __init__(self, canvas, device, sequence, nets, w, l, y0, mirror):
+        self.canvas = canvas
+        self.device = device
+        self.nets = nets
+        self.w = nm(w)
+        self.l = nm(l)
+        self.y0 = y0
+        self.sign = -1 if mirror else 1
+        self.mirror = mirror
+        self.pitch = nm(RULES["Cnt.a"] + 2 * RULES["Cnt.f"]) + self.l
+        self.end = nm(2 * RULES["Cnt.c"] + RULES["Cnt.a"])
+        self.islands = islands(sequence)
+        self.buses = {}
+        self.gates = []
+        self.strips = []
+        x = 0
+        for island in self.islands:
+            island["x"] = x
+            for k, net in enumerate(island["strips"]):
+                self.strips.append((x + self.end // 2 + k * self.pitch, net))
+            for k, label in enumerate(island["gates"]):
+                self.gates.append((x + self.end - nm(RULES["Cnt.c"]) + nm(RULES["Cnt.f"])
+                                   + k * self.pitch, label))
+            x += self.end + len(island["gates"]) * self.pitch + nm(PLACE["island_gap"])
+        self.length = x - nm(PLACE["island_gap"])
+        tap_top = self.bus_y("DB") - nm(PLACE["bus_width"]) // 2 - nm(PLACE["tap_gap"])
+        self.tap = (tap_top - self.tap_height(), tap_top)
+
+    def tap_height(self):
+        return nm(RULES["tap.min"] if self.device == "nmos" else RULES["ntap.w"])
+
+    def y(self, local):
+        return self.y0 + self.sign * local
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def via(self, bottom, top, x, y):
+        self.canvas.via(bottom, top, x, self.y(y))
+
+    def bus_y(self, net):
+        gate_side = {"GA": 0, "GB": 1}
+        first, pitch = nm(PLACE["bus_first"]), nm(PLACE["bus_pitch"])
+        if net in gate_side:
+            return self.w + first + gate_side[net] * pitch
+        return -(first + {"S": 0, "DA": 1, "DB": 2}[net] * pitch)
+
+    def draw(self):
+        pcell = kit.MODELS[self.device]["pcell"]
+        half_pad = nm(PLACE["via_pad"][0]) // 2
+        half_height = nm(PLACE["via_pad"][1]) // 2
+        poly = nm(PLACE["poly_pad"]) // 2
+        strip = nm(PLACE["strip"]) // 2
+        overlap = nm(PLACE["strip_overlap"])
+        for island in self.islands:
+            count = len(island["gates"])
+            params = {"w": f"{self.w * count / 1000:g}u", "l": f"{self.l / 1000:g}u", "ng": str(count)}
+            self.canvas.pcell(pcell, params, island["x"], self.y0, self.mirror)
+
+        pad = nm(PLACE["gate_pad"])
+        for x, label in self.gates:
+            centre = x + self.l // 2
+            if label == "X":
+                self.box("GatPoly", x, -pad - poly, x + self.l, 0)
+                self.via("GatPoly", "Metal1", centre, -pad)
+                continue
+            bus = self.bus_y("G" + label)
+            self.box("GatPoly", x, self.w, x + self.l, self.w + pad + poly)
+            self.via("GatPoly", "Metal1", centre, self.w + pad)
+            self.box("Metal1", centre - half_pad, self.w + pad - half_height, centre + half_pad, bus + half_height)
+            self.via("Metal1", "Metal2", centre, bus)
+            self.buses.setdefault("G" + label, []).append(centre)
+
+        tap_bottom, tap_top = self.tap
+        for x, net in self.strips:
+            if net == "rail":
+                self.box("Metal1", x - strip, (tap_bottom + tap_top) // 2, x + strip, overlap)
+                continue
+            bus = self.bus_y(net)
+            self.box("Metal1", x - strip, bus, x + strip, overlap)
+            self.via("Metal1", "Metal2", x, bus)
+            self.buses.setdefault(net, []).append(x)
+
+        # dummy gates join their strips below the row
+        for island in self.islands:
+            if island["gates"][0] != "X":
+                continue
+            left = island["x"] + self.end // 2
+            right = left + len(island["gates"]) * self.pitch
+            self.box("Metal1", left - half_pad, -pad - half_pad, right + half_pad, -pad + half_pad)
+
+        tap = "ptap1" if self.device == "nmos" else "ntap1"
+        size = {"w": f"{self.length / 1000:g}u", "l": f"{self.tap_height() / 1000:g}u"}
+        origin = self.y(self.tap[1]) if self.mirror else self.y(self.tap[0])
+        self.canvas.pcell(tap, size, 0, origin)
+
+        # implant, thick oxide and well over the whole row
+        margin = nm(RULES["TGO.c"]) + pad + poly
+        ends = nm(RULES["TGO.a"]) + nm(PLACE["tgo_over_row"])
+        self.box("ThickGateOx", -ends, -margin, self.length + ends, self.w + margin)
+        if self.device == "pmos":
+            over = nm(PLACE["psd_over_row"])
+            self.box("pSD", -nm(RULES["pSD.c"]), -over, self.length + nm(RULES["pSD.c"]), self.w + over)
+
+    def extent(self):
+        """Lowest and highest y of the row, tap and well included, in the top cell."""
+        well = nm(PLACE["well_margin"]) if self.device == "pmos" else 0
+        top = self.w + nm(PLACE["bus_first"]) + nm(PLACE["bus_pitch"]) + nm(PLACE["bus_width"]) // 2 + well
+        bottom = self.tap[0] - well
+        return sorted((self.y(bottom), self.y(top)))
+
+
+def build(params, out):
+    canvas = draw.Canvas(params["name"])
+    kind = params["kind"]
+    devices = ["nmos", "pmos"] if kind == "stacked" else [kind]
+    rows = []
+    y = 0
+    for device in devices:
+        if kind == "stacked":
+            letter = device[0].upper()
+            nets = {"GA": f"G{letter}A", "GB": f"G{letter}B", "DA": "DA", "DB": "DB", "S": f"S{letter}",
+                    "rail": "VSS" if device == "nmos" else "VDD"}
+        else:
+            nets = {"GA": "GA", "GB": "GB", "DA": "DA", "DB": "DB", "S": "S", "rail": "B"}
+        for sequence in pattern(params["centroid"], params["fingers"]):
+            mirror = len(rows) % 2 == 1
+            sequence = ["X"] * params["dummies"] + sequence + ["X"] * params["dummies"]
+            # place the row so that its lowest shape sits one row gap above the last
+            low, _ = Row(canvas, device, sequence, nets, params["w"], params["l"], 0, mirror).extent()
+            start = y - low if not rows else y + nm(PLACE["row_gap"]) - low
+            row = Row(canvas, device, sequence, nets, params["w"], params["l"], start, mirror)
+            row.draw()
+            rows.append(row)
+            y = row.extent()[1]
+    wells(canvas, rows)
+    join(canvas, rows)
+    canvas.write(Path(out) / f"{params['name']}.gds")
+
+
+
+def wells(canvas, rows):
+    margin = nm(PLACE["well_margin"])
+    reach = nm(PLACE["gate_pad"]) + nm(PLACE["poly_pad"]) // 2
+    for row in rows:
+        if row.device != "pmos":
+            continue
+        low = min(row.y(row.tap[0]), row.y(row.tap[1]), row.y(-reach))
+        high = max(row.y(row.tap[0]), row.y(row.tap[1]), row.y(row.w + reach))
+        canvas.box("NWell", -margin, low - margin, row.length + margin, high + margin)
+
+
+def join(canvas, rows):
+    """Label each net once and join its buses and taps across rows in Metal3 at the right."""
+    half = nm(PLACE["bus_width"]) // 2
+    pad = nm(PLACE["via_pad"][0]) // 2
+    tap_via = nm(PLACE["tap_via"])
+    right = max(row.length for row in rows)
+    pieces = {}
+    for row in rows:
+        for key, xs in row.buses.items():
+            pieces.setdefault(row.nets[key], []).append((row, row.y(row.bus_y(key)), min(xs), max(xs)))
+        tap_y = row.y((row.tap[0] + row.tap[1]) // 2)
+        pieces.setdefault(row.nets["rail"], []).append((row, tap_y, None, None))
+
+    column = right + nm(PLACE["join_pitch"])
+    for net, found in pieces.items():
+        joined = len(found) > 1
+        for index, (row, y, x0, x1) in enumerate(found):
+            if x0 is None:
+                if index == 0:
+                    canvas.label("Metal1.text", net, nm(PLACE["label_inset"]), y)
+                if joined:
+                    canvas.via("Metal1", "Metal2", row.length - tap_via, y)
+                    canvas.box("Metal2", row.length - tap_via - pad, y - half, column + half, y + half)
+                continue
+            end = column + half if joined else x1 + pad
+            canvas.box("Metal2", x0 - pad, y - half, end, y + half)
+            if index == 0:
+                canvas.label("Metal2.text", net, x0, y)
+        if joined:
+            ys = [y for _, y, _, _ in found]
+            for y in ys:
+                canvas.via("Metal2", "Metal3", column, y)
+            canvas.box("Metal3", column - half, min(ys) - half, column + half, max(ys) + half)
+            column += nm(PLACE["join_pitch"])
+
+
+build(draw.load(params), out)  # noqa: F821  (params and out come from klayout -rd)

@@ -1,0 +1,135 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from alops import kit
+from alops.prim import common
+from alops.prim.common import ParamError
+
+KINDS = ("nmos", "pmos", "stacked")
+PATTERNS = ("ABBA", "ABAB")
+PORTS = {
+    "nmos": ["GA", "GB", "DA", "DB", "S", "B"],
+    "pmos": ["GA", "GB", "DA", "DB", "S", "B"],
+    "stacked": ["GNA", "GNB", "GPA", "GPB", "DA", "DB", "SN", "SP", "VSS", "VDD"],
+}
+FINGERS_MAX = 50
+DUMMIES_MAX = 10
+
+
+@dataclass
+class Pair:
+    kind: str = "nmos"
+    w: float = 2.0
+    l: float = 1.0
+    fingers: int = 2
+    centroid: str = "ABBA"
+    dummies: int = 1
+    name: str = "pair"
+    out: Path = field(default=Path("build/prim"))
+
+    def __post_init__(self):
+        self.kind = common.choice("kind", self.kind, KINDS)
+        self.centroid = common.choice("centroid", self.centroid, PATTERNS)
+        self.w = common.number("w", self.w, f"W per finger {kit.WMIN:g} to {kit.WMAX:g} um")
+        lengths = ", ".join(f"{m['lmin']:g} to {m['lmax']:g} um for {name}" for name, m in kit.MODELS.items())
+        self.l = common.number("l", self.l, f"L {lengths}")
+        self.fingers = common.integer("fingers", self.fingers, f"an even number from 2 to {FINGERS_MAX}")
+        self.dummies = common.integer("dummies", self.dummies, f"0 to {DUMMIES_MAX}")
+        self.name = common.cell_name(self.name)
+        self.out = common.out_dir(self.out)
+
+        if not kit.WMIN <= self.w <= kit.WMAX or not kit.on_grid(self.w):
+            raise ParamError("w", f"{self.w:g} um is outside {kit.WMIN:g} to {kit.WMAX:g} um "
+                                  f"per finger on the {kit.GRID:g} um grid")
+        for device in self.devices:
+            model = kit.MODELS[device]
+            if not model["lmin"] <= self.l <= model["lmax"] or not kit.on_grid(self.l):
+                raise ParamError("l", f"{self.l:g} um is outside {model['lmin']:g} to {model['lmax']:g} um "
+                                      f"for {device} on the {kit.GRID:g} um grid")
+        if not 2 <= self.fingers <= FINGERS_MAX or self.fingers % 2:
+            raise ParamError("fingers", f"{self.fingers} cannot hold the {self.centroid} pattern: "
+                                        f"an even number from 2 to {FINGERS_MAX} per device")
+        if not 0 <= self.dummies <= DUMMIES_MAX:
+            raise ParamError("dummies", f"{self.dummies} is outside 0 to {DUMMIES_MAX} per row end")
+
+    @property
+    def devices(self):
+        return ["nmos", "pmos"] if self.kind == "stacked" else [self.kind]
+
+    @property
+    def ports(self):
+        return list(PORTS[self.kind])
+
+    @property
+    def params(self):
+        return {"kind": self.kind, "w": self.w, "l": self.l, "fingers": self.fingers,
+                "centroid": self.centroid, "dummies": self.dummies, "name": self.name}
+
+    def rows(self):
+        """The rows drawn, bottom to top: (device, nets), with one row of each device for
+        ABBA and two (the second mirrored) for ABAB."""
+        result = []
+        for device in self.devices:
+            if self.kind == "stacked":
+                letter = device[0].upper()
+                nets = {"GA": f"G{letter}A", "GB": f"G{letter}B", "DA": "DA", "DB": "DB",
+                        "S": f"S{letter}", "rail": "VSS" if device == "nmos" else "VDD"}
+            else:
+                nets = {"GA": "GA", "GB": "GB", "DA": "DA", "DB": "DB", "S": "S", "rail": "B"}
+            count = 2 if self.centroid == "ABAB" else 1
+            result += [(device, nets)] * count
+        return result
+
+    def row_length(self):
+        """Activ extent of one row in um: the islands of the pattern and the dummy islands."""
+        pitch = kit.RULES["Cnt.a"] + 2 * kit.RULES["Cnt.f"] + self.l
+        end = 2 * kit.RULES["Cnt.c"] + kit.RULES["Cnt.a"]
+        if self.centroid == "ABBA":
+            islands = [2 * self.fingers]
+        else:
+            islands = [2] * (self.fingers // 2)
+        if self.dummies:
+            islands += [self.dummies, self.dummies]
+        gaps = (len(islands) - 1) * kit.PLACE["island_gap"]
+        return sum(end + n * pitch for n in islands) + gaps
+
+    def netlist(self):
+        lines = [f"* {self.name}: written by alops from its parameters "
+                 f"(kind {self.kind}, w {self.w:g}, l {self.l:g}, fingers {self.fingers}, "
+                 f"{self.centroid}, dummies {self.dummies})",
+                 f".SUBCKT {self.name} {' '.join(self.ports)}"]
+        size = f"w={common.um(self.w)} l={common.um(self.l)} ng=1 m=1"
+        length = self.row_length()
+        taps = 0
+        for device in self.devices:
+            model = kit.MODELS[device]["model"]
+            letter = device[0].upper() if self.kind == "stacked" else ""
+            nets = dict(self.rows()[[d for d, _ in self.rows()].index(device)][1])
+            bulk = "sub!" if device == "nmos" else "well"
+            rows = sum(1 for d, _ in self.rows() if d == device)
+            for side in "AB":
+                for finger in range(1, self.fingers + 1):
+                    lines.append(f"M{letter}{side}{finger} {nets['D' + side]} {nets['G' + side]} "
+                                 f"{nets['S']} {bulk} {model} {size}")
+            rail = nets["rail"]
+            for dummy in range(1, 2 * self.dummies * rows + 1):
+                lines.append(f"M{letter}X{dummy} {rail} {rail} {rail} {bulk} {model} {size}")
+            tap = "ptap1" if device == "nmos" else "ntap1"
+            height = kit.RULES["tap.min"] if device == "nmos" else kit.RULES["ntap.w"]
+            area = length * height
+            perimeter = 2 * (length + height)
+            for _ in range(rows):
+                taps += 1
+                lines.append(f"R{taps} {rail} {bulk} {tap} A={area:.6g}p P={perimeter:.6g}u")
+        lines.append(".ENDS")
+        return "\n".join(lines) + "\n"
+
+    def spice(self):
+        return common.write_atomic(self.out / f"{self.name}.spice", self.netlist())
+
+    def gds(self):
+        path, = common.run_generator("pair_gen.py", self.params, [f"{self.name}.gds"], self.out)
+        return path
+
+    def build(self):
+        return self.gds(), self.spice()

@@ -1,0 +1,99 @@
+import klayout.db as db
+import pytest
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+# label layer and the metal it must sit on
+LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}
+
+CELLS = {
+    # the stacked example of design/prim/examples.toml, under the default name
+    "pair": ["--kind", "stacked", "--w", "10", "--l", "4", "--fingers", "4", "--centroid", "ABBA",
+             "--dummies", "1"],
+    "pair_nmos": ["--kind", "nmos", "--w", "2", "--l", "0.45", "--fingers", "2", "--centroid", "ABAB",
+                  "--dummies", "1", "--name", "pair_nmos"],
+}
+PORTS = {
+    "pair": ["GNA", "GNB", "GPA", "GPB", "DA", "DB", "SN", "SP", "VSS", "VDD"],
+    "pair_nmos": ["GA", "GB", "DA", "DB", "S", "B"],
+}
+GATES = {
+    "pair": 20,       # NMOS row 8 active + 2 dummies, PMOS row the same: 2 * 10
+    "pair_nmos": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, alops):
+    folders = {}
+    for name, args in CELLS.items():
+        out = tmp_path_factory.mktemp(name)
+        run = alops("prim", "pair", *args, "--out", out)
+        assert run.returncode == 0, run.stderr
+        assert run.stdout.split() == [str(out / f"{name}.gds"), str(out / f"{name}.spice")]
+        folders[name] = out
+    return folders
+
+
+def layout(built, name):
+    result = db.Layout()
+    result.read(str(built[name] / f"{name}.gds"))
+    return result
+
+
+def region(cell, layout, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_only_gds_and_netlist_written(built, name):
+    assert sorted(path.name for path in built[name].iterdir()) == [f"{name}.gds", f"{name}.spice"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_one_top_cell_named(built, name):
+    gds = layout(built, name)
+    assert [cell.name for cell in gds.top_cells()] == [name]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_labelled_once_on_metal(built, name):
+    gds = layout(built, name)
+    top = gds.top_cell()
+    found = []
+    for text_layer, metal_layer in LABELS.items():
+        metal = region(top, gds, metal_layer).merged()
+        for text in db.Texts(top.begin_shapes_rec(gds.layer(*text_layer))).each():
+            at = text.position()
+            spot = db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
+            assert (spot - metal).is_empty(), f"{text.string} at {at} is off {metal_layer}"
+            found.append(text.string)
+    assert sorted(found) == sorted(PORTS[name])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_gate_count(built, name):
+    gds = layout(built, name)
+    top = gds.top_cell()
+    gates = (region(top, gds, GATPOLY) & region(top, gds, ACTIV)).merged()
+    assert gates.count() == GATES[name]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_tap_area_matches_netlist(built, name):
+    gds = layout(built, name)
+    drawn = {"ptap1": [], "ntap1": []}
+    for instance in gds.top_cell().each_inst():
+        tap = instance.cell.basic_name()
+        if tap in drawn:
+            area = region(instance.cell, gds, ACTIV).area() * gds.dbu ** 2
+            drawn[tap] += [area] * instance.size()
+    written = {"ptap1": [], "ntap1": []}
+    for line in (built[name] / f"{name}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("R") and fields[3] in written:
+            area, = [token for token in fields if token.startswith("A=")]
+            written[fields[3]].append(float(area.removeprefix("A=").removesuffix("p")))
+    assert sum(map(len, drawn.values())) > 0
+    for tap in drawn:
+        assert sorted(written[tap]) == pytest.approx(sorted(drawn[tap]), rel=0.01)
