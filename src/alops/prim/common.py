@@ -102,7 +102,9 @@ def run_generator(script, params, outputs, out):
     with tempfile.TemporaryDirectory(prefix=".alops-", dir=out) as scratch:
         scratch = Path(scratch)
         (scratch / "params.json").write_text(json.dumps(params, indent=1))
-        env = dict(os.environ, KLAYOUT_PATH=str(kit.Kit().klayout_path))
+        # the kit's PCell library writes preprocessed modules to one fixed name in the temp
+        # folder, so KLayout runs side by side clash unless each has its own
+        env = dict(os.environ, KLAYOUT_PATH=str(kit.Kit().klayout_path), TMPDIR=str(scratch))
         # the generator imports alops.kit from this tree, never from an installed copy
         src = str(Path(__file__).resolve().parents[2])
         env["PYTHONPATH"] = os.pathsep.join(filter(None, [src, env.get("PYTHONPATH")]))
