@@ -1,8 +1,11 @@
 import klayout.db as db
 import pytest
 
+from alops import kit
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+NWELL = (31, 0)
 # label layer and the metal it must sit on
 LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}
 
@@ -12,14 +15,23 @@ CELLS = {
              "--dummies", "1"],
     "pair_nmos": ["--kind", "nmos", "--w", "2", "--l", "0.45", "--fingers", "2", "--centroid", "ABAB",
                   "--dummies", "1", "--name", "pair_nmos"],
+    # odd sizes on the 5 nm grid, whose half length is off it
+    "pair_fine": ["--kind", "nmos", "--w", "1.235", "--l", "0.455", "--fingers", "6", "--dummies", "1",
+                  "--name", "pair_fine"],
+    "pair_pmos": ["--kind", "pmos", "--w", "0.5", "--l", "0.4", "--fingers", "2", "--centroid", "ABAB",
+                  "--dummies", "1", "--name", "pair_pmos"],
 }
 PORTS = {
     "pair": ["GNA", "GNB", "GPA", "GPB", "DA", "DB", "SN", "SP", "VSS", "VDD"],
     "pair_nmos": ["GA", "GB", "DA", "DB", "S", "B"],
+    "pair_fine": ["GA", "GB", "DA", "DB", "S", "B"],
+    "pair_pmos": ["GA", "GB", "DA", "DB", "S", "B"],
 }
 GATES = {
     "pair": 20,       # NMOS row 8 active + 2 dummies, PMOS row the same: 2 * 10
     "pair_nmos": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
+    "pair_fine": 14,  # one row ABBAABBAABBA of 12 and 2 dummies
+    "pair_pmos": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
 }
 
 
@@ -97,3 +109,21 @@ def test_tap_area_matches_netlist(built, name):
     assert sum(map(len, drawn.values())) > 0
     for tap in drawn:
         assert sorted(written[tap]) == pytest.approx(sorted(drawn[tap]), rel=0.01)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_shape_on_grid(built, name):
+    gds = layout(built, name)
+    top = gds.top_cell()
+    step = round(kit.GRID / gds.dbu)
+    for index in gds.layer_indexes():
+        for polygon in db.Region(top.begin_shapes_rec(index)).each():
+            off = [point for point in polygon.each_point_hull() if point.x % step or point.y % step]
+            assert not off, f"{gds.get_info(index)} off the {kit.GRID} um grid at {off[0]}"
+
+
+@pytest.mark.parametrize("name", ["pair", "pair_pmos"])
+def test_pmos_rows_share_one_well(built, name):
+    # the netlist gives every PMOS one well net, and the kit's LVS deck sees each NWell apart
+    gds = layout(built, name)
+    assert region(gds.top_cell(), gds, NWELL).merged().count() == 1

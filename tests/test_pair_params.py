@@ -5,7 +5,7 @@ import pytest
 from alops.prim.common import ParamError
 from alops.prim.pair import Pair
 
-GARBLED = ["4u4", "abc", "nan", "inf", ""]
+GARBLED = ["4u4", "abc", "nan", "inf", "", "10n", "10um", "u"]
 
 REFUSED = [
     (["--kind", "nfet"], "--kind"),
@@ -129,3 +129,9 @@ def test_api_accepts_range_edges(tmp_path, params):
     for key, value in params.items():
         assert getattr(pair, key) == value
     assert left_behind(tmp_path, out) == []
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10.0), ("0.45u", 0.45), (" 4 ", 4.0)])
+def test_api_reads_lengths_in_um(tmp_path, text, value):
+    pair = Pair(kind="nmos", w=text, l=text, out=tmp_path / "out")
+    assert (pair.w, pair.l) == (value, value)

@@ -10,7 +10,7 @@ from pathlib import Path
 from alops import kit
 
 GENERATORS = Path(__file__).resolve().parent / "klayout"
-NUMBER = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
+NUMBER = re.compile(r"([+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?)(u?)")
 
 
 class ParamError(ValueError):
@@ -26,12 +26,14 @@ class BuildError(RuntimeError):
 
 
 def number(param, value, allowed):
+    """A length in um, as a number or a string such as '10' or '10u'."""
     if isinstance(value, bool):
         raise ParamError(param, f"{value!r} is not a number ({allowed})")
+    match = NUMBER.fullmatch(value.strip()) if isinstance(value, str) else None
     if isinstance(value, (int, float)):
         result = float(value)
-    elif isinstance(value, str) and NUMBER.fullmatch(value.strip()):
-        result = float(value)
+    elif match:
+        result = float(match.group(1))
     else:
         raise ParamError(param, f"{value!r} is not a number ({allowed})")
     if not math.isfinite(result):

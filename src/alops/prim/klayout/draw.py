@@ -12,6 +12,12 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def snap(value):
+    """Down to the kit's drawing grid, in nm."""
+    step = nm(kit.GRID)
+    return value // step * step
+
+
 def load(path):
     return json.loads(Path(path).read_text())
 

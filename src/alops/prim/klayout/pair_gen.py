@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import kit, nm  # noqa: E402
+from draw import kit, nm, snap  # noqa: E402
 
 RULES = kit.RULES
 PLACE = kit.PLACE
@@ -107,7 +107,7 @@ class Row:
 
         pad = nm(PLACE["gate_pad"])
         for x, label in self.gates:
-            centre = x + self.l // 2
+            centre = x + snap(self.l // 2)
             if label == "X":
                 self.box("GatPoly", x, -pad - poly, x + self.l, 0)
                 self.via("GatPoly", "Metal1", centre, -pad)
@@ -188,14 +188,16 @@ def build(params, out):
 
 
 def wells(canvas, rows):
+    """One NWell over every PMOS row, so that the netlist's single well net holds."""
     margin = nm(PLACE["well_margin"])
     reach = nm(PLACE["gate_pad"]) + nm(PLACE["poly_pad"]) // 2
+    spans = []
     for row in rows:
-        if row.device != "pmos":
-            continue
-        low = min(row.y(row.tap[0]), row.y(row.tap[1]), row.y(-reach))
-        high = max(row.y(row.tap[0]), row.y(row.tap[1]), row.y(row.w + reach))
-        canvas.box("NWell", -margin, low - margin, row.length + margin, high + margin)
+        if row.device == "pmos":
+            spans += [row.y(row.tap[0]), row.y(row.tap[1]), row.y(-reach), row.y(row.w + reach)]
+    if spans:
+        length = max(row.length for row in rows if row.device == "pmos")
+        canvas.box("NWell", -margin, min(spans) - margin, length + margin, max(spans) + margin)
 
 
 def join(canvas, rows):

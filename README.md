@@ -32,8 +32,8 @@ writes `build/prim/pair.gds` and `build/prim/pair.spice` (or under `--out DIR`).
 | parameter | allowed |
 |---|---|
 | `--kind` | `nmos`, `pmos`, or `stacked` (the double pair) |
-| `--w` | W per finger, 0.30 to 10 um on the 0.005 um grid |
-| `--l` | 0.45 to 10 um for the NMOS, 0.40 to 10 um for the PMOS |
+| `--w` | W per finger in um (`10` or `10u`), 0.30 to 10 um on the 0.005 um grid |
+| `--l` | L in um, 0.45 to 10 um for the NMOS and 0.40 to 10 um for the PMOS |
 | `--fingers` | fingers per device, even, 2 to 50 |
 | `--centroid` | `ABBA` (one row) or `ABAB` (two rows, the second mirrored) |
 | `--dummies` | dummy fingers at each row end, 0 to 10 |
