@@ -65,20 +65,18 @@ class Pair:
         return {"kind": self.kind, "w": self.w, "l": self.l, "fingers": self.fingers,
                 "centroid": self.centroid, "dummies": self.dummies, "name": self.name}
 
+    @property
     def rows(self):
-        """The rows drawn, bottom to top: (device, nets), with one row of each device for
-        ABBA and two (the second mirrored) for ABAB."""
-        result = []
-        for device in self.devices:
-            if self.kind == "stacked":
-                letter = device[0].upper()
-                nets = {"GA": f"G{letter}A", "GB": f"G{letter}B", "DA": "DA", "DB": "DB",
-                        "S": f"S{letter}", "rail": "VSS" if device == "nmos" else "VDD"}
-            else:
-                nets = {"GA": "GA", "GB": "GB", "DA": "DA", "DB": "DB", "S": "S", "rail": "B"}
-            count = 2 if self.centroid == "ABAB" else 1
-            result += [(device, nets)] * count
-        return result
+        """Rows of each device: one for ABBA, two (the second mirrored) for ABAB."""
+        return 2 if self.centroid == "ABAB" else 1
+
+    def nets(self, device):
+        """The nets of one device's row: its gates, drains, source and rail."""
+        if self.kind == "stacked":
+            letter = device[0].upper()
+            return {"GA": f"G{letter}A", "GB": f"G{letter}B", "DA": "DA", "DB": "DB",
+                    "S": f"S{letter}", "rail": "VSS" if device == "nmos" else "VDD"}
+        return {"GA": "GA", "GB": "GB", "DA": "DA", "DB": "DB", "S": "S", "rail": "B"}
 
     def row_length(self):
         """Activ extent of one row in um: the islands of the pattern and the dummy islands."""
@@ -104,21 +102,20 @@ class Pair:
         for device in self.devices:
             model = kit.MODELS[device]["model"]
             letter = device[0].upper() if self.kind == "stacked" else ""
-            nets = dict(self.rows()[[d for d, _ in self.rows()].index(device)][1])
+            nets = self.nets(device)
             bulk = "sub!" if device == "nmos" else "well"
-            rows = sum(1 for d, _ in self.rows() if d == device)
             for side in "AB":
                 for finger in range(1, self.fingers + 1):
                     lines.append(f"M{letter}{side}{finger} {nets['D' + side]} {nets['G' + side]} "
                                  f"{nets['S']} {bulk} {model} {size}")
             rail = nets["rail"]
-            for dummy in range(1, 2 * self.dummies * rows + 1):
+            for dummy in range(1, 2 * self.dummies * self.rows + 1):
                 lines.append(f"M{letter}X{dummy} {rail} {rail} {rail} {bulk} {model} {size}")
             tap = "ptap1" if device == "nmos" else "ntap1"
             height = kit.RULES["tap.min"] if device == "nmos" else kit.RULES["ntap.w"]
             area = length * height
             perimeter = 2 * (length + height)
-            for _ in range(rows):
+            for _ in range(self.rows):
                 taps += 1
                 lines.append(f"R{taps} {rail} {bulk} {tap} A={area:.6g}p P={perimeter:.6g}u")
         lines.append(".ENDS")
