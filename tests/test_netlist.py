@@ -14,7 +14,7 @@ NETS = {
 TAPS = {"sg13_hv_nmos": "ptap1", "sg13_hv_pmos": "ntap1"}
 
 # fingers 4 and dummies 1 throughout; counts are per device model.
-# worked by hand, stacked ABBA: the NMOS row is ABBAABBA, 4 A and 4 B gates, with one
+# counted from the pattern, stacked ABBA: the NMOS row is ABBAABBA, 4 A and 4 B gates, with one
 # dummy at each row end (2) and one ptap1 under the row; the PMOS row is the same with
 # one ntap1. in all 8+8 active devices, 2+2 dummies and 2 taps: 20 M lines, 2 R lines
 COUNTS = [
@@ -109,7 +109,7 @@ def test_size_on_every_device(tmp_path, kind, w, l, size, centroid):
     # pitch 0.38 + 0.40 = 0.78; one island of 4 gates, no dummies: 0.30 + 4*0.78 = 3.42; A = 3.42 * 1.0
     ({"kind": "pmos", "centroid": "ABBA", "w": 0.3, "l": 0.4, "fingers": 2, "dummies": 0}, "ntap1", 1, 3.42),
 ])
-def test_tap_area_by_hand(tmp_path, params, tap, rows, area):
+def test_tap_area_against_formula(tmp_path, params, tap, rows, area):
     resistors = [fields for fields in cards(netlist(tmp_path, **params), "R") if fields[3] == tap]
     tokens = [token for fields in resistors for token in fields if token.startswith("A=")]
     # square um, written with the p suffix
