@@ -18,20 +18,20 @@ CELLS = {
     # odd sizes on the 5 nm grid, whose half length is off it
     "pair_fine": ["--kind", "nmos", "--w", "1.235", "--l", "0.455", "--fingers", "6", "--dummies", "1",
                   "--name", "pair_fine"],
-    "pair_pmos": ["--kind", "pmos", "--w", "0.5", "--l", "0.4", "--fingers", "2", "--centroid", "ABAB",
-                  "--dummies", "1", "--name", "pair_pmos"],
+    "pair_pmos_abab": ["--kind", "pmos", "--w", "0.5", "--l", "0.4", "--fingers", "2", "--centroid", "ABAB",
+                  "--dummies", "1", "--name", "pair_pmos_abab"],
 }
 PORTS = {
     "pair": ["GNA", "GNB", "GPA", "GPB", "DA", "DB", "SN", "SP", "VSS", "VDD"],
     "pair_nmos": ["GA", "GB", "DA", "DB", "S", "B"],
     "pair_fine": ["GA", "GB", "DA", "DB", "S", "B"],
-    "pair_pmos": ["GA", "GB", "DA", "DB", "S", "B"],
+    "pair_pmos_abab": ["GA", "GB", "DA", "DB", "S", "B"],
 }
 GATES = {
     "pair": 20,       # NMOS row 8 active + 2 dummies, PMOS row the same: 2 * 10
     "pair_nmos": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
     "pair_fine": 14,  # one row ABBAABBAABBA of 12 and 2 dummies
-    "pair_pmos": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
+    "pair_pmos_abab": 8,   # rows AB and BA, each 2 active + 2 dummies: 2 * 4
 }
 
 
@@ -122,7 +122,7 @@ def test_every_shape_on_grid(built, name):
             assert not off, f"{gds.get_info(index)} off the {kit.GRID} um grid at {off[0]}"
 
 
-@pytest.mark.parametrize("name", ["pair", "pair_pmos"])
+@pytest.mark.parametrize("name", ["pair", "pair_pmos_abab"])
 def test_pmos_rows_share_one_well(built, name):
     # the netlist gives every PMOS one well net, and the kit's LVS deck sees each NWell apart
     gds = layout(built, name)
