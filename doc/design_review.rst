@@ -2,10 +2,14 @@ Design review findings
 ======================
 
 The table follows the Design review of the plan (DR1 to DR11, found by reading alops architecture,
-with the severities of that review) and a second review of the plan (DR12 to DR14, also found by
-reading). Nothing was simulated for DR12 to DR14, because the parts they concern are not built yet.
-A finding whose part is not built yet has its rule written here and a row in signoff/pending. Rows
-and faults are those of the lock, signoff/rxchain.limits.toml.
+with the severities of that review), a second review of the plan (DR12 to DR14, also found by
+reading) and the Later findings of the Design review of the plan (DR15 to DR21). Of those, DR15
+and DR16 were found by simulation probes on the kit's models with ideal tail currents in the probe
+deck, and DR17 to DR21 by a second review of the block, by reading and short runs. The figures
+quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. Nothing
+was simulated for DR12 to DR14, because the parts they concern are not built yet. A finding whose
+part is not built yet has its rule written here, the issue that builds it, and a row in
+signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.toml.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +124,74 @@ and faults are those of the lock, signoff/rxchain.limits.toml.
      - ``make crossings`` runs the supply, ac, noise and corrected startup benches at every crossing
        and judges each figure against its row's limit.
      - Not built yet. Listed in signoff/pending as ``alops:miss:dr14_crossings_benches``.
+   * - DR15
+     - high
+     - Stage 2 sized like stage 1 (W/L 60/4) loads stage 1's rppd outputs with its gate and Miller
+       capacitance, and the two stages' upper edge falls to 132 to 144 kHz over the corners, under
+       the 150 kHz of the band_hi row before the band-pass is added.
+     - Stage 2 and the band-pass input pairs are sized for capacitance (5/1 devices of two fingers
+       put the edge at 569 to 680 kHz), because in weak inversion gm is set by the current. Their
+       matching is left to the offset loops.
+     - Not built yet. Issue 12 (the double-pair stage with its offset loop, and the bias bank)
+       sizes stage 2 and its ``make stages`` run gives both edges per corner. Issue 13 (the gm-C
+       band-pass) sizes its input pair. The band_hi row at all three corners will cover it.
+   * - DR16
+     - medium
+     - A constant-gm reference makes every current proportional to absolute temperature, about 19 %
+       more at 85 C than at 27 C, and a chain of 3.4 uA at tt lands near 4.5 uA at 85 C with bcs
+       resistors, a crossing that the specification's ranges allow.
+     - The current budget is held at the hot corner with bcs resistors, and the bias bench prints
+       the total at every corner and crossing.
+     - Not built yet. Issue 12 builds the bias bench at every corner and at 85 C with bcs
+       resistors. The current row and ``make crossings`` (``alops:crossings:rxchain`` in
+       signoff/pending) will cover it.
+   * - DR17
+     - high
+     - Stage 2 is DC-coupled, so its offset loop must cancel stage 1's residual as well as its own
+       offset, about 4.0 mV sigma in all, but a correction tail of about 40 nA covers only 2.7 mV,
+       and the stage-2 output offset reaches 71 mV at 3 sigma against the 30 mV row.
+     - Each correction tail carries at least 1.3 (gm_n + gm_p) times 3 sigma of the offset it
+       cancels, about 0.2 uA for stage 2, with a long and narrow pair (W/L about 0.03) so that the
+       loop's unity-gain frequency stays low.
+     - Not built yet. Issue 12 builds the offset loops and their bench at 3 sigma of input
+       offset. The offset and offset_extremes rows will cover it.
+   * - DR18
+     - high
+     - The 0.1 pF VOUT load adds 40 % to C2, and a tt band of 80 to 220 kHz then has its upper edge
+       near 141 kHz at ss_hot, under 150 kHz.
+     - Hand sizing and Optuna judge every corner with and without the load, and the tt band is
+       centred higher, about 93 to 246 kHz with f0 near 154 kHz.
+     - Not built yet. Issue 6 (gm/ID tables and hand sizing) writes the band into spec/rx.toml,
+       issue 13 runs the band-pass bench unloaded and at 0.1 pF, and issue 14 (the rxchain
+       schematic through every bench) loads every bench. Listed in signoff/pending as
+       ``alops:miss:dr13_vout_load``.
+   * - DR19
+     - high
+     - The gain_mc row ran at tt only, but 2 n UT falls from 67 mV at 27 C to 52 mV at -40 C, and
+       27 mV of residual offset at the band-pass input costs 3.8 dB at ff_cold, 59.2 dB.
+     - The lock adds gain_mc_extremes (40 mismatch samples at ss_hot and ff_cold), the band-pass
+       feedback tail is about equal to its input tail, and the offset budgets are set against
+       52 mV.
+     - The gain_mc_extremes row is in the lock and is held open by ``rxchain:spec:gain*`` in
+       signoff/pending. The band-pass (issue 13) and the block's benches (issue 14) are not built
+       yet, and the gain_mc and gain_mc_extremes rows will cover it.
+   * - DR20
+     - medium
+     - A weak-inversion beta multiplier with no start-up device still starts in simulation from
+       leakage and the supply ramp, within 1.3 ms at every corner, so the start-up bench passes
+       with a missing or dead start-up circuit.
+     - The bias bench adds two operating points at every corner. With the core held at zero
+       current by a bench source on a labelled bias net the start-up leg must inject at least 20 %
+       of the reference current, and with the core running it must carry under 1 %.
+     - Not built yet. Issue 12 builds both operating points and a deliberate test patch that
+       removes the start-up device, which must fail the first.
+   * - DR21
+     - medium
+     - At a step of a fortieth of the carrier period each 50 ms burst deck is 268,000 points, 20 to
+       30 CPU-minutes on the extracted block, so the three decks take 40 to 60 minutes of the CI
+       hour on 2 cores.
+     - The step is a twentieth of the period (the sampled peak is then at most 1.2 % low), the
+       burst decks start first, and the CI budget is set from the cost per point measured on the
+       first extracted block.
+     - Not built yet. Issue 14 builds the burst decks and gives their CPU time. Listed in
+       signoff/pending as ``alops:bench:burst1m`` with the stretch rows.

@@ -100,18 +100,17 @@ def test_size_on_every_device(tmp_path, kind, w, l, size, centroid):
 @pytest.mark.parametrize("params, tap, rows, area", [
     # pitch 0.38 + 4 = 4.38; islands of 8, 1, 1 gates: 0.30 + 8*4.38 = 35.34, 0.30 + 4.38 = 4.68
     # length 35.34 + 2*4.68 + 2*0.30 = 45.30; A = 45.30 * 0.78
-    ({"kind": "stacked", "centroid": "ABBA", "w": 10, "l": 4, "fingers": 4, "dummies": 1}, "ptap1", 1, 35.334),
+    ({"kind": "stacked", "centroid": "ABBA", "w": 10, "l": 4, "fingers": 4, "dummies": 1}, "ptap1", 1, "35.334p"),
     # the same row under the ntap1: A = 45.30 * 1.0
-    ({"kind": "stacked", "centroid": "ABBA", "w": 10, "l": 4, "fingers": 4, "dummies": 1}, "ntap1", 1, 45.30),
+    ({"kind": "stacked", "centroid": "ABBA", "w": 10, "l": 4, "fingers": 4, "dummies": 1}, "ntap1", 1, "45.3p"),
     # pitch 0.38 + 0.45 = 0.83; per row islands of 2, 2 (pattern) and 2, 2 (dummies): 4*(0.30 + 2*0.83) = 7.84
     # length 7.84 + 3*0.30 = 8.74; A = 8.74 * 0.78
-    ({"kind": "nmos", "centroid": "ABAB", "w": 2, "l": 0.45, "fingers": 4, "dummies": 2}, "ptap1", 2, 6.8172),
+    ({"kind": "nmos", "centroid": "ABAB", "w": 2, "l": 0.45, "fingers": 4, "dummies": 2}, "ptap1", 2, "6.8172p"),
     # pitch 0.38 + 0.40 = 0.78; one island of 4 gates, no dummies: 0.30 + 4*0.78 = 3.42; A = 3.42 * 1.0
-    ({"kind": "pmos", "centroid": "ABBA", "w": 0.3, "l": 0.4, "fingers": 2, "dummies": 0}, "ntap1", 1, 3.42),
+    ({"kind": "pmos", "centroid": "ABBA", "w": 0.3, "l": 0.4, "fingers": 2, "dummies": 0}, "ntap1", 1, "3.42p"),
 ])
 def test_tap_area_against_formula(tmp_path, params, tap, rows, area):
     resistors = [fields for fields in cards(netlist(tmp_path, **params), "R") if fields[3] == tap]
     tokens = [token for fields in resistors for token in fields if token.startswith("A=")]
-    # square um, written with the p suffix
-    assert all(token.endswith("p") for token in tokens), tokens
-    assert [float(token[2:-1]) for token in tokens] == pytest.approx([area] * rows, rel=1e-6)
+    # square um with the p suffix, every digit written
+    assert tokens == [f"A={area}"] * rows

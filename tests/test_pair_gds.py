@@ -2,6 +2,8 @@ import klayout.db as db
 import pytest
 
 from alops import kit
+from alops.prim.units import area_text, length_text
+from conftest import drawn_taps, written_taps
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -93,33 +95,24 @@ def test_gate_count(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_tap_area_matches_netlist(built, name):
-    gds = layout(built, name)
-    drawn = {"ptap1": [], "ntap1": []}
-    for instance in gds.top_cell().each_inst():
-        tap = instance.cell.basic_name()
-        if tap in drawn:
-            area = region(instance.cell, gds, ACTIV).area() * gds.dbu ** 2
-            drawn[tap] += [area] * instance.size()
-    written = {"ptap1": [], "ntap1": []}
-    for line in (built[name] / f"{name}.spice").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("R") and fields[3] in written:
-            area, = [token for token in fields if token.startswith("A=")]
-            written[fields[3]].append(float(area.removeprefix("A=").removesuffix("p")))
+    # the kit's LVS deck compares A and P exactly, so the netlist must carry every digit
+    drawn = drawn_taps(built[name] / f"{name}.gds")
+    written = written_taps(built[name] / f"{name}.spice")
     assert sum(map(len, drawn.values())) > 0
-    for tap in drawn:
-        assert sorted(written[tap]) == pytest.approx(sorted(drawn[tap]), rel=0.01)
+    for tap, values in drawn.items():
+        expected = sorted((f"A={area_text(area)}", f"P={length_text(perimeter)}") for area, perimeter in values)
+        assert written[tap] == expected
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_every_shape_on_grid(built, name):
     gds = layout(built, name)
     top = gds.top_cell()
-    step = round(kit.GRID / gds.dbu)
+    step = round(kit.grid() / gds.dbu)
     for index in gds.layer_indexes():
         for polygon in db.Region(top.begin_shapes_rec(index)).each():
             off = [point for point in polygon.each_point_hull() if point.x % step or point.y % step]
-            assert not off, f"{gds.get_info(index)} off the {kit.GRID} um grid at {off[0]}"
+            assert not off, f"{gds.get_info(index)} off the {kit.grid()} um grid at {off[0]}"
 
 
 @pytest.mark.parametrize("name", ["pair", "pair_pmos_abab"])

@@ -12,9 +12,9 @@ EXAMPLES = Path("design/prim/examples.toml")
 PRIMITIVES = {"pair": Pair}
 
 
-def fail(message):
+def fail(message, status=2):
     click.echo(f"alops: {message}", err=True)
-    sys.exit(2)
+    sys.exit(status)
 
 
 def build(primitive):
@@ -53,6 +53,8 @@ def pair(kind, w, l, fingers, centroid, dummies, name, out):
                          name=name, out=out)
     except ParamError as error:
         fail(f"--{error}")
+    except kit.KitError as error:
+        fail(error, status=1)
     build(primitive)
 
 
@@ -80,6 +82,8 @@ def build_prims(examples, out):
             cells.append(PRIMITIVES[kind](name=name, out=out, **params))
         except ParamError as error:
             fail(f"--examples: {name}: {error}")
+        except kit.KitError as error:
+            fail(error, status=1)
         except TypeError as error:
             fail(f"--examples: {name}: {error}")
     for cell in cells:

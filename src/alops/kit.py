@@ -1,92 +1,26 @@
+import functools
+import json
+import math
 import os
+import re
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 
-# gds layer and datatype
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "nBuLay": (32, 0),
-    "Substrate": (40, 0),
-    "ThickGateOx": (44, 0),
-    "HeatTrans": (51, 0),
+# kit files under libs.tech/klayout
+TECH_FILE = Path("python/sg13g2_pycell_lib/sg13g2_tech.json")
+LAYER_FILE = Path("tech/sg13g2.lyp")
+
+# device names of the 3.3 V transistors; their size limits come from the tech file
+DEVICES = {
+    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "tap": "ptap1"},
+    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "tap": "ntap1"},
 }
 
-# rule values in um, from the kit's design rules
-GRID = 0.005
-RULES = {
-    "Act.b": 0.21,       # activ space
-    "Cnt.a": 0.16,       # contact size
-    "Cnt.b": 0.18,       # contact space
-    "Cnt.c": 0.07,       # activ enclosure of contact
-    "Cnt.e": 0.14,       # contact on poly to activ
-    "Cnt.f": 0.11,       # contact to gate
-    "Gat.b": 0.18,       # poly space
-    "Gat.c": 0.18,       # poly endcap over activ
-    "M1.a": 0.16,
-    "M1.b": 0.18,
-    "M2.a": 0.20,
-    "M2.b": 0.21,
-    "M3.a": 0.20,
-    "M3.b": 0.21,
-    "V1.a": 0.19,
-    "V1.b": 0.22,
-    "V2.a": 0.19,
-    "V2.b": 0.22,
-    "NW.c1": 0.62,       # nwell enclosure of thick-oxide p+ activ
-    "NW.d1": 0.62,       # nwell space to thick-oxide n+ activ
-    "pSD.c": 0.18,       # psd enclosure of p+ activ
-    "TGO.a": 0.27,       # thick-oxide enclosure of activ
-    "TGO.c": 0.34,       # thick-oxide enclosure of poly
-    "tap.min": 0.78,     # ptap1 and ntap1 minimum size
-    "ntap.w": 1.0,       # ntap1 narrower than this fails NBL.a
-}
-
-# placement pitches of the generators, in um, set from the rules above with margin
-PLACE = {
-    "island_gap": 0.30,  # activ break between diffusion islands
-    "gate_pad": 0.45,    # activ edge to gate contact centre
-    "bus_width": 0.50,
-    "bus_pitch": 1.00,
-    "bus_first": 1.30,   # activ edge to the first bus centre
-    "tap_gap": 0.60,     # last bus edge to tap activ
-    "join_pitch": 1.00,  # metal3 join columns beyond the rows
-    "row_gap": 1.50,     # between rows, outside wells
-    "well_margin": 0.80, # nwell beyond p+ activ and ntap
-    "via_pad": (0.29, 0.21),  # metal1 of a one-cut via_stack, as the PCell draws it
-    "poly_pad": 0.30,    # gatpoly of a one-cut via_stack
-    "strip": 0.16,       # metal1 of a source or drain strip, as the PCell draws it
-    "strip_overlap": 0.20,
-    "psd_over_row": 0.40,  # psd beyond the activ across the fingers, as pmosHV draws it
-    "tgo_over_row": 0.35,  # thick oxide beyond TGO.a at the row ends
-    "tap_via": 0.40,     # tap end to the via that joins a tap to metal2
-    "label_inset": 0.60,
-}
-
-MODELS = {
-    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "lmin": 0.45, "lmax": 10.0},
-    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "lmin": 0.40, "lmax": 10.0},
-}
-WMIN = 0.30
-WMAX = 10.0
+LENGTH = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?u?")
 
 
 class KitError(Exception):
@@ -121,7 +55,125 @@ class Kit:
     def drc_deck(self):
         return self.klayout_path / "tech" / "drc" / "run_drc.py"
 
+    @property
+    def tech_file(self):
+        return self.klayout_path / TECH_FILE
+
+    @property
+    def layer_file(self):
+        return self.klayout_path / LAYER_FILE
+
+
+# the files are read on first use, so that alops --help runs without a kit
+@functools.cache
+def tech_params(path):
+    try:
+        table = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise KitError(f"kit file {path} cannot be read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"kit file {path} is not JSON ({error})") from None
+    params = table.get("techParams") if isinstance(table, dict) else None
+    if not isinstance(params, dict):
+        raise KitError(f"kit file {path} has no techParams table")
+    return params
+
+
+@functools.cache
+def layer_table(path):
+    try:
+        tree = ElementTree.parse(path)
+    except OSError as error:
+        raise KitError(f"kit file {path} cannot be read ({error.strerror})") from None
+    except ElementTree.ParseError as error:
+        raise KitError(f"kit file {path} is not a layer properties file ({error})") from None
+    table = {}
+    for entry in tree.getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name:
+            table[name.strip()] = (source or "").strip()
+    return table
+
+
+def rule(name):
+    """A design-rule value of the kit in um, as its tech file gives it."""
+    kit = Kit()
+    params = tech_params(kit.tech_file)
+    if name not in params:
+        raise KitError(f"kit file {kit.tech_file} has no techParams key {name!r}")
+    value = params[name]
+    if isinstance(value, str) and LENGTH.fullmatch(value.strip()):
+        value = float(value.strip().removesuffix("u"))
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"kit file {kit.tech_file}: techParams key {name!r} is {value!r}, not a length in um")
+    return float(value)
+
+
+def layer(name):
+    """GDS layer and datatype of a layer name; a bare name is its drawing purpose."""
+    kit = Kit()
+    key = name if "." in name else f"{name}.drawing"
+    source = layer_table(kit.layer_file).get(key)
+    if source is None:
+        raise KitError(f"kit file {kit.layer_file} has no layer {key!r}")
+    match = re.fullmatch(r"(\d+)/(\d+)", source)
+    if not match:
+        raise KitError(f"kit file {kit.layer_file}: layer {key!r} has source {source!r}, not LAYER/DATATYPE")
+    return int(match.group(1)), int(match.group(2))
+
+
+def grid():
+    return rule("grid")
+
 
 def on_grid(value):
-    steps = value / GRID
+    steps = value / grid()
     return abs(steps - round(steps)) < 1e-6
+
+
+def limits(device):
+    """Length and width per finger allowed by the device's PCell, in um."""
+    pcell = DEVICES[device]["pcell"]
+    return {key: rule(f"{pcell}_{key}") for key in ("minL", "maxL", "minW", "maxW")}
+
+
+def tap_height(device):
+    """Height of a row's tap: ptap1 at its minimum, and ntap1 no narrower than NBL_a,
+    because the ntap1 PCell draws nBuLay over its activ."""
+    if device == "nmos":
+        return rule("ptap1_minLW")
+    return max(rule("ntap1_minLW"), rule("NBL_a"))
+
+
+@functools.cache
+def _place(tech_file):
+    return {
+        "island_gap": 0.30,  # activ break between diffusion islands, above Act_b
+        "gate_pad": 0.45,    # activ edge to gate contact centre
+        "bus_width": 0.50,
+        "bus_pitch": 1.00,
+        "bus_first": 1.30,   # activ edge to the first bus centre
+        "tap_gap": 0.60,     # last bus edge to tap activ
+        "join_pitch": 1.00,  # metal3 join columns beyond the rows
+        "row_gap": 1.50,     # between rows, outside wells
+        "well_margin": 0.80,  # nwell beyond p+ activ and ntap
+        # metal1 of a one-cut via_stack and its gatpoly, as the PCell draws them
+        "via_pad": (rule("V1_a") + 2 * rule("V1_c1"), rule("V1_a") + 2 * rule("V1_c")),
+        "poly_pad": rule("Cnt_a") + 2 * rule("Cnt_d"),
+        # metal1 of a source or drain strip, as the PCell draws it
+        "strip": rule("Cnt_a") + 2 * rule("M1_c"),
+        "strip_overlap": 0.20,
+        # psd beyond the activ across the fingers, as pmosHV draws it
+        "psd_over_row": rule("pSD_i1"),
+        "tgo_over_row": 0.35,  # thick oxide beyond TGO_a at the row ends
+        "tap_via": 0.40,     # tap end to the via that joins a tap to metal2
+        "label_inset": 0.60,
+    }
+
+
+def place(name):
+    """A placement pitch of the generators in um: the project's own, or drawn as the PCells do."""
+    table = _place(Kit().tech_file)
+    if name not in table:
+        raise KeyError(f"no placement pitch {name!r}")
+    return table[name]

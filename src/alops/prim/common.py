@@ -86,11 +86,6 @@ def cell_name(value):
     return value
 
 
-def um(value):
-    """A PCell or netlist length: '10u', with no float noise."""
-    return f"{round(value, 4):g}u"
-
-
 def run_generator(script, params, outputs, out):
     """Run a KLayout generator in a scratch folder, then move its files into out.
 

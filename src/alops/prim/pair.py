@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from alops import kit
-from alops.prim import common
+from alops.prim import common, units
 from alops.prim.common import ParamError
+from alops.prim.units import nm
 
 KINDS = ("nmos", "pmos", "stacked")
 PATTERNS = ("ABBA", "ABAB")
@@ -30,22 +31,26 @@ class Pair:
     def __post_init__(self):
         self.kind = common.choice("kind", self.kind, KINDS)
         self.centroid = common.choice("centroid", self.centroid, PATTERNS)
-        self.w = common.number("w", self.w, f"W per finger {kit.WMIN:g} to {kit.WMAX:g} um")
-        lengths = ", ".join(f"{m['lmin']:g} to {m['lmax']:g} um for {name}" for name, m in kit.MODELS.items())
+        ranges = {device: kit.limits(device) for device in self.devices}
+        wmin = max(limit["minW"] for limit in ranges.values())
+        wmax = min(limit["maxW"] for limit in ranges.values())
+        self.w = common.number("w", self.w, f"W per finger {wmin:g} to {wmax:g} um")
+        lengths = ", ".join(f"{limit['minL']:g} to {limit['maxL']:g} um for {device}"
+                            for device, limit in ranges.items())
         self.l = common.number("l", self.l, f"L {lengths}")
         self.fingers = common.integer("fingers", self.fingers, f"an even number from 2 to {FINGERS_MAX}")
         self.dummies = common.integer("dummies", self.dummies, f"0 to {DUMMIES_MAX}")
         self.name = common.cell_name(self.name)
+        grid = kit.grid()
         self.out = common.out_dir(self.out)
 
-        if not kit.WMIN <= self.w <= kit.WMAX or not kit.on_grid(self.w):
-            raise ParamError("w", f"{self.w:g} um is outside {kit.WMIN:g} to {kit.WMAX:g} um "
-                                  f"per finger on the {kit.GRID:g} um grid")
-        for device in self.devices:
-            model = kit.MODELS[device]
-            if not model["lmin"] <= self.l <= model["lmax"] or not kit.on_grid(self.l):
-                raise ParamError("l", f"{self.l:g} um is outside {model['lmin']:g} to {model['lmax']:g} um "
-                                      f"for {device} on the {kit.GRID:g} um grid")
+        if not wmin <= self.w <= wmax or not kit.on_grid(self.w):
+            raise ParamError("w", f"{self.w:g} um is outside {wmin:g} to {wmax:g} um "
+                                  f"per finger on the {grid:g} um grid")
+        for device, limit in ranges.items():
+            if not limit["minL"] <= self.l <= limit["maxL"] or not kit.on_grid(self.l):
+                raise ParamError("l", f"{self.l:g} um is outside {limit['minL']:g} to {limit['maxL']:g} um "
+                                      f"for {device} on the {grid:g} um grid")
         if not 2 <= self.fingers <= FINGERS_MAX or self.fingers % 2:
             raise ParamError("fingers", f"{self.fingers} cannot hold the {self.centroid} pattern: "
                                         f"an even number from 2 to {FINGERS_MAX} per device")
@@ -79,16 +84,17 @@ class Pair:
         return {"GA": "GA", "GB": "GB", "DA": "DA", "DB": "DB", "S": "S", "rail": "B"}
 
     def row_length(self):
-        """Activ extent of one row in um: the islands of the pattern and the dummy islands."""
-        pitch = kit.RULES["Cnt.a"] + 2 * kit.RULES["Cnt.f"] + self.l
-        end = 2 * kit.RULES["Cnt.c"] + kit.RULES["Cnt.a"]
+        """Activ extent of one row in nm, as the generator places its islands: the pattern's
+        and the dummies'."""
+        pitch = nm(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")) + nm(self.l)
+        end = nm(2 * kit.rule("Cnt_c") + kit.rule("Cnt_a"))
         if self.centroid == "ABBA":
             islands = [2 * self.fingers]
         else:
             islands = [2] * (self.fingers // 2)
         if self.dummies:
             islands += [self.dummies, self.dummies]
-        gaps = (len(islands) - 1) * kit.PLACE["island_gap"]
+        gaps = (len(islands) - 1) * nm(kit.place("island_gap"))
         return sum(end + n * pitch for n in islands) + gaps
 
     def netlist(self):
@@ -96,11 +102,11 @@ class Pair:
                  f"(kind {self.kind}, w {self.w:g}, l {self.l:g}, fingers {self.fingers}, "
                  f"{self.centroid}, dummies {self.dummies})",
                  f".SUBCKT {self.name} {' '.join(self.ports)}"]
-        size = f"w={common.um(self.w)} l={common.um(self.l)} ng=1 m=1"
+        size = f"w={units.length_text(nm(self.w))} l={units.length_text(nm(self.l))} ng=1 m=1"
         length = self.row_length()
         taps = 0
         for device in self.devices:
-            model = kit.MODELS[device]["model"]
+            model = kit.DEVICES[device]["model"]
             letter = device[0].upper() if self.kind == "stacked" else ""
             nets = self.nets(device)
             bulk = "sub!" if device == "nmos" else "well"
@@ -111,13 +117,13 @@ class Pair:
             rail = nets["rail"]
             for dummy in range(1, 2 * self.dummies * self.rows + 1):
                 lines.append(f"M{letter}X{dummy} {rail} {rail} {rail} {bulk} {model} {size}")
-            tap = "ptap1" if device == "nmos" else "ntap1"
-            height = kit.RULES["tap.min"] if device == "nmos" else kit.RULES["ntap.w"]
-            area = length * height
-            perimeter = 2 * (length + height)
+            tap = kit.DEVICES[device]["tap"]
+            height = nm(kit.tap_height(device))
+            area = units.area_text(length * height)
+            perimeter = units.length_text(2 * (length + height))
             for _ in range(self.rows):
                 taps += 1
-                lines.append(f"R{taps} {rail} {bulk} {tap} A={area:.6g}p P={perimeter:.6g}u")
+                lines.append(f"R{taps} {rail} {bulk} {tap} A={area} P={perimeter}")
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
 
@@ -129,4 +135,7 @@ class Pair:
         return path
 
     def build(self):
-        return self.gds(), self.spice()
+        # the netlist is made first, so that a kit file it cannot read leaves no GDS behind
+        text = self.netlist()
+        gds = self.gds()
+        return gds, common.write_atomic(self.out / f"{self.name}.spice", text)

@@ -6,15 +6,12 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 from alops import kit  # noqa: E402
-
-
-def nm(value):
-    return int(round(value * 1000))
+from alops.prim.units import nm  # noqa: E402
 
 
 def snap(value):
     """Down to the kit's drawing grid, in nm."""
-    step = nm(kit.GRID)
+    step = nm(kit.grid())
     return value // step * step
 
 
@@ -30,11 +27,16 @@ class Canvas:
         self.layout.technology_name = kit.TECHNOLOGY
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*value) for key, value in kit.LAYERS.items()}
+        self.layers = {}
         self.cells = {}
 
+    def index(self, name):
+        if name not in self.layers:
+            self.layers[name] = self.layout.layer(*kit.layer(name))
+        return self.layers[name]
+
     def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layers[layer]).insert(
+        self.top.shapes(self.index(layer)).insert(
             db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def pcell(self, name, params, x, y, mirror=False):
@@ -55,7 +57,7 @@ class Canvas:
         return self.pcell("via_stack", params, x, y)
 
     def label(self, layer, text, x, y):
-        self.top.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(x, y)))
+        self.top.shapes(self.index(layer)).insert(db.Text(text, db.Trans(x, y)))
 
     def write(self, path):
         self.layout.write(str(path))

@@ -4,9 +4,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
 from draw import kit, nm, snap  # noqa: E402
+from alops.prim.units import length_text  # noqa: E402
 
-RULES = kit.RULES
-PLACE = kit.PLACE
+rule = kit.rule
+place = kit.place
 
 
 def pattern(centroid, fingers):
@@ -55,8 +56,8 @@ class Row:
         self.y0 = y0
         self.sign = -1 if mirror else 1
         self.mirror = mirror
-        self.pitch = nm(RULES["Cnt.a"] + 2 * RULES["Cnt.f"]) + self.l
-        self.end = nm(2 * RULES["Cnt.c"] + RULES["Cnt.a"])
+        self.pitch = nm(rule("Cnt_a") + 2 * rule("Cnt_f")) + self.l
+        self.end = nm(2 * rule("Cnt_c") + rule("Cnt_a"))
         self.islands = islands(sequence)
         self.buses = {}
         self.gates = []
@@ -67,15 +68,15 @@ class Row:
             for k, net in enumerate(island["strips"]):
                 self.strips.append((x + self.end // 2 + k * self.pitch, net))
             for k, label in enumerate(island["gates"]):
-                self.gates.append((x + self.end - nm(RULES["Cnt.c"]) + nm(RULES["Cnt.f"])
+                self.gates.append((x + self.end - nm(rule("Cnt_c")) + nm(rule("Cnt_f"))
                                    + k * self.pitch, label))
-            x += self.end + len(island["gates"]) * self.pitch + nm(PLACE["island_gap"])
-        self.length = x - nm(PLACE["island_gap"])
-        tap_top = self.bus_y("DB") - nm(PLACE["bus_width"]) // 2 - nm(PLACE["tap_gap"])
+            x += self.end + len(island["gates"]) * self.pitch + nm(place("island_gap"))
+        self.length = x - nm(place("island_gap"))
+        tap_top = self.bus_y("DB") - nm(place("bus_width")) // 2 - nm(place("tap_gap"))
         self.tap = (tap_top - self.tap_height(), tap_top)
 
     def tap_height(self):
-        return nm(RULES["tap.min"] if self.device == "nmos" else RULES["ntap.w"])
+        return nm(kit.tap_height(self.device))
 
     def y(self, local):
         return self.y0 + self.sign * local
@@ -88,24 +89,24 @@ class Row:
 
     def bus_y(self, net):
         gate_side = {"GA": 0, "GB": 1}
-        first, pitch = nm(PLACE["bus_first"]), nm(PLACE["bus_pitch"])
+        first, pitch = nm(place("bus_first")), nm(place("bus_pitch"))
         if net in gate_side:
             return self.w + first + gate_side[net] * pitch
         return -(first + {"S": 0, "DA": 1, "DB": 2}[net] * pitch)
 
     def draw(self):
-        pcell = kit.MODELS[self.device]["pcell"]
-        half_pad = nm(PLACE["via_pad"][0]) // 2
-        half_height = nm(PLACE["via_pad"][1]) // 2
-        poly = nm(PLACE["poly_pad"]) // 2
-        strip = nm(PLACE["strip"]) // 2
-        overlap = nm(PLACE["strip_overlap"])
+        pcell = kit.DEVICES[self.device]["pcell"]
+        half_pad = nm(place("via_pad")[0]) // 2
+        half_height = nm(place("via_pad")[1]) // 2
+        poly = nm(place("poly_pad")) // 2
+        strip = nm(place("strip")) // 2
+        overlap = nm(place("strip_overlap"))
         for island in self.islands:
             count = len(island["gates"])
-            params = {"w": f"{self.w * count / 1000:g}u", "l": f"{self.l / 1000:g}u", "ng": str(count)}
+            params = {"w": length_text(self.w * count), "l": length_text(self.l), "ng": str(count)}
             self.canvas.pcell(pcell, params, island["x"], self.y0, self.mirror)
 
-        pad = nm(PLACE["gate_pad"])
+        pad = nm(place("gate_pad"))
         for x, label in self.gates:
             centre = x + snap(self.l // 2)
             if label == "X":
@@ -137,23 +138,23 @@ class Row:
             right = left + len(island["gates"]) * self.pitch
             self.box("Metal1", left - half_pad, -pad - half_pad, right + half_pad, -pad + half_pad)
 
-        tap = "ptap1" if self.device == "nmos" else "ntap1"
-        size = {"w": f"{self.length / 1000:g}u", "l": f"{self.tap_height() / 1000:g}u"}
+        tap = kit.DEVICES[self.device]["tap"]
+        size = {"w": length_text(self.length), "l": length_text(self.tap_height())}
         origin = self.y(self.tap[1]) if self.mirror else self.y(self.tap[0])
         self.canvas.pcell(tap, size, 0, origin)
 
         # implant, thick oxide and well over the whole row
-        margin = nm(RULES["TGO.c"]) + pad + poly
-        ends = nm(RULES["TGO.a"]) + nm(PLACE["tgo_over_row"])
+        margin = nm(rule("TGO_c")) + pad + poly
+        ends = nm(rule("TGO_a")) + nm(place("tgo_over_row"))
         self.box("ThickGateOx", -ends, -margin, self.length + ends, self.w + margin)
         if self.device == "pmos":
-            over = nm(PLACE["psd_over_row"])
-            self.box("pSD", -nm(RULES["pSD.c"]), -over, self.length + nm(RULES["pSD.c"]), self.w + over)
+            over = nm(place("psd_over_row"))
+            self.box("pSD", -nm(rule("pSD_c")), -over, self.length + nm(rule("pSD_c")), self.w + over)
 
     def extent(self):
         """Lowest and highest y of the row, tap and well included, in the top cell."""
-        well = nm(PLACE["well_margin"]) if self.device == "pmos" else 0
-        top = self.w + nm(PLACE["bus_first"]) + nm(PLACE["bus_pitch"]) + nm(PLACE["bus_width"]) // 2 + well
+        well = nm(place("well_margin")) if self.device == "pmos" else 0
+        top = self.w + nm(place("bus_first")) + nm(place("bus_pitch")) + nm(place("bus_width")) // 2 + well
         bottom = self.tap[0] - well
         return sorted((self.y(bottom), self.y(top)))
 
@@ -176,7 +177,7 @@ def build(params, out):
             sequence = ["X"] * params["dummies"] + sequence + ["X"] * params["dummies"]
             # place the row so that its lowest shape sits one row gap above the last
             low, _ = Row(canvas, device, sequence, nets, params["w"], params["l"], 0, mirror).extent()
-            start = y - low if not rows else y + nm(PLACE["row_gap"]) - low
+            start = y - low if not rows else y + nm(place("row_gap")) - low
             row = Row(canvas, device, sequence, nets, params["w"], params["l"], start, mirror)
             row.draw()
             rows.append(row)
@@ -189,8 +190,8 @@ def build(params, out):
 
 def wells(canvas, rows):
     """One NWell over every PMOS row, so that the netlist's single well net holds."""
-    margin = nm(PLACE["well_margin"])
-    reach = nm(PLACE["gate_pad"]) + nm(PLACE["poly_pad"]) // 2
+    margin = nm(place("well_margin"))
+    reach = nm(place("gate_pad")) + nm(place("poly_pad")) // 2
     spans = []
     for row in rows:
         if row.device == "pmos":
@@ -202,9 +203,9 @@ def wells(canvas, rows):
 
 def join(canvas, rows):
     """Label each net once and join its buses and taps across rows in Metal3 at the right."""
-    half = nm(PLACE["bus_width"]) // 2
-    pad = nm(PLACE["via_pad"][0]) // 2
-    tap_via = nm(PLACE["tap_via"])
+    half = nm(place("bus_width")) // 2
+    pad = nm(place("via_pad")[0]) // 2
+    tap_via = nm(place("tap_via"))
     right = max(row.length for row in rows)
     pieces = {}
     for row in rows:
@@ -213,13 +214,13 @@ def join(canvas, rows):
         tap_y = row.y((row.tap[0] + row.tap[1]) // 2)
         pieces.setdefault(row.nets["rail"], []).append((row, tap_y, None, None))
 
-    column = right + nm(PLACE["join_pitch"])
+    column = right + nm(place("join_pitch"))
     for net, found in pieces.items():
         joined = len(found) > 1
         for index, (row, y, x0, x1) in enumerate(found):
             if x0 is None:
                 if index == 0:
-                    canvas.label("Metal1.text", net, nm(PLACE["label_inset"]), y)
+                    canvas.label("Metal1.text", net, nm(place("label_inset")), y)
                 if joined:
                     canvas.via("Metal1", "Metal2", row.length - tap_via, y)
                     canvas.box("Metal2", row.length - tap_via - pad, y - half, column + half, y + half)
@@ -233,7 +234,7 @@ def join(canvas, rows):
             for y in ys:
                 canvas.via("Metal2", "Metal3", column, y)
             canvas.box("Metal3", column - half, min(ys) - half, column + half, max(ys) + half)
-            column += nm(PLACE["join_pitch"])
+            column += nm(place("join_pitch"))
 
 
 build(draw.load(params), out)  # noqa: F821  (params and out come from klayout -rd)
