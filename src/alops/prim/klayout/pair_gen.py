@@ -141,7 +141,16 @@ class Row:
         tap = kit.DEVICES[self.device]["tap"]
         size = {"w": length_text(self.length), "l": length_text(self.tap_height())}
         origin = self.y(self.tap[1]) if self.mirror else self.y(self.tap[0])
-        self.canvas.pcell(tap, size, 0, origin)
+        cell = self.canvas.pcell(tap, size, 0, origin)
+
+        # bridge the slit of up to 10 nm between an end rail strip and the tap metal, which
+        # fails M1.b and comes from the tap PCell centring its contacts
+        metal = cell.bbox_per_layer(self.canvas.index("Metal1")).moved(0, origin)
+        for x, net in self.strips:
+            if net == "rail" and x + strip < metal.left:
+                self.canvas.box("Metal1", x - strip, metal.bottom, metal.left, metal.top)
+            if net == "rail" and x - strip > metal.right:
+                self.canvas.box("Metal1", metal.right, metal.bottom, x + strip, metal.top)
 
         # implant, thick oxide and well over the whole row
         margin = nm(rule("TGO_c")) + pad + poly
