@@ -1,8 +1,11 @@
 PYTHON ?= python3
 VENV := .venv
 ALOPS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m alops
+EXAMPLES := design/prim/examples.toml
+PRIMS ?= build/prim
+KITLVS_JOBS ?= 2
 
-.PHONY: build signoff test venv
+.PHONY: build check-prims kitlvs signoff test venv
 
 venv: $(VENV)/.done
 
@@ -13,7 +16,15 @@ $(VENV)/.done: pyproject.toml
 	@touch $@
 
 build: venv
-	@$(ALOPS) build prims > /dev/null
+	@$(ALOPS) build prims --examples $(EXAMPLES) --out $(PRIMS) > /dev/null
+
+# redraws every example from src before judging it, so that a patched generator is what
+# gets checked, never a GDS left from an earlier build
+check-prims: venv
+	@$(ALOPS) build prims --examples $(EXAMPLES) --out $(PRIMS) --check
+
+kitlvs: build
+	@$(ALOPS) kitlvs --examples $(EXAMPLES) --out $(PRIMS) --runs build/kitlvs --jobs $(KITLVS_JOBS) --pending signoff/pending
 
 signoff: build
 	signoff run signoff/rxchain.toml

@@ -73,8 +73,11 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - ``make check-prims`` rebuilds every example from src with silent recipes and names an item
        only on failure, a test keeps the clean output free of those words, and a ring-gap patch
        comes with the Ring generator.
-     - Not built yet. The faults pair_abba_to_aabb and ring_gap and the test of the clean output
-       will cover it.
+     - The AABB half is built. The fault pair_abba_to_aabb (signoff's faults check, which runs
+       ``make check-prims`` on the patched copy and expects ``centroid``) and the test
+       test_check_prims_output_names_no_item in tests/test_selfcheck.py, which runs
+       ``make check-prims`` and holds its output to one pass line a cell with no item word. The
+       ring-gap half is not built yet: the fault ring_gap comes with the Ring generator.
    * - DR8
      - medium
      - A patch on sizes.toml stops applying after the next ``alops size``, and a 1:5 mirror has no

@@ -44,7 +44,8 @@ def built(tmp_path_factory, alops):
         out = tmp_path_factory.mktemp(name)
         run = alops("prim", "pair", *args, "--out", out)
         assert run.returncode == 0, run.stderr
-        assert run.stdout.split() == [str(out / f"{name}.gds"), str(out / f"{name}.spice")]
+        assert run.stdout.splitlines() == [str(out / f"{name}.gds"), str(out / f"{name}.spice"),
+                                           f"{name}: self-check passed"]
         folders[name] = out
     return folders
 

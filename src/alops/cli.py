@@ -5,8 +5,9 @@ from pathlib import Path
 import click
 
 from alops import kit
+from alops.prim import common, kitlvs, selfcheck
 from alops.prim.common import BuildError, ParamError
-from alops.prim.pair import Pair
+from alops.prim.pair import PLANS, Pair, recorded_dummies
 
 EXAMPLES = Path("design/prim/examples.toml")
 PRIMITIVES = {"pair": Pair}
@@ -17,14 +18,34 @@ def fail(message, status=2):
     sys.exit(status)
 
 
-def build(primitive):
+def build(primitive, quiet=False):
     try:
         paths = primitive.build()
     except (BuildError, kit.KitError, OSError) as error:
         click.echo(f"alops: {error}", err=True)
         sys.exit(1)
-    for path in paths:
-        click.echo(str(path))
+    if not quiet:
+        for path in paths:
+            click.echo(str(path))
+
+
+def report(result, cell=None, verbose=False):
+    """Print a self-check; True when it passed."""
+    for line in result.lines(cell):
+        click.echo(line)
+    if verbose:
+        for item in result.items:
+            figure = "" if item.figure is None else f" {item.figure:g}"
+            click.echo(f"  {item.name}: {'pass' if item.ok else 'fail'}{figure}")
+    return result.ok
+
+
+def self_check(primitive):
+    try:
+        return report(primitive.check(), primitive.name)
+    except (BuildError, kit.KitError, OSError) as error:
+        click.echo(f"alops: {error}", err=True)
+        sys.exit(1)
 
 
 @click.group()
@@ -56,6 +77,38 @@ def pair(kind, w, l, fingers, centroid, dummies, name, out):
     except kit.KitError as error:
         fail(error, status=1)
     build(primitive)
+    if not self_check(primitive):
+        sys.exit(1)
+
+
+@main.command()
+@click.argument("layouts", nargs=-1, required=True)
+@click.option("--dummies", default=None, help="dummy fingers asked at each row end "
+                                             "(default: as the netlist beside each GDS records)")
+@click.option("-v", "--verbose", is_flag=True, help="print every item with its figure")
+def check(layouts, dummies, verbose):
+    """Self-check GDS files already written: gate centroids, dummies and contacts."""
+    if dummies is not None:
+        try:
+            dummies = common.integer("dummies", dummies, "a whole number from 0")
+        except ParamError as error:
+            fail(f"--{error}")
+        if dummies < 0:
+            fail(f"--dummies: {dummies} is below 0")
+    plans = [PLANS["stacked"], PLANS["nmos"]]
+    passed = True
+    for layout in layouts:
+        try:
+            selfcheck.present(layout)
+            requested = recorded_dummies(layout) if dummies is None else dummies
+            result = selfcheck.check(layout, plans, requested)
+        except selfcheck.InputError as error:
+            result = selfcheck.Report(Path(layout), [selfcheck.Item("input", False, None, str(error))])
+        except kit.KitError as error:
+            fail(error, status=1)
+        passed = report(result, verbose=verbose) and passed
+    if not passed:
+        sys.exit(1)
 
 
 @main.group(name="build")
@@ -66,7 +119,9 @@ def build_group():
 @build_group.command(name="prims")
 @click.option("--examples", default=str(EXAMPLES), show_default=True, help="the example cells file")
 @click.option("--out", default="build/prim", show_default=True)
-def build_prims(examples, out):
+@click.option("--check", "checked", is_flag=True, help="self-check each cell after drawing it, "
+                                                      "printing one line a cell")
+def build_prims(examples, out, checked):
     """Every example cell of the primitives."""
     try:
         table = tomllib.loads(Path(examples).read_text())
@@ -86,8 +141,43 @@ def build_prims(examples, out):
             fail(error, status=1)
         except TypeError as error:
             fail(f"--examples: {name}: {error}")
+    passed = True
     for cell in cells:
-        build(cell)
+        build(cell, quiet=checked)
+        if checked:
+            passed = self_check(cell) and passed
+    if not passed:
+        sys.exit(1)
+
+
+def example_names(examples):
+    try:
+        return list(tomllib.loads(Path(examples).read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"--examples: {examples} cannot be read ({error})")
+
+
+@main.command(name="kitlvs")
+@click.option("--examples", default=str(EXAMPLES), show_default=True, help="the example cells file")
+@click.option("--out", default="build/prim", show_default=True, help="folder of the drawn cells")
+@click.option("--runs", default="build/kitlvs", show_default=True, help="one run folder a cell below it")
+@click.option("--jobs", default="2", show_default=True, help="decks run at once")
+@click.option("--pending", default="signoff/pending", show_default=True,
+              help="the open items, whose alops:kitlvs:CELL rows name cells the deck does not pass yet")
+def kit_lvs(examples, out, runs, jobs, pending):
+    """The kit's own KLayout LVS deck on every example cell, against its netlist."""
+    try:
+        jobs = common.integer("jobs", jobs, "a whole number from 1")
+        if jobs < 1:
+            raise ParamError("jobs", f"{jobs} is below 1")
+    except ParamError as error:
+        fail(f"--{error}")
+    names = example_names(examples)
+    try:
+        status = kitlvs.run_all(names, out, runs, pending, jobs=jobs, echo=click.echo)
+    except (kitlvs.PendingError, ValueError) as error:
+        fail(error)
+    sys.exit(status)
 
 
 if __name__ == "__main__":

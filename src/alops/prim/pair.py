@@ -1,8 +1,9 @@
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from alops import kit
-from alops.prim import common, units
+from alops.prim import common, selfcheck, units
 from alops.prim.common import ParamError
 from alops.prim.units import nm
 
@@ -12,6 +13,15 @@ PORTS = {
     "nmos": ["GA", "GB", "DA", "DB", "S", "B"],
     "pmos": ["GA", "GB", "DA", "DB", "S", "B"],
     "stacked": ["GNA", "GNB", "GPA", "GPB", "DA", "DB", "SN", "SP", "VSS", "VDD"],
+}
+# the self-check's view of each kind: the gate pairs that share a centroid and the rail of
+# the dummies in an NMOS and a PMOS row
+SINGLE = selfcheck.Plan("pair", PORTS["nmos"], [("GA", "GB")], {"nmos": "B", "pmos": "B"})
+PLANS = {
+    "nmos": SINGLE,
+    "pmos": SINGLE,
+    "stacked": selfcheck.Plan("stacked", PORTS["stacked"], [("GNA", "GNB"), ("GPA", "GPB")],
+                              {"nmos": "VSS", "pmos": "VDD"}),
 }
 FINGERS_MAX = 50
 DUMMIES_MAX = 10
@@ -27,6 +37,7 @@ class Pair:
     dummies: int = 1
     name: str = "pair"
     out: Path = field(default=Path("build/prim"))
+    drawn: bool = field(default=False, init=False, repr=False, compare=False)
 
     def __post_init__(self):
         self.kind = common.choice("kind", self.kind, KINDS)
@@ -132,10 +143,31 @@ class Pair:
 
     def gds(self):
         path, = common.run_generator("pair_gen.py", self.params, [f"{self.name}.gds"], self.out)
+        self.drawn = True
         return path
+
+    def check(self):
+        """The self-check of this pair's GDS, drawn first unless this object has drawn it."""
+        if not self.drawn:
+            self.gds()
+        return selfcheck.check(self.out / f"{self.name}.gds", [PLANS[self.kind]], self.dummies)
 
     def build(self):
         # the netlist is made first, so that a kit file it cannot read leaves no GDS behind
         text = self.netlist()
         gds = self.gds()
         return gds, common.write_atomic(self.out / f"{self.name}.spice", text)
+
+
+def recorded_dummies(gds):
+    """The dummies asked for when a GDS was drawn, from the first line of the netlist beside it."""
+    netlist = Path(gds).with_suffix(".spice")
+    try:
+        first = netlist.read_text().split("\n", 1)[0]
+    except OSError:
+        raise selfcheck.InputError(f"no netlist {netlist} beside the GDS to read its dummies from; "
+                                   f"give --dummies") from None
+    found = re.search(r"\bdummies (\d+)\)", first)
+    if not found:
+        raise selfcheck.InputError(f"the first line of {netlist} records no dummies; give --dummies")
+    return int(found.group(1))

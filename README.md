@@ -13,6 +13,8 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 |---|---|
 | `make signoff` | sets up the venv in `.venv`, rebuilds every cell from source and runs `signoff run signoff/rxchain.toml` |
 | `make test` | sets up the venv and runs the tests |
+| `make check-prims` | redraws every example cell from source and self-checks it, one line a cell |
+| `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
@@ -44,4 +46,31 @@ writes `build/prim/pair.gds` and `build/prim/pair.spice` (or under `--out DIR`).
 | stacked | GNA GNB GPA GPB DA DB SN SP VSS VDD |
 
 A bad parameter stops with one line that names it and its range, exit status 2, and
-nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`.
+nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`,
+and `signoff/rxchain.toml` lists the same cells.
+
+## Self-check
+
+Extraction gives resistance and capacitance only, so a pair whose A and B gates no longer
+share a centroid still passes LVS and simulates as well as a matched one. The self-check
+reads the written GDS, finds the nets of the layout's own shapes with KLayout's
+LayoutToNetlist, assigns each gate (GatPoly over Activ) to a port by the top cell's labels and
+judges three items.
+
+| item | passes when | failure prints |
+|---|---|---|
+| centroid | the area centroids of the A and B gates lie within 5 nm of each other in x and in y, for the NMOS and the PMOS pair of a stacked pair each | `centroid off by N nm`, the larger distance |
+| dummies | each row end carries the requested dummy gates, with gate, source and drain on the row's rail (B, or VSS and VDD of a stacked pair) | `dummy missing` and the end |
+| contacts | the source, drain and tap contacts of each diffusion lie on one pitch (within one 0.005 um grid step) and no two are closer than the kit's Cnt_b, or Cnt_b1 in arrays of more than four rows and columns | `contact pitch` and the place |
+
+`alops prim pair` checks the cell after writing it and exits with status 1 when the check
+fails. `alops check FILE.gds ...` checks cells already written, reading the requested dummies
+from the netlist beside each GDS unless `--dummies N` is given, and `-v` prints each item with
+its figure. From Python, `Pair(...).check()` returns a report with `ok`, `items` and `lines()`.
+A missing, empty or unreadable GDS, one without the port labels, or a top cell without gates
+fails with one line and is never a pass.
+
+The kit's LVS deck exits 0 on a mismatch too, so `make kitlvs` judges each run by the deck's
+own output, which must report that the netlists match with a summary status of PASS. A cell
+that fails stays open as a row `alops:kitlvs:CELL` in `signoff/pending`, and `make kitlvs`
+exits non-zero for a failing cell without such a row and for a row whose cell passes.
