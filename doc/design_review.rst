@@ -50,8 +50,12 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        extracts both as one net, and LVS fails on the ring example.
      - A psub ring takes over the enclosed cell's substrate port and an nwell ring its well port,
        and a pair draws no substrate port it does not tap.
-     - Partly built. The Pair draws only the port it taps (B on the tap of nmos and pmos, VSS and
-       VDD on the taps of stacked). The Ring is not built yet, and LVS of its example will cover it.
+     - The Pair draws only the port it taps (B on the tap of nmos and pmos, VSS and VDD on the
+       taps of stacked). The Ring keeps the enclosed ports, joins its metal to the port it takes
+       over and writes that port as the substrate (psub) or as one more tap of the well (nwell).
+       Signoff's lvs of the examples ring_stacked and ring_pmos, ``make kitlvs`` on both, and
+       test_psub_ring_takes_over_the_substrate_port and
+       test_nwell_ring_is_one_more_tap_of_the_well in tests/test_ring.py.
    * - DR5
      - medium
      - ngspice gives a sourcing supply's current as negative, so a lone maximum passes on the sign,
@@ -73,11 +77,11 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - ``make check-prims`` rebuilds every example from src with silent recipes and names an item
        only on failure, a test keeps the clean output free of those words, and a ring-gap patch
        comes with the Ring generator.
-     - The AABB half is built. The fault pair_abba_to_aabb (signoff's faults check, which runs
-       ``make check-prims`` on the patched copy and expects ``centroid``) and the test
-       test_check_prims_output_names_no_item in tests/test_selfcheck.py, which runs
-       ``make check-prims`` and holds its output to one pass line a cell with no item word. The
-       ring-gap half is not built yet: the fault ring_gap comes with the Ring generator.
+     - The faults pair_abba_to_aabb and ring_gap (signoff's faults check, which runs
+       ``make check-prims`` on each patched copy and expects ``centroid`` and ``ring open``), the
+       test test_check_prims_output_names_no_item in tests/test_selfcheck.py, which runs
+       ``make check-prims`` and holds its output to one pass line a cell with no item word, and
+       test_patched_ring_generator_opens_the_ring in tests/test_ring.py.
    * - DR8
      - medium
      - A patch on sizes.toml stops applying after the next ``alops size``, and a 1:5 mirror has no

@@ -112,6 +112,30 @@ def test_contacts_report_the_closest(tmp_path, pitches):
     assert failed(report)["contacts"].startswith("contact pitch: 170 nm")
 
 
+@pytest.mark.parametrize("block, ok", [
+    ((5, 5, 340, 340), False),  # a 5 by 5 array 180 nm apart both ways
+    ((4, 5, 340, 340), True),   # four columns make no large array
+    ((5, 4, 340, 340), True),
+    ((5, 5, 360, 340), True),   # Cnt_b1 is kept in one direction
+    ((5, 5, 340, 360), True),
+])
+def test_large_contact_array_rule(tmp_path, block, ok):
+    report = judged(tmp_path, block=block)
+    assert report.ok is ok, report.lines()
+    if not ok:
+        assert "under Cnt_b1 200 nm" in failed(report)["contacts"]
+
+
+@pytest.mark.parametrize("pitch, distance, rule", [
+    (335, 190, "Cnt_b1 200 nm"),  # 10 nm under Cnt_b1 in the array beats 5 nm under Cnt_b
+    (325, 165, "Cnt_b 180 nm"),   # 15 nm under Cnt_b beats 10 nm under Cnt_b1
+])
+def test_contacts_report_the_pair_furthest_under_its_rule(tmp_path, pitch, distance, rule):
+    message = failed(judged(tmp_path, pitch=pitch, block=(5, 5, 350, 350)))["contacts"]
+    assert message.startswith(f"contact pitch: {distance} nm between contacts")
+    assert message.endswith(f"under {rule}")
+
+
 @pytest.mark.parametrize("gap, ok", [(350, True), (351, False)])
 def test_contacts_on_one_pitch(tmp_path, gap, ok):
     report = judged(tmp_path, odd=(1, 0, gap))

@@ -1,3 +1,4 @@
+from alops.prim.mirror import Mirror
 from alops.prim.pair import Pair
 
-__all__ = ["Pair"]
+__all__ = ["Mirror", "Pair"]

@@ -7,10 +7,12 @@ import click
 from alops import kit
 from alops.prim import common, kitlvs, selfcheck
 from alops.prim.common import BuildError, ParamError
+from alops.prim.mirror import PLANS as MIRROR_PLANS, Mirror
 from alops.prim.pair import PLANS, Pair, recorded_dummies
+from alops.prim.ring import Ring, recorded_ring
 
 EXAMPLES = Path("design/prim/examples.toml")
-PRIMITIVES = {"pair": Pair}
+PRIMITIVES = {"pair": Pair, "mirror": Mirror, "ring": Ring}
 
 
 def fail(message, status=2):
@@ -40,11 +42,29 @@ def report(result, cell=None, verbose=False):
     return result.ok
 
 
+def all_plans():
+    return [PLANS["stacked"], PLANS["nmos"], *MIRROR_PLANS]
+
+
 def self_check(primitive):
     try:
-        return report(primitive.check(), primitive.name)
+        result = primitive.check(all_plans()) if isinstance(primitive, Ring) else primitive.check()
+        return report(result, primitive.name)
     except (BuildError, kit.KitError, OSError) as error:
         click.echo(f"alops: {error}", err=True)
+        sys.exit(1)
+
+
+def draw_and_check(make):
+    """Make a primitive from its options, write it and self-check it."""
+    try:
+        primitive = make()
+    except ParamError as error:
+        fail(f"--{error}")
+    except kit.KitError as error:
+        fail(error, status=1)
+    build(primitive)
+    if not self_check(primitive):
         sys.exit(1)
 
 
@@ -69,16 +89,33 @@ def prim():
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
 def pair(kind, w, l, fingers, centroid, dummies, name, out):
     """A matched pair of HV transistors in a common-centroid row."""
-    try:
-        primitive = Pair(kind=kind, w=w, l=l, fingers=fingers, centroid=centroid, dummies=dummies,
-                         name=name, out=out)
-    except ParamError as error:
-        fail(f"--{error}")
-    except kit.KitError as error:
-        fail(error, status=1)
-    build(primitive)
-    if not self_check(primitive):
-        sys.exit(1)
+    draw_and_check(lambda: Pair(kind=kind, w=w, l=l, fingers=fingers, centroid=centroid, dummies=dummies,
+                                name=name, out=out))
+
+
+@prim.command()
+@click.option("--ratio", default="1:2", show_default=True,
+              help="unit counts, the reference first, such as 1:4 or 1:4:2")
+@click.option("--kind", default="nmos", show_default=True, help="nmos or pmos")
+@click.option("--w", default="2", show_default=True, help="W of a unit in um")
+@click.option("--l", default="1", show_default=True, help="L of a unit in um")
+@click.option("--dummies", default="1", show_default=True, help="dummy fingers at each row end")
+@click.option("--name", default="mirror", show_default=True, help="cell name and file stem")
+@click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
+def mirror(ratio, kind, w, l, dummies, name, out):
+    """A current mirror of HV transistors in one common-centroid row."""
+    draw_and_check(lambda: Mirror(ratio=ratio, kind=kind, w=w, l=l, dummies=dummies, name=name, out=out))
+
+
+@prim.command()
+@click.option("--type", "ring_type", default="psub", show_default=True,
+              help="psub (a ptap ring) or nwell (an ntap ring in NWell)")
+@click.option("--around", required=True, help="the GDS to enclose, with its netlist beside it")
+@click.option("--name", default="ring", show_default=True, help="cell name and file stem")
+@click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
+def ring(ring_type, around, name, out):
+    """A guard ring around a cell already drawn, taking over its substrate or well port."""
+    draw_and_check(lambda: Ring(type=ring_type, around=around, name=name, out=out))
 
 
 @main.command()
@@ -95,13 +132,13 @@ def check(layouts, dummies, verbose):
             fail(f"--{error}")
         if dummies < 0:
             fail(f"--dummies: {dummies} is below 0")
-    plans = [PLANS["stacked"], PLANS["nmos"]]
+    plans = all_plans()
     passed = True
     for layout in layouts:
         try:
             selfcheck.present(layout)
             requested = recorded_dummies(layout) if dummies is None else dummies
-            result = selfcheck.check(layout, plans, requested)
+            result = selfcheck.check(layout, plans, requested, ring=recorded_ring(layout))
         except selfcheck.InputError as error:
             result = selfcheck.Report(Path(layout), [selfcheck.Item("input", False, None, str(error))])
         except kit.KitError as error:
@@ -133,6 +170,13 @@ def build_prims(examples, out, checked):
         kind = params.pop("primitive", None)
         if kind not in PRIMITIVES:
             fail(f"--examples: {name} names no known primitive ({', '.join(PRIMITIVES)})")
+        if kind == "ring":
+            # a ring goes around an example cell of the table above it
+            drawn = {cell.name: cell for cell in cells}
+            if params.get("around") not in drawn:
+                fail(f"--examples: {name}: around must name an example cell above it, "
+                     f"not {params.get('around')!r}")
+            params["around"] = drawn[params["around"]]
         try:
             cells.append(PRIMITIVES[kind](name=name, out=out, **params))
         except ParamError as error:

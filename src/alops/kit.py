@@ -168,6 +168,9 @@ def _place(tech_file):
         "tgo_over_row": 0.35,  # thick oxide beyond TGO_a at the row ends
         "tap_via": 0.40,     # tap end to the via that joins a tap to metal2
         "label_inset": 0.60,
+        # guard ring: clear of every shape of the enclosed cell, above NW_c1, NW_d1 and TGO_e
+        "ring_gap": 1.00,
+        "strap_width": 0.50,  # metal1 from a ring to the port it takes over
     }
 
 

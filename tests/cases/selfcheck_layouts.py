@@ -49,10 +49,13 @@ def bus_y(net):
     return W + 1000 + BUSES.index(net) * 600
 
 
-def draw(path, islands=None, shift=None, pitch=345, odd=None, labels=True, gates=True):
+def draw(path, islands=None, shift=None, pitch=345, odd=None, labels=True, gates=True, ring=None,
+         block=None):
     """islands: (gate labels, strip nets) left to right; shift: x offset in nm of the gates of
     a label; pitch: contact pitch down each strip, or a list of one pitch an island; odd:
-    (strip index, gap index, pitch) for one gap that differs."""
+    (strip index, gap index, pitch) for one gap that differs; ring: the arguments of
+    draw_ring, for a guard ring around it all; block: (columns, rows, x pitch, y pitch) of a
+    contact array on a diffusion of its own below the tap."""
     islands = CASES["abba"] if islands is None else islands
     shift = shift or {}
     drawing = Drawing()
@@ -97,12 +100,71 @@ def draw(path, islands=None, shift=None, pitch=345, odd=None, labels=True, gates
     drawing.box("Via1", -695, bus_y("B") - 95, -505, bus_y("B") + 95)
     spans.setdefault("B", []).append(-600)
 
+    if block is not None:
+        columns, rows, step_x, step_y = block
+        top = -3000
+        drawing.box("Activ", 0, top - 160 - (rows - 1) * step_y - 140, 160 + (columns - 1) * step_x + 140, top)
+        for i in range(columns):
+            for j in range(rows):
+                drawing.contact(150 + i * step_x, top - 150 - j * step_y)
+
+    if ring is not None:
+        draw_ring(drawing, **ring)
+
     for net, xs in spans.items():
         drawing.box("Metal2", min(xs) - 150, bus_y(net) - 150, max(xs) + 150, bus_y(net) + 150)
         if labels:
             drawing.label(net, min(xs), bus_y(net))
     drawing.write(path)
     return path
+
+
+def draw_ring(drawing, gap=None, bare=None, row=None):
+    """A ptap ring 780 nm wide, 1000 nm clear of the cell, its contacts on a 340 nm lattice.
+
+    gap: (side, layers) leaves one contact pitch of the side's middle without those layers
+    (diffusion, metal or both); bare: a side without contacts; row: a side without its
+    inner row of contacts.
+    """
+    width, step, first = 780, 340, 220
+    core = drawing.top.bbox()
+    left, bottom = core.left - 1000 - width, core.bottom - 1000 - width
+    count_x = (core.width() + 2000 + 2 * width - 2 * first) // step + 2
+    count_y = (core.height() + 2000 + 2 * width - 2 * first) // step + 2
+    right, top = left + 2 * first + (count_x - 1) * step, bottom + 2 * first + (count_y - 1) * step
+    outer = db.Box(left, bottom, right, top)
+    inner = outer.enlarged(-width, -width)
+    sides = {
+        "bottom": db.Box(left, bottom, right, inner.bottom),
+        "top": db.Box(left, inner.top, right, top),
+        "left": db.Box(left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, right, inner.top),
+    }
+    middle = bottom + first + (count_y // 2) * step
+    hole = None
+    if gap:
+        side, layers = gap
+        x0 = sides[side].left
+        hole = db.Box(x0, middle - step // 2, x0 + width, middle + step // 2)
+    for layer in ("Activ", "Metal1"):
+        what = "diffusion" if layer == "Activ" else "metal"
+        for box in sides.values():
+            region = db.Region(box)
+            if hole and gap[1] in (what, "both"):
+                region -= db.Region(hole)
+            for piece in region.each():
+                drawing.box(layer, *[getattr(piece.bbox(), key) for key in ("left", "bottom", "right", "top")])
+    for i in range(count_x):
+        for j in range(count_y):
+            x, y = left + first + i * step, bottom + first + j * step
+            contact = db.Box(x - 80, y - 80, x + 80, y + 80)
+            if inner.overlaps(contact) or (hole and hole.overlaps(contact) and gap[1] != "metal"):
+                continue
+            if bare and sides[bare].overlaps(contact):
+                continue
+            if row == "top" and j == count_y - 2 or row == "left" and i == 1 and sides["left"].overlaps(contact):
+                continue
+            drawing.contact(x, y)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ from pathlib import Path
 from alops import kit
 from alops.prim import common, selfcheck, units
 from alops.prim.common import ParamError
+from alops.prim.drawn import Drawn
 from alops.prim.units import nm
 
 KINDS = ("nmos", "pmos", "stacked")
@@ -28,7 +29,9 @@ DUMMIES_MAX = 10
 
 
 @dataclass
-class Pair:
+class Pair(Drawn):
+    generator = "pair_gen.py"
+
     kind: str = "nmos"
     w: float = 2.0
     l: float = 1.0
@@ -75,6 +78,10 @@ class Pair:
     @property
     def ports(self):
         return list(PORTS[self.kind])
+
+    @property
+    def plan(self):
+        return PLANS[self.kind]
 
     @property
     def params(self):
@@ -137,26 +144,6 @@ class Pair:
                 lines.append(f"R{taps} {rail} {bulk} {tap} A={area} P={perimeter}")
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
-
-    def spice(self):
-        return common.write_atomic(self.out / f"{self.name}.spice", self.netlist())
-
-    def gds(self):
-        path, = common.run_generator("pair_gen.py", self.params, [f"{self.name}.gds"], self.out)
-        self.drawn = True
-        return path
-
-    def check(self):
-        """The self-check of this pair's GDS, drawn first unless this object has drawn it."""
-        if not self.drawn:
-            self.gds()
-        return selfcheck.check(self.out / f"{self.name}.gds", [PLANS[self.kind]], self.dummies)
-
-    def build(self):
-        # the netlist is made first, so that a kit file it cannot read leaves no GDS behind
-        text = self.netlist()
-        gds = self.gds()
-        return gds, common.write_atomic(self.out / f"{self.name}.spice", text)
 
 
 def recorded_dummies(gds):

@@ -20,13 +20,16 @@ class Plan:
     """What a cell's labels must hold and how its gates are judged.
 
     pairs are the gate ports whose centroids must coincide, and rails the port that
-    every dummy of an NMOS or a PMOS row is tied to.
+    every dummy of an NMOS or a PMOS row is tied to. A plan with a source port (a mirror,
+    whose gates are all one net) pairs drain ports instead, and a gate counts for the net
+    of its diffusion side that is not on the source.
     """
 
     kind: str
     ports: list
     pairs: list
     rails: dict
+    source: str | None = None
 
 
 @dataclass
@@ -196,6 +199,19 @@ def ports(extraction, plan):
     return nets
 
 
+def unit_net(gate, plan, nets):
+    """The net a gate is grouped by for the centroid: its gate net, or its drain where the
+    plan names a source; a gate with no side, or both, on the source belongs to no unit."""
+    if plan.source is None:
+        return gate.net
+    sides = {gate.left, gate.right}
+    source = nets[plan.source]
+    if source not in sides or len(sides) != 2:
+        return None
+    drain, = sides - {source}
+    return drain
+
+
 def centroid(gates):
     area = sum(gate.area for gate in gates)
     x = sum(gate.area * gate.centre[0] for gate in gates) / area
@@ -262,13 +278,29 @@ def gaps(values):
     return [b - a for a, b in zip(values, values[1:])]
 
 
+def array(boxes, size, limit):
+    """True when the contacts hold a block of size by size closer than limit both ways, which
+    is where the kit's deck asks Cnt_b1 in one direction."""
+    centres = {(box.center().x, box.center().y) for box in boxes}
+    xs = sorted({x for x, _ in centres})
+    ys = sorted({y for _, y in centres})
+    if len(xs) < size or len(ys) < size:
+        return False
+    pitch_x, pitch_y = min(gaps(xs)), min(gaps(ys))
+    contact = max(max(box.width(), box.height()) for box in boxes)
+    if pitch_x - contact >= limit or pitch_y - contact >= limit:
+        return False
+    return any(all((x + i * pitch_x, y + j * pitch_y) in centres for i in range(size) for j in range(size))
+               for x, y in centres)
+
+
 def contacts_item(extraction):
     cont = extraction.regions["Cont"]
     diffusion = cont.interacting(extraction.diff).not_interacting(extraction.regions["GatPoly"])
     if diffusion.is_empty():
         return Item("contacts", False, None, "contact pitch: no source, drain or tap contact found")
     grid = nm(kit.grid())
-    closest = None
+    pairs = []
     for island in extraction.regions["Activ"].merged().each():
         boxes = [polygon.bbox() for polygon in diffusion.interacting(db.Region(island)).each()]
         if not boxes:
@@ -277,42 +309,141 @@ def contacts_item(extraction):
         for box in boxes:
             columns.setdefault(box.center().x, []).append(box.center().y)
             lines.setdefault(box.center().y, []).append(box.center().x)
+        # a longer gap counts only where diffusion runs between the two contacts; across the
+        # hole of a ring it is no gap in a line of contacts
+        within = db.Region(island)
         for axis, groups in (("down the column at x", columns), ("along the row at y", lines)):
             spans = []
             for position, values in groups.items():
                 values = sorted(values)
-                spans += [(gap, position, values) for gap in gaps(values)]
-            if spans and max(spans)[0] - min(spans)[0] > grid:
-                low, high = min(spans), max(spans)
-                return Item("contacts", False, None,
-                            f"contact pitch: a gap of {high[0]} nm {axis} {um(high[1])} um against "
-                            f"{low[0]} nm at {um(low[1])} um, more than the {grid} nm grid apart")
-        large = len(columns) > kit.rule("Cnt_b1_nr") and len(lines) > kit.rule("Cnt_b1_nr")
+                spans += [(b - a, position, a, b) for a, b in zip(values, values[1:])]
+            if not spans:
+                continue
+            low = min(spans)
+            for gap, position, a, b in sorted(spans, reverse=True):
+                if gap - low[0] <= grid:
+                    break
+                line = db.Box(position, a, position + 1, b) if "column" in axis else db.Box(a, position, b, position + 1)
+                if (db.Region(line) - within).is_empty():
+                    return Item("contacts", False, None,
+                                f"contact pitch: a gap of {gap} nm {axis} {um(position)} um against "
+                                f"{low[0]} nm at {um(low[1])} um, more than the {grid} nm grid apart")
+        large = array(boxes, round(kit.rule("Cnt_b1_nr")) + 1, nm(kit.rule("Cnt_b1")))
         key = "Cnt_b1" if large else "Cnt_b"
-        limit = nm(kit.rule(key))
-        island_contacts = db.Region(boxes)
-        for pair in island_contacts.space_check(2 * limit).each():
-            distance = pair.distance()
-            if closest is None or distance < closest[0]:
-                centre = pair.bbox().center()
-                closest = (distance, key, limit, centre.x, centre.y)
+        pairs += [(pair, key) for pair in db.Region(boxes).space_check(2 * nm(kit.rule(key))).each()]
     # contacts of different islands
-    for pair in diffusion.space_check(nm(kit.rule("Cnt_b"))).each():
-        distance = pair.distance()
-        if closest is None or distance < closest[0]:
-            centre = pair.bbox().center()
-            closest = (distance, "Cnt_b", nm(kit.rule("Cnt_b")), centre.x, centre.y)
-    if closest is None:
+    pairs += [(pair, "Cnt_b") for pair in diffusion.space_check(nm(kit.rule("Cnt_b"))).each()]
+    if not pairs:
         return Item("contacts", True, None)
-    distance, key, limit, x, y = closest
+
+    # the figure is the closest pair; a failure names the pair furthest under its own rule
+    closest = min(pair.distance() for pair, _ in pairs)
+    pair, key = max(pairs, key=lambda found: (nm(kit.rule(found[1])) - found[0].distance(), -found[0].distance()))
+    distance, limit, centre = pair.distance(), nm(kit.rule(key)), pair.bbox().center()
     if distance < limit:
         return Item("contacts", False, distance,
-                    f"contact pitch: {distance} nm between contacts at {where(x, y)}, under {key} {limit} nm")
-    return Item("contacts", True, distance)
+                    f"contact pitch: {distance} nm between contacts at {where(centre.x, centre.y)}, "
+                    f"under {key} {limit} nm")
+    return Item("contacts", True, closest)
 
 
-def check(path, plans, dummies):
-    """Judge the GDS at path against the first plan whose ports are all labelled."""
+SIDES = ("bottom", "top", "left", "right")
+RING_ABSENT = "ring open: no tap diffusion goes around the gates"
+
+
+def side_bands(outer, width):
+    """The four sides of a ring of the given width, bottom and top over its whole length."""
+    return {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+        "top": db.Box(outer.left, outer.top - width, outer.right, outer.top),
+        "left": db.Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
+        "right": db.Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
+    }
+
+
+def thickness(region, outer):
+    """The ring's width: the narrowest of its sides, each sounded where it reaches the outer edge."""
+    found = []
+    for k in (1, 2, 3):
+        x = outer.left + k * outer.width() // 4
+        y = outer.bottom + k * outer.height() // 4
+        probes = {"bottom": db.Box(x, outer.bottom, x + 1, outer.top), "top": db.Box(x, outer.bottom, x + 1, outer.top),
+                  "left": db.Box(outer.left, y, outer.right, y + 1), "right": db.Box(outer.left, y, outer.right, y + 1)}
+        for side, probe in probes.items():
+            for piece in (region & db.Region(probe)).each():
+                box = piece.bbox()
+                edge = {"bottom": box.bottom == outer.bottom, "top": box.top == outer.top,
+                        "left": box.left == outer.left, "right": box.right == outer.right}[side]
+                if edge:
+                    found.append(box.height() if side in ("bottom", "top") else box.width())
+    return min(found) if found else None
+
+
+def side_of(box, bands):
+    for side in SIDES:
+        if bands[side].overlaps(box):
+            return side
+    return "inside"
+
+
+def ring_item(extraction, gates):
+    """The outermost tap diffusion around every gate: diffusion and metal1 closed all round,
+    and contacts along every side."""
+    core = db.Box()
+    for gate in gates:
+        core += gate.box
+    activ = extraction.regions["Activ"].merged()
+    candidates = [polygon for polygon in activ.each()
+                  if polygon.bbox().contains(core.p1) and polygon.bbox().contains(core.p2)
+                  and polygon.bbox() != core and not db.Region(polygon).interacting(extraction.gate).count()]
+    if not candidates:
+        return Item("ring", False, None, RING_ABSENT)
+    ring = max(candidates, key=lambda polygon: polygon.bbox().area())
+    outer = ring.bbox()
+    region = db.Region(ring)
+    width = thickness(region, outer)
+    if not width:
+        return Item("ring", False, None, f"ring open: the diffusion at {where(outer.left, outer.bottom)} "
+                                         f"has no side")
+    bands = side_bands(outer, width)
+    band = db.Region(outer) - db.Region(outer.enlarged(-width, -width))
+    metal = extraction.regions["Metal1"].merged()
+    for what, layer in (("diffusion", region), ("metal", metal)):
+        missing = (band - layer).merged()
+        if not missing.is_empty():
+            gap = max(missing.each(), key=lambda polygon: polygon.area()).bbox()
+            return Item("ring", False, None,
+                        f"ring open: the {what} has a gap of {gap.width()} by {gap.height()} nm on the "
+                        f"{side_of(gap, bands)} side at {where(gap.center().x, gap.center().y)}")
+
+    contacts = extraction.regions["Cont"].inside(db.Region(ring))
+    rows = {}
+    for side in SIDES:
+        boxes = [polygon.bbox() for polygon in contacts.interacting(db.Region(bands[side])).each()]
+        across = {(box.center().y if side in ("bottom", "top") else box.center().x) for box in boxes}
+        along = sorted({(box.center().x if side in ("bottom", "top") else box.center().y) for box in boxes})
+        rows[side] = len(across)
+        if not along:
+            return Item("ring", False, None, f"ring open: no contacts along the {side} side")
+        start, end = ((bands[side].left, bands[side].right) if side in ("bottom", "top")
+                      else (bands[side].bottom, bands[side].top))
+        steps = gaps(along)
+        pitch = min(steps) if steps else None
+        reach = max(along[0] - start, end - along[-1])
+        longest = max(steps) if steps else 0
+        if pitch is not None and longest > pitch + nm(kit.grid()) or reach > width + (pitch or width):
+            return Item("ring", False, None, f"ring open: the contacts along the {side} side break off "
+                                             f"({longest} nm between two, {reach} nm left at an end)")
+    fewest = min(SIDES, key=lambda side: rows[side])
+    if rows[fewest] != max(rows.values()):
+        return Item("ring", False, None, f"ring open: the {fewest} side is {rows[fewest]} contacts deep "
+                                         f"where another is {max(rows.values())}")
+    return Item("ring", True, width)
+
+
+def check(path, plans, dummies, ring=None):
+    """Judge the GDS at path against the first plan whose ports are all labelled; ring True
+    asks for a guard ring, False for none, None judges one where it is found."""
     report = Report(Path(path))
     try:
         layout, top = read(path)
@@ -320,7 +451,11 @@ def check(path, plans, dummies):
         labelled = {name for name, *_ in extraction.labels()}
         chosen = [plan for plan in plans if set(plan.ports) <= labelled]
         if not chosen:
-            wanted = " or ".join(" ".join(plan.ports) for plan in plans)
+            # the smallest port set of each kind, so that the line stays short
+            kinds = {}
+            for plan in sorted(plans, key=lambda plan: len(plan.ports)):
+                kinds.setdefault(plan.kind, " ".join(plan.ports))
+            wanted = ", ".join(f"{kind} {ports}" for kind, ports in kinds.items())
             raise InputError(f"the top cell {top.name} has no port labels of a known cell ({wanted})")
         plan = chosen[0]
         gates = extraction.gates()
@@ -329,10 +464,14 @@ def check(path, plans, dummies):
         nets = ports(extraction, plan)
         by_net = {}
         for gate in gates:
-            by_net.setdefault(gate.net, []).append(gate)
+            by_net.setdefault(unit_net(gate, plan, nets), []).append(gate)
         groups = [(a, b, by_net.get(nets[a], []), by_net.get(nets[b], [])) for a, b in plan.pairs]
         report.items = [centroid_item(groups), dummies_item(gates, nets, plan, dummies),
                         contacts_item(extraction)]
+        # a ring is judged where one was asked for, or where tap diffusion goes round the gates
+        item = ring_item(extraction, gates)
+        if ring or (ring is None and item.message != RING_ABSENT):
+            report.items.append(item)
     except InputError as error:
         report.items = [Item("input", False, None, str(error))]
     return report

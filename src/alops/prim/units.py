@@ -1,6 +1,15 @@
+from alops import kit
+
+
 def nm(value):
     """A length in um, rounded to whole nm, the layout's resolution."""
     return int(round(value * 1000))
+
+
+def snap(value):
+    """Down to the kit's drawing grid, in nm."""
+    step = nm(kit.grid())
+    return value // step * step
 
 
 def whole(value, what):

@@ -6,13 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 from alops import kit  # noqa: E402
-from alops.prim.units import nm  # noqa: E402
-
-
-def snap(value):
-    """Down to the kit's drawing grid, in nm."""
-    step = nm(kit.grid())
-    return value // step * step
+from alops.prim.units import nm, snap  # noqa: E402, F401
 
 
 def load(path):

@@ -45,9 +45,46 @@ writes `build/prim/pair.gds` and `build/prim/pair.spice` (or under `--out DIR`).
 | nmos, pmos | GA GB DA DB S B |
 | stacked | GNA GNB GPA GPB DA DB SN SP VSS VDD |
 
+### Mirror
+
+```
+alops prim mirror --ratio 1:4 --l 8
+```
+
+draws a current mirror in one row, `Mirror(ratio="1:4", l=8)` from Python. Each unit is one
+finger of `--w` by `--l`, with the same limits as the pair, and every gate is the
+diode-connected reference. The units are placed symmetrically about the row's centre, so
+the reference and every output share one centroid (1:4 gives O O R O O, and 1:4:2 gives
+1 2 1 R 1 2 1), with `--dummies` at each row end tied to B.
+
+| parameter | allowed |
+|---|---|
+| `--ratio` | unit counts, the reference first, whole numbers from 1 (`1:4`, `1:4:2`), 1 to 8 outputs and at most 50 units; at most one count may be odd, because only one can take the centre |
+| `--kind` | `nmos` (default) or `pmos` |
+| `--w`, `--l` | of a unit, as for the pair (default 2 and 1) |
+| `--dummies` | dummy units at each row end, 0 to 10 (default 1) |
+
+Its ports are REF OUT1 ... OUTn S B.
+
+### Ring
+
+```
+alops prim ring --type psub --around build/prim/pair.gds
+```
+
+draws a guard ring around a cell already written, whose netlist must lie beside its GDS
+(`Ring(type="psub", around=Pair(...))` from Python). A `psub` ring is p+ tap diffusion and
+an `nwell` ring is n+ tap diffusion in an NWell that also covers the enclosed cell, so an
+nwell ring encloses PMOS devices only. The ring lies 1 um clear of every shape of the
+enclosed cell, is 0.78 um wide and is contacted all round on one 0.34 um pitch. Its ports
+are the enclosed cell's ports. The ring takes over the port that the enclosed cell taps to
+the substrate (B, or VSS of a stacked pair) or to the well, and its metal is joined to that
+port, because Magic extracts the ring and that port as one net.
+
 A bad parameter stops with one line that names it and its range, exit status 2, and
 nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`,
-and `signoff/rxchain.toml` lists the same cells.
+and `signoff/rxchain.toml` lists the same cells. A ring there names the example it
+encloses.
 
 ## Self-check
 
@@ -55,18 +92,20 @@ Extraction gives resistance and capacitance only, so a pair whose A and B gates 
 share a centroid still passes LVS and simulates as well as a matched one. The self-check
 reads the written GDS, finds the nets of the layout's own shapes with KLayout's
 LayoutToNetlist, assigns each gate (GatPoly over Activ) to a port by the top cell's labels and
-judges three items.
+judges the items below. A mirror's units all share the gate REF, so they are told apart by
+drain, and every output is held to the reference's centroid.
 
 | item | passes when | failure prints |
 |---|---|---|
 | centroid | the area centroids of the A and B gates lie within 5 nm of each other in x and in y, for the NMOS and the PMOS pair of a stacked pair each | `centroid off by N nm`, the larger distance |
 | dummies | each row end carries the requested dummy gates, with gate, source and drain on the row's rail (B, or VSS and VDD of a stacked pair) | `dummy missing` and the end |
-| contacts | the source, drain and tap contacts of each diffusion lie on one pitch (within one 0.005 um grid step) and no two are closer than the kit's Cnt_b, or Cnt_b1 in arrays of more than four rows and columns | `contact pitch` and the place |
+| contacts | the source, drain and tap contacts of each diffusion lie on one pitch (within one 0.005 um grid step) and no two are closer than the kit's Cnt_b, or Cnt_b1 in arrays of more than four rows and columns that are closer than Cnt_b1 both ways | `contact pitch` and the place |
+| ring | the outermost tap diffusion around the gates and its Metal1 each close all round, and every side carries the same rows of contacts from end to end (judged on a ring cell, and wherever such a diffusion is found) | `ring open` and where |
 
-`alops prim pair` checks the cell after writing it and exits with status 1 when the check
-fails. `alops check FILE.gds ...` checks cells already written, reading the requested dummies
+`alops prim pair`, `mirror` and `ring` check the cell after writing it and exit with status 1
+when the check fails. `alops check FILE.gds ...` checks cells already written, reading the requested dummies
 from the netlist beside each GDS unless `--dummies N` is given, and `-v` prints each item with
-its figure. From Python, `Pair(...).check()` returns a report with `ok`, `items` and `lines()`.
+its figure. From Python, `.check()` of a primitive returns a report with `ok`, `items` and `lines()`.
 A missing, empty or unreadable GDS, one without the port labels, or a top cell without gates
 fails with one line and is never a pass.
 
