@@ -7,12 +7,13 @@ import click
 from alops import kit
 from alops.prim import common, kitlvs, selfcheck
 from alops.prim.common import BuildError, ParamError
+from alops.prim.caparray import PLANS as CAPARRAY_PLANS, CapArray
 from alops.prim.mirror import PLANS as MIRROR_PLANS, Mirror
 from alops.prim.pair import PLANS, Pair, recorded_dummies
 from alops.prim.ring import Ring, recorded_ring
 
 EXAMPLES = Path("design/prim/examples.toml")
-PRIMITIVES = {"pair": Pair, "mirror": Mirror, "ring": Ring}
+PRIMITIVES = {"pair": Pair, "mirror": Mirror, "ring": Ring, "caparray": CapArray}
 
 
 def fail(message, status=2):
@@ -43,7 +44,7 @@ def report(result, cell=None, verbose=False):
 
 
 def all_plans():
-    return [PLANS["stacked"], PLANS["nmos"], *MIRROR_PLANS]
+    return [PLANS["stacked"], PLANS["nmos"], *MIRROR_PLANS, *CAPARRAY_PLANS]
 
 
 def self_check(primitive):
@@ -116,6 +117,18 @@ def mirror(ratio, kind, w, l, dummies, name, out):
 def ring(ring_type, around, name, out):
     """A guard ring around a cell already drawn, taking over its substrate or well port."""
     draw_and_check(lambda: Ring(type=ring_type, around=around, name=name, out=out))
+
+
+@prim.command()
+@click.option("--c", default="5p", show_default=True, help="capacitance of PLUS, such as 5p or 250f")
+@click.option("--unit", default="0.25p", show_default=True, help="capacitance of one unit")
+@click.option("--centroid", is_flag=True, help="place every capacitor about the array's centre")
+@click.option("--c2", default=None, help="a second capacitor PLUS2 from the same units")
+@click.option("--name", default="caparray", show_default=True, help="cell name and file stem")
+@click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
+def caparray(c, unit, centroid, c2, name, out):
+    """An array of equal MIM units in a ring of dummies, with one or two capacitors."""
+    draw_and_check(lambda: CapArray(c=c, unit=unit, centroid=centroid, c2=c2, name=name, out=out))
 
 
 @main.command()

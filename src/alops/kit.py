@@ -95,13 +95,18 @@ def layer_table(path):
     return table
 
 
-def rule(name):
-    """A design-rule value of the kit in um, as its tech file gives it."""
+def tech_value(name):
+    """The tech file and its raw techParams value of name."""
     kit = Kit()
     params = tech_params(kit.tech_file)
     if name not in params:
         raise KitError(f"kit file {kit.tech_file} has no techParams key {name!r}")
-    value = params[name]
+    return kit, params[name]
+
+
+def rule(name):
+    """A design-rule value of the kit in um, as its tech file gives it."""
+    kit, value = tech_value(name)
     if isinstance(value, str) and LENGTH.fullmatch(value.strip()):
         value = float(value.strip().removesuffix("u"))
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -171,6 +176,10 @@ def _place(tech_file):
         # guard ring: clear of every shape of the enclosed cell, above NW_c1, NW_d1 and TGO_e
         "ring_gap": 1.00,
         "strap_width": 0.50,  # metal1 from a ring to the port it takes over
+        # between the MIM of two units, above TM1_b less the top plates' insets
+        "mim_gap": 1.60,
+        "mim_bus": 0.40,  # the MINUS bus of an array beyond TM1_b from the bottom row's plates
+        "plate_bridge": 2.00,  # metal5 between the bottom plates of two units
     }
 
 
@@ -180,3 +189,181 @@ def place(name):
     if name not in table:
         raise KeyError(f"no placement pitch {name!r}")
     return table[name]
+
+
+# cap_cmim in the ngspice models: the corner file picks a section, which includes the model file
+CAPACITOR_CORNERS = {"tt": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
+CAPACITOR_FILE = "cornerCAP.lib"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+QUANTITY = re.compile(r"([+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+def quantity(name):
+    """A tech-file value with its scale suffix ('1.14u', '1m', '40p'), in SI units."""
+    kit, value = tech_value(name)
+    match = QUANTITY.fullmatch(value.strip()) if isinstance(value, str) else None
+    if match:
+        value = float(match.group(1)) * SCALES.get((match.group(5) or "").lower(), 1.0)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"kit file {kit.tech_file}: techParams key {name!r} is {value!r}, not a number")
+    return float(value)
+
+
+@functools.cache
+def spice_cards(path):
+    """The cards of a SPICE file as (line number, text), comments dropped and + lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"kit file {path} cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise KitError(f"kit file {path} is not text ({error})") from None
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s\$|;", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {line[1:].strip()}")
+        else:
+            cards.append((number, line))
+    return tuple(cards)
+
+
+def block(path, opening, closing, name):
+    """The cards between `opening name` and the next `closing`, both matched without case."""
+    cards, inside = [], False
+    for number, text in spice_cards(path):
+        words = text.split()
+        keyword = words[0].lower()
+        if not inside and keyword == opening and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and keyword == closing:
+            return cards
+        elif inside:
+            cards.append((number, text))
+    raise KitError(f"kit file {path} has no {opening} {name} closed by {closing}")
+
+
+def assignments(text):
+    """KEY=VALUE pairs of a card, keys in lower case, spaces about = allowed."""
+    text = re.sub(r"\s*=\s*", "=", text.replace("(", " ").replace(")", " "))
+    pairs = (word.split("=", 1) for word in text.split() if "=" in word)
+    return {key.lower(): value for key, value in pairs}
+
+
+def evaluate(text, params, where, scope):
+    """A number, a parameter or a product of them, as the kit's capacitor files write values."""
+    factors = text.strip().strip("{}'").split("*")
+    result = 1.0
+    for factor in factors:
+        factor = factor.strip()
+        match = QUANTITY.fullmatch(factor)
+        if match:
+            result *= float(match.group(1)) * SCALES.get((match.group(5) or "").lower(), 1.0)
+        elif factor.lower() in params:
+            result *= params[factor.lower()]
+        elif re.fullmatch(r"[A-Za-z_]\w*", factor):
+            raise KitError(f"{where} is {text!r}, and {scope} sets no .param {factor}")
+        else:
+            raise KitError(f"{where} is {text!r}, not a number")
+    if not math.isfinite(result):
+        raise KitError(f"{where} is {text!r}, not a number")
+    return result
+
+
+@functools.cache
+def _cmim_terms(models, corner):
+    if corner not in CAPACITOR_CORNERS:
+        raise ValueError(f"no capacitor corner {corner!r}: {', '.join(CAPACITOR_CORNERS)}")
+    section = CAPACITOR_CORNERS[corner]
+    corner_file = Path(models) / CAPACITOR_FILE
+    scope = f"section {section} of {corner_file}"
+
+    # corner parameters and the model files of the section
+    params, includes = {}, []
+    for number, text in block(corner_file, ".lib", ".endl", section):
+        keyword = text.split()[0].lower()
+        if keyword == ".param":
+            for key, value in assignments(text[len(keyword):]).items():
+                where = f"kit file {corner_file} line {number}: .param {key}"
+                params[key] = evaluate(value, params, where, scope)
+        elif keyword == ".include":
+            includes.append(Path(models) / text.split(None, 1)[1].strip().strip("'\""))
+
+    # the first included file that holds the cmim_core card
+    for model_file in includes:
+        card = next(((number, text) for number, text in spice_cards(model_file)
+                     if re.match(r"\.model\s+cmim_core\s", text, re.IGNORECASE)), None)
+        if card:
+            break
+    else:
+        raise KitError(f"kit file {corner_file}: section {section} includes no .model cmim_core")
+    number, text = card
+    model = assignments(text)
+    where = f"kit file {model_file} line {number}: cmim_core"
+    for key in ("narrow", "short"):
+        if key in model and evaluate(model[key], params, f"{where} {key.upper()}", scope) != 0:
+            raise KitError(f"{where} sets {key.upper()}, which alops does not model")
+    terms = {}
+    for key in ("cj", "cjsw"):
+        if key not in model:
+            raise KitError(f"{where} has no {key.upper()}")
+        terms[key] = evaluate(model[key], params, f"{where} {key.upper()}", scope)
+
+    # the subcircuit scales w and l by sf before they reach cmim_core
+    local = dict(params)
+    inner = f"{scope} or subcircuit cap_cmim of {model_file}"
+    device = None
+    for number, text in block(model_file, ".subckt", ".ends", "cap_cmim"):
+        words = text.split()
+        if words[0].lower() == ".param":
+            for key, value in assignments(text[len(words[0]):]).items():
+                where = f"kit file {model_file} line {number}: cap_cmim .param {key}"
+                local[key] = evaluate(value, local, where, inner)
+        elif device is None and words[0][0].lower() == "c" and "cmim_core" in (word.lower() for word in words):
+            device = number, assignments(text)
+    if device is None:
+        raise KitError(f"kit file {model_file}: subcircuit cap_cmim has no cmim_core capacitor")
+    number, instance = device
+    where = f"kit file {model_file} line {number}: cmim_core instance"
+    if "sf" not in local:
+        raise KitError(f"kit file {model_file}: subcircuit cap_cmim has no .param sf")
+    if local["sf"] <= 0:
+        raise KitError(f"kit file {model_file}: subcircuit cap_cmim has sf {local['sf']!r}, not above zero")
+    for key in ("w", "l"):
+        if instance.get(key, "").replace(" ", "").lower() != f"{key}/sf":
+            raise KitError(f"{where} passes {key}={instance.get(key)!r}, not {key}/sf")
+    scale = evaluate(instance["scale"], local, f"{where} scale", inner) if "scale" in instance else 1.0
+    unit = 1e-6 / local["sf"]
+    return {"area": terms["cj"] * scale * unit**2, "perimeter": terms["cjsw"] * scale * unit}
+
+
+def cmim_terms(corner="tt"):
+    """Area term in F/um2 and perimeter term in F/um of cap_cmim, as ngspice computes
+    C = area * w * l + perimeter * 2 * (w + l) with w and l in um."""
+    return dict(_cmim_terms(Kit().models, corner))
+
+
+def cmim_capacitance(w, l, corner="tt"):
+    """Capacitance in F of one cap_cmim of w by l um."""
+    terms = cmim_terms(corner)
+    return terms["area"] * w * l + terms["perimeter"] * 2 * (w + l)
+
+
+def cmim_size(c, corner="tt"):
+    """Side in um of a square cap_cmim of c farads, to the nearest grid step, and the
+    capacitance in F that side gives."""
+    if isinstance(c, bool) or not isinstance(c, (int, float)) or not math.isfinite(c) or c <= 0:
+        raise ValueError(f"capacitance {c!r} is not a positive number of farads")
+    terms = cmim_terms(corner)
+    area, perimeter = terms["area"], terms["perimeter"]
+    exact = (math.sqrt(4 * perimeter**2 + area * c) - 2 * perimeter) / area
+    step = grid()
+    side = round(round(exact / step) * step, 6)
+    return side, cmim_capacitance(side, side, corner)
+
+
+def cmim_limits():
+    """Smallest and largest w and l of the cmim PCell in um."""
+    return {"min": round(quantity("cmim_minLW") * 1e6, 6), "max": round(quantity("cmim_maxLW") * 1e6, 6)}

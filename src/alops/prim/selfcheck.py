@@ -22,7 +22,9 @@ class Plan:
     pairs are the gate ports whose centroids must coincide, and rails the port that
     every dummy of an NMOS or a PMOS row is tied to. A plan with a source port (a mirror,
     whose gates are all one net) pairs drain ports instead, and a gate counts for the net
-    of its diffusion side that is not on the source.
+    of its diffusion side that is not on the source. A capacitor array (kind caparray)
+    holds each top-plate port of pairs to the array's centre, and its ring of units to the
+    dummy port.
     """
 
     kind: str
@@ -30,6 +32,7 @@ class Plan:
     pairs: list
     rails: dict
     source: str | None = None
+    dummy: str | None = None
 
 
 @dataclass
@@ -122,7 +125,7 @@ class Extraction:
         layout.flatten(top.cell_index(), -1, True)
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.regions = {}
-        for name in ["Activ", "GatPoly", "Cont", "NWell", *METALS, *VIAS]:
+        for name in ["Activ", "GatPoly", "Cont", "NWell", "MIM", "Vmim", *METALS, *VIAS]:
             self.regions[name] = self.l2n.make_polygon_layer(layout.layer(*kit.layer(name)), name)
         activ, poly = self.regions["Activ"], self.regions["GatPoly"]
         self.gate = activ & poly
@@ -140,6 +143,12 @@ class Extraction:
         for via, below, above in zip(VIAS, METALS, METALS[1:]):
             self.l2n.connect(self.regions[below], self.regions[via])
             self.l2n.connect(self.regions[via], self.regions[above])
+
+        # the top plate of a MIM reaches TopMetal1 through Vmim
+        self.l2n.connect(self.regions["MIM"])
+        self.l2n.connect(self.regions["Vmim"])
+        self.l2n.connect(self.regions["MIM"], self.regions["Vmim"])
+        self.l2n.connect(self.regions["Vmim"], self.regions["TopMetal1"])
         self.l2n.extract_netlist()
 
         self.nwell = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("NWell")))).merged()
@@ -441,6 +450,80 @@ def ring_item(extraction, gates):
     return Item("ring", True, width)
 
 
+@dataclass
+class Unit:
+    box: db.Box
+    top: int | None
+    bottom: int | None
+
+
+def capacitor_items(extraction, plan, nets):
+    """Each capacitor's top-plate centroid at the array's centre, and the outer ring of units
+    dummies with both plates on the dummy port."""
+    units = []
+    for polygon in extraction.regions["MIM"].merged().each():
+        box = polygon.bbox()
+        x, y = box.center().x, box.center().y
+        units.append(Unit(box, extraction.net("MIM", x, y), extraction.net("Metal5", x, y)))
+    if not units:
+        raise InputError(f"the top cell {extraction.top.name} has no MIM unit")
+    array = db.Box()
+    for unit in units:
+        array += unit.box
+    centre = array.center()
+
+    items = []
+    if plan.pairs:
+        worst = None
+        for name, _ in plan.pairs:
+            mine = [unit for unit in units if unit.top == nets[name]]
+            if not mine:
+                return [Item("centroid", False, None, f"centroid of {name} undefined: it holds no unit")]
+            area = sum(unit.box.area() for unit in mine)
+            x = sum(unit.box.area() * unit.box.center().x for unit in mine) / area
+            y = sum(unit.box.area() * unit.box.center().y for unit in mine) / area
+            dx, dy = abs(x - centre.x), abs(y - centre.y)
+            if worst is None or max(dx, dy) > worst[0]:
+                worst = (max(dx, dy), name, dx, dy)
+        offset, name, dx, dy = worst
+        if offset <= CENTROID_NM:
+            items.append(Item("centroid", True, offset))
+        else:
+            items.append(Item("centroid", False, offset,
+                              f"centroid off by {nm_text(offset)} nm ({name} against the array centre: "
+                              f"x {nm_text(dx)} nm, y {nm_text(dy)} nm, at most {CENTROID_NM} nm)"))
+
+    # the ring: every unit in the outermost column or row of units
+    dummy = nets[plan.dummy]
+    lefts = sorted({unit.box.center().x for unit in units})
+    bottoms = sorted({unit.box.center().y for unit in units})
+    sides = {"left": lambda unit: unit.box.center().x == lefts[0],
+             "right": lambda unit: unit.box.center().x == lefts[-1],
+             "bottom": lambda unit: unit.box.center().y == bottoms[0],
+             "top": lambda unit: unit.box.center().y == bottoms[-1]}
+    ring = {(unit.box.center().x, unit.box.center().y) for unit in units
+            if any(on(unit) for on in sides.values())}
+    ring = len(ring)
+    for side, on in sides.items():
+        for unit in sorted(units, key=lambda unit: (unit.box.center().x, unit.box.center().y)):
+            if not on(unit):
+                continue
+            if unit.top != dummy or unit.bottom != dummy:
+                centre_of = unit.box.center()
+                items.append(Item("dummies", False, ring,
+                                  f"dummy missing at the {side} side of the array: the unit at "
+                                  f"{where(centre_of.x, centre_of.y)} has a plate off {plan.dummy}"))
+                return items
+    for unit in units:
+        if unit.bottom != dummy:
+            centre_of = unit.box.center()
+            items.append(Item("dummies", False, ring, f"the unit at {where(centre_of.x, centre_of.y)} has "
+                                                      f"its bottom plate off {plan.dummy}"))
+            return items
+    items.append(Item("dummies", True, ring))
+    return items
+
+
 def check(path, plans, dummies, ring=None):
     """Judge the GDS at path against the first plan whose ports are all labelled; ring True
     asks for a guard ring, False for none, None judges one where it is found."""
@@ -458,6 +541,9 @@ def check(path, plans, dummies, ring=None):
             wanted = ", ".join(f"{kind} {ports}" for kind, ports in kinds.items())
             raise InputError(f"the top cell {top.name} has no port labels of a known cell ({wanted})")
         plan = chosen[0]
+        if plan.kind == "caparray":
+            report.items = capacitor_items(extraction, plan, ports(extraction, plan))
+            return report
         gates = extraction.gates()
         if not gates:
             raise InputError(f"the top cell {top.name} has no gate (GatPoly over Activ)")

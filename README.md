@@ -81,6 +81,33 @@ are the enclosed cell's ports. The ring takes over the port that the enclosed ce
 the substrate (B, or VSS of a stacked pair) or to the well, and its metal is joined to that
 port, because Magic extracts the ring and that port as one net.
 
+### CapArray
+
+```
+alops prim caparray --c 5p --unit 0.25p --centroid
+```
+
+draws `--c` as equal cmim units in a ring of dummy units, `CapArray(c="5p", unit="0.25p",
+centroid=True)` from Python. The unit is a square whose side comes from the cap_cmim model
+of the kit (its area and perimeter terms at tt), on the 0.005 um grid, so a 0.25 pF unit is
+12.855 um and 249.93 fF. `--c2` draws a second capacitor PLUS2 from the same units, and
+`--centroid` places every capacitor in pairs of units about the array's centre, the odd one
+of them in the centre unit. Both plates of every dummy are on MINUS, the shared bottom
+plate on Metal5. PLUS is joined in TopMetal2 above the array, and PLUS2 below it.
+
+| parameter | allowed |
+|---|---|
+| `--c`, `--c2` | a capacitance with its unit (`5p`, `250f`), a whole number of units, at most 400 units in all |
+| `--unit` | within the cmim PCell's 1 fF to 8 pF, and a side of 1.14 to 75 um (MIM.g) |
+| `--centroid` | at most one of the two counts may be odd |
+
+Its ports are PLUS (PLUS2) MINUS, and each unit is written `C... PLUS MINUS cap_cmim w= l=`
+with its top plate first, the form that the kit's LVS deck and signoff's LVS read; ngspice
+takes cap_cmim as a subcircuit. `signoff extract` of the 5 pF example adds about 90 fF from
+PLUS to MINUS to its 20 units, 1.8 %, which test_readme_array_against_extraction in
+tests/test_caparray.py holds within 2 %, and of the band-pass pair 5.9 fF between PLUS and
+PLUS2, where the centre unit faces C1 units on four sides.
+
 A bad parameter stops with one line that names it and its range, exit status 2, and
 nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`,
 and `signoff/rxchain.toml` lists the same cells. A ring there names the example it
@@ -97,8 +124,8 @@ drain, and every output is held to the reference's centroid.
 
 | item | passes when | failure prints |
 |---|---|---|
-| centroid | the area centroids of the A and B gates lie within 5 nm of each other in x and in y, for the NMOS and the PMOS pair of a stacked pair each | `centroid off by N nm`, the larger distance |
-| dummies | each row end carries the requested dummy gates, with gate, source and drain on the row's rail (B, or VSS and VDD of a stacked pair) | `dummy missing` and the end |
+| centroid | the area centroids of the A and B gates lie within 5 nm of each other in x and in y, for the NMOS and the PMOS pair of a stacked pair each; in an array, each capacitor's top-plate centroid lies within 5 nm of the array's centre | `centroid off by N nm`, the larger distance |
+| dummies | each row end carries the requested dummy gates, with gate, source and drain on the row's rail (B, or VSS and VDD of a stacked pair); in an array, every unit of the outer ring has both plates on MINUS | `dummy missing` and the end or side |
 | contacts | the source, drain and tap contacts of each diffusion lie on one pitch (within one 0.005 um grid step) and no two are closer than the kit's Cnt_b, or Cnt_b1 in arrays of more than four rows and columns that are closer than Cnt_b1 both ways | `contact pitch` and the place |
 | ring | the outermost tap diffusion around the gates and its Metal1 each close all round, and every side carries the same rows of contacts from end to end (judged on a ring cell, and wherever such a diffusion is found) | `ring open` and where |
 
