@@ -4,15 +4,16 @@ ALOPS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m alops
 EXAMPLES := design/prim/examples.toml
 PRIMS ?= build/prim
 KITLVS_JOBS ?= 2
+GMID ?= build/gmid
 
-.PHONY: build check-prims kitlvs signoff test venv
+.PHONY: build check-prims gmid kitlvs signoff sizes test venv
 
 venv: $(VENV)/.done
 
 # the venv holds the dependencies only; alops itself always runs from src/
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -m venv $(VENV)
-	@$(VENV)/bin/pip install --quiet --disable-pip-version-check click klayout pytest
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check click klayout matplotlib numpy pytest spicelib
 	@touch $@
 
 build: venv
@@ -25,6 +26,13 @@ check-prims: venv
 
 kitlvs: build
 	@$(ALOPS) kitlvs --examples $(EXAMPLES) --out $(PRIMS) --runs build/kitlvs --jobs $(KITLVS_JOBS) --pending signoff/pending
+
+gmid: venv
+	@$(ALOPS) size gmid --out $(GMID) --plot > /dev/null
+
+# the hand table, and design/rxchain/sizes.toml from it
+sizes: gmid
+	@$(ALOPS) size rxchain --spec spec/rx.toml --hand --tables $(GMID)
 
 signoff: build
 	signoff run signoff/rxchain.toml

@@ -101,7 +101,10 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        um2 of MIM, and a 3 pF capacitor puts f_u near 50 to 85 kHz, so band_lo fails.
      - Each loop OTA has its own 5 nA tail (Gm about 65 nS) with CR about 5 pF, and hand.py prints
        f_u at every corner.
-     - Not built yet. The band_lo row at ff_cold and the area row will cover it.
+     - Partly built. hand.py sizes each loop OTA at a 5 nA tail on 5 pF and prints f_u at every
+       corner, 0.64 kHz (stage 1) and 0.74 kHz (stage 2) at ff_cold in the hand table of
+       doc/sizing.rst (``make sizes``). The band_lo row at ff_cold and the area row will cover
+       the built block.
    * - DR11
      - high
      - A legal 30 mV residual offset cuts the band-pass input gm by 1.7 to 2.7 dB, and the gain and

@@ -207,6 +207,16 @@ def build_prims(examples, out, checked):
         sys.exit(1)
 
 
+def job_count(value):
+    try:
+        jobs = common.integer("jobs", value, "a whole number from 1")
+        if jobs < 1:
+            raise ParamError("jobs", f"{jobs} is below 1")
+    except ParamError as error:
+        fail(f"--{error}")
+    return jobs
+
+
 def example_names(examples):
     try:
         return list(tomllib.loads(Path(examples).read_text()))
@@ -223,18 +233,82 @@ def example_names(examples):
               help="the open items, whose alops:kitlvs:CELL rows name cells the deck does not pass yet")
 def kit_lvs(examples, out, runs, jobs, pending):
     """The kit's own KLayout LVS deck on every example cell, against its netlist."""
-    try:
-        jobs = common.integer("jobs", jobs, "a whole number from 1")
-        if jobs < 1:
-            raise ParamError("jobs", f"{jobs} is below 1")
-    except ParamError as error:
-        fail(f"--{error}")
+    jobs = job_count(jobs)
     names = example_names(examples)
     try:
         status = kitlvs.run_all(names, out, runs, pending, jobs=jobs, echo=click.echo)
     except (kitlvs.PendingError, ValueError) as error:
         fail(error)
     sys.exit(status)
+
+
+@main.group()
+def size():
+    """Hand sizing from the kit's models."""
+
+
+@size.command(name="gmid")
+@click.option("--lengths", default=None,
+              help="L values in um, such as 0.45,1,4 (default: each device's shortest L to 10 um)")
+@click.option("--corners", default="tt,ss,ff", show_default=True, help="corners to sweep")
+@click.option("--out", default="build/gmid", show_default=True, help="folder for the tables and plots")
+@click.option("--jobs", default="2", show_default=True, help="corners swept at once")
+@click.option("--plot", "plots", is_flag=True, help="also plot gm/ID against ID/W, one PNG a device and corner")
+def size_gmid(lengths, corners, out, jobs, plots):
+    """gm/ID tables of the HV transistors, one ngspice sweep a corner."""
+    # spicelib and numpy load only here, so that the other commands start without them
+    from alops.size import gmid
+
+    jobs = job_count(jobs)
+    corners = [corner.strip() for corner in corners.split(",")]
+    for corner in corners:
+        if corner not in gmid.CORNERS:
+            fail(f"--corners: {corner!r} is not one of {', '.join(gmid.CORNERS)}")
+    swept = None
+    if lengths is not None:
+        swept = []
+        for text in lengths.split(","):
+            if not kit.LENGTH.fullmatch(text.strip()):
+                fail(f"--lengths: {text.strip()!r} is not a length in um")
+            swept.append(float(text.strip().removesuffix("u")))
+    try:
+        paths = gmid.sweep(out=out, corners=corners, lengths=swept, jobs=jobs, plots=plots)
+    except ValueError as error:
+        fail(f"--lengths: {error}")
+    except (gmid.GmidError, kit.KitError, OSError) as error:
+        fail(error, status=1)
+    for path in paths:
+        click.echo(str(path))
+
+
+@size.command(name="rxchain")
+@click.option("--spec", "spec_path", default="spec/rx.toml", show_default=True, help="the sizing targets")
+@click.option("--hand", is_flag=True, help="size by the thesis's equations on the gm/ID tables")
+@click.option("--tables", default="build/gmid", show_default=True, help="folder of the gm/ID tables")
+@click.option("--out", default="design/rxchain/sizes.toml", show_default=True, help="the sizes written")
+def size_rxchain(spec_path, hand, tables, out):
+    """Size the chain for the targets of a spec file and write its sizes."""
+    from alops.size import gmid
+    from alops.size import hand as hand_sizing
+
+    if not hand:
+        fail("--hand: only the hand sizing is built yet; give --hand")
+    try:
+        spec = hand_sizing.read_spec(spec_path)
+    except hand_sizing.SpecError as error:
+        fail(f"--spec: {error}")
+    try:
+        result = hand_sizing.hand(spec, *hand_sizing.inputs(spec, tables))
+    except hand_sizing.SpecError as error:
+        fail(f"--spec: {error}")
+    except ValueError as error:
+        fail(f"--spec: a target lies off the gm/ID tables ({error})")
+    except (gmid.GmidError, kit.KitError) as error:
+        fail(error, status=1)
+    click.echo(hand_sizing.report(result, spec))
+    command = f"alops size rxchain --spec {spec_path} --hand"
+    common.write_atomic(Path(out), hand_sizing.sizes_toml(result, command))
+    click.echo(str(out))
 
 
 if __name__ == "__main__":

@@ -367,3 +367,28 @@ def cmim_size(c, corner="tt"):
 def cmim_limits():
     """Smallest and largest w and l of the cmim PCell in um."""
     return {"min": round(quantity("cmim_minLW") * 1e6, 6), "max": round(quantity("cmim_maxLW") * 1e6, 6)}
+
+
+RESISTOR_FILE = "cornerRES.lib"
+
+
+@functools.cache
+def _rppd_sheet(models, corner):
+    section = f"res_{corner}"
+    path = Path(models) / RESISTOR_FILE
+    params = {}
+    for number, text in block(path, ".lib", ".endl", section):
+        if text.split()[0].lower() == ".param":
+            for key, value in assignments(text[len(".param"):]).items():
+                params[key] = evaluate(value, params, f"kit file {path} line {number}: .param {key}",
+                                       f"section {section} of {path}")
+    if "rsh_rppd" not in params:
+        raise KitError(f"kit file {path}: section {section} sets no .param rsh_rppd")
+    return params["rsh_rppd"]
+
+
+def rppd_sheet(corner="typ"):
+    """Sheet resistance of rppd in ohm per square at a resistor corner (typ, bcs or wcs)."""
+    if corner not in ("typ", "bcs", "wcs"):
+        raise ValueError(f"no resistor corner {corner!r}: typ, bcs or wcs")
+    return _rppd_sheet(str(Kit().models), corner)

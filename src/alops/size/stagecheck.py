@@ -1,0 +1,79 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from alops import kit
+
+FIGURE = re.compile(r"^(gain_db|vn_nv) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def rppd_length(resistance, width, rsh):
+    """Drawn length in um of an rppd of the given resistance, as its model counts it: the
+    sheet over the effective width and the two end resistances."""
+    weff = width + 0.006
+    ends = 2 * 35.0 / width
+    return (resistance - ends) * weff / rsh
+
+
+def deck(result, stage, process="tt", res="typ", temp=27.0, carrier_khz=134.2):
+    """One double-pair stage at the hand sizes, its tails ideal, its loads rppd to an ideal
+    output reference: AC gain and input-referred noise at the carrier."""
+    models = kit.Kit().models
+    nmos, pmos = result[stage]
+    load = result["loads"][stage]
+    width = 0.5
+    length = rppd_length(load, width, kit.rppd_sheet(res))
+    tail = 2 * nmos.current
+    return f"""* {stage} double pair at the hand sizes, {process} {temp:g} C
+.lib {models}/cornerMOShv.lib mos_{process}
+.lib {models}/cornerRES.lib res_{res}
+.temp {temp:g}
+vdd vdd 0 3.0
+vcm cm 0 1.5
+vip inp cm dc 0 ac 1
+vin inn cm dc 0 ac 0
+xn1 outn inp sn 0 sg13_hv_nmos w={nmos.w:.3f}u l={nmos.l:.3f}u ng=1
+xn2 outp inn sn 0 sg13_hv_nmos w={nmos.w:.3f}u l={nmos.l:.3f}u ng=1
+xp1 outn inp sp vdd sg13_hv_pmos w={pmos.w:.3f}u l={pmos.l:.3f}u ng=1
+xp2 outp inn sp vdd sg13_hv_pmos w={pmos.w:.3f}u l={pmos.l:.3f}u ng=1
+itn sn 0 dc {tail:.6e}
+itp vdd sp dc {tail:.6e}
+xr1 outp cm 0 rppd w={width:g}u l={length:.3f}u
+xr2 outn cm 0 rppd w={width:g}u l={length:.3f}u
+.control
+ac lin 1 {carrier_khz:g}k {carrier_khz:g}k
+let gain = vdb(outp, outn)
+echo "gain_db = $&gain"
+noise v(outp, outn) vip lin 1 {carrier_khz:g}k {carrier_khz:g}k
+setplot noise1
+let vn = inoise_spectrum * 1e9
+echo "vn_nv = $&vn"
+.endc
+.end
+"""
+
+
+def simulate(text, folder):
+    """Run a deck in batch ngspice, one thread, in its own folder; the printed figures."""
+    tool = shutil.which("ngspice")
+    if tool is None:
+        raise CheckError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit.Kit().root / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in OSDI))
+    (folder / "stage.cir").write_text(text)
+    run = subprocess.run([tool, "-b", "stage.cir"], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    (folder / "stage.log").write_text(run.stdout + run.stderr)
+    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+    if run.returncode != 0 or set(figures) != {"gain_db", "vn_nv"}:
+        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
+        raise CheckError(f"the stage deck in {folder} failed (exit {run.returncode}):\n{tail}")
+    return figures

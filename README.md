@@ -15,6 +15,8 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make test` | sets up the venv and runs the tests |
 | `make check-prims` | redraws every example cell from source and self-checks it, one line a cell |
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
+| `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
+| `make sizes` | prints the hand table and writes `design/rxchain/sizes.toml` from `spec/rx.toml` |
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
@@ -112,6 +114,18 @@ A bad parameter stops with one line that names it and its range, exit status 2, 
 nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`,
 and `signoff/rxchain.toml` lists the same cells. A ring there names the example it
 encloses.
+
+## Sizing
+
+`alops size gmid` sweeps sg13_hv_nmos and sg13_hv_pmos of the kit's cornerMOShv.lib at tt
+(27 C), ss (85 C) and ff (-40 C), one batch ngspice a corner through spicelib, over L from
+0.45 um (NMOS) or 0.40 um (PMOS) to 10 um, and writes tables of gm/ID, ID/W, gm/gds, fT and
+the inversion coefficient, with the slope factor n and UT of the same run (`--plot` adds
+PNG plots of gm/ID against ID/W). `alops size rxchain --spec spec/rx.toml --hand` evaluates
+the thesis's equations on those tables, prints the sizes and figures of every stage at every
+corner and writes `design/rxchain/sizes.toml`. The equations, their derivation and the hand
+table are in doc/sizing.rst. A spec file that cannot be read, an unknown key or a target the
+tables cannot reach stops with one line and exit status 2.
 
 ## Self-check
 
