@@ -311,5 +311,51 @@ def size_rxchain(spec_path, hand, tables, out):
     click.echo(str(out))
 
 
+@main.group()
+def study():
+    """Studies printed for information; they gate nothing."""
+
+
+def number_list(option, text):
+    values = []
+    for part in text.split(","):
+        try:
+            values.append(float(part))
+        except ValueError:
+            fail(f"--{option}: {part.strip()!r} is not a number")
+    return values
+
+
+@study.command(name="noise-ratio")
+@click.option("--currents", default="0.25,1,4", show_default=True, help="total currents in uA")
+@click.option("--corners", default="tt,ss_hot,ff_cold", show_default=True, help="corners of the spec file")
+@click.option("--spec", "spec_path", default="spec/rx.toml", show_default=True, help="the sizing targets")
+@click.option("--tables", default="build/gmid", show_default=True, help="folder of the gm/ID tables")
+@click.option("--runs", default="build/study", show_default=True, help="one run folder a deck below it")
+@click.option("--jobs", default="2", show_default=True, help="ngspice runs at once")
+@click.option("--plot", "plot_path", default=None, help="write a PNG of both densities against current")
+def noise_ratio(currents, corners, spec_path, tables, runs, jobs, plot_path):
+    """The classic pair against the double pair at equal current and equal input devices."""
+    from alops.size import gmid
+    from alops.size import hand as hand_sizing
+    from alops.size.stagecheck import CheckError
+    from alops.study import noise
+
+    jobs = job_count(jobs)
+    try:
+        spec = hand_sizing.read_spec(spec_path)
+        chosen = noise.corners_of(spec, [name.strip() for name in corners.split(",")])
+        amounts = noise.currents_of(number_list("currents", currents))
+        spec = noise.restrict(spec, chosen)
+        rows = noise.study(spec, hand_sizing.inputs(spec, tables), chosen, amounts, runs, jobs=jobs)
+    except (hand_sizing.SpecError, noise.StudyError) as error:
+        fail(error)
+    except (gmid.GmidError, kit.KitError, CheckError) as error:
+        fail(error, status=1)
+    click.echo(noise.table_text(rows))
+    if plot_path:
+        click.echo(str(noise.plot(rows, plot_path)))
+
+
 if __name__ == "__main__":
     main()

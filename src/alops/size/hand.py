@@ -109,11 +109,13 @@ def gamma(ic):
     return (0.5 + 2.0 / 3.0 * ic) / (1.0 + ic)
 
 
-def classic_noise(gm_id_input, gm_id_mirror, current, temp, noise_factor):
+def classic_noise(gm_id_input, gm_id_mirror, current, temp, noise_factor, mirror_factor=None):
     """Input-referred thermal noise density in V^2/Hz of the classic pair of Fig. 19 at a total
-    current, equation (4.5); noise_factor is gamma n, the same for both devices."""
-    return (16 * thermal(temp) * noise_factor / (gm_id_input * current)
-            * (1 + gm_id_mirror / gm_id_input))
+    current, equation (4.5); noise_factor is gamma n of the input pair, and of the mirror too
+    unless mirror_factor is given."""
+    mirror_factor = noise_factor if mirror_factor is None else mirror_factor
+    return (16 * thermal(temp) / (gm_id_input * current)
+            * (noise_factor + mirror_factor * gm_id_mirror / gm_id_input))
 
 
 def double_noise(gm_id_n, gm_id_p, current, temp, factor_n, factor_p):

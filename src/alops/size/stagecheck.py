@@ -21,31 +21,34 @@ def rppd_length(resistance, width, rsh):
     return (resistance - ends) * weff / rsh
 
 
-def deck(result, stage, process="tt", res="typ", temp=27.0, carrier_khz=134.2):
-    """One double-pair stage at the hand sizes, its tails ideal, its loads rppd to an ideal
-    output reference: AC gain and input-referred noise at the carrier."""
+def header(process, res, temp):
+    """Models of a corner, the supply and the input and output reference, with the input
+    source: AC 1 on the plus input, so that the differential input is 1."""
     models = kit.Kit().models
-    nmos, pmos = result[stage]
-    load = result["loads"][stage]
+    return (f".lib {models}/cornerMOShv.lib mos_{process}\n.lib {models}/cornerRES.lib res_{res}\n"
+            f".temp {temp:g}\nvdd vdd 0 3.0\nvcm cm 0 1.5\nvip inp cm dc 0 ac 1\nvin inn cm dc 0 ac 0")
+
+
+def double_pair(nmos, pmos, load, tail, res):
+    """The double pair of Fig. 21 with ideal tails, its loads rppd to the output reference."""
     width = 0.5
     length = rppd_length(load, width, kit.rppd_sheet(res))
-    tail = 2 * nmos.current
-    return f"""* {stage} double pair at the hand sizes, {process} {temp:g} C
-.lib {models}/cornerMOShv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{res}
-.temp {temp:g}
-vdd vdd 0 3.0
-vcm cm 0 1.5
-vip inp cm dc 0 ac 1
-vin inn cm dc 0 ac 0
-xn1 outn inp sn 0 sg13_hv_nmos w={nmos.w:.3f}u l={nmos.l:.3f}u ng=1
+    return f"""xn1 outn inp sn 0 sg13_hv_nmos w={nmos.w:.3f}u l={nmos.l:.3f}u ng=1
 xn2 outp inn sn 0 sg13_hv_nmos w={nmos.w:.3f}u l={nmos.l:.3f}u ng=1
 xp1 outn inp sp vdd sg13_hv_pmos w={pmos.w:.3f}u l={pmos.l:.3f}u ng=1
 xp2 outp inn sp vdd sg13_hv_pmos w={pmos.w:.3f}u l={pmos.l:.3f}u ng=1
 itn sn 0 dc {tail:.6e}
 itp vdd sp dc {tail:.6e}
 xr1 outp cm 0 rppd w={width:g}u l={length:.3f}u
-xr2 outn cm 0 rppd w={width:g}u l={length:.3f}u
+xr2 outn cm 0 rppd w={width:g}u l={length:.3f}u"""
+
+
+def deck(result, stage, process="tt", res="typ", temp=27.0, carrier_khz=134.2):
+    """One double-pair stage at the hand sizes: AC gain and input-referred noise at the carrier."""
+    nmos, pmos = result[stage]
+    return f"""* {stage} double pair at the hand sizes, {process} {temp:g} C
+{header(process, res, temp)}
+{double_pair(nmos, pmos, result["loads"][stage], 2 * nmos.current, res)}
 .control
 ac lin 1 {carrier_khz:g}k {carrier_khz:g}k
 let gain = vdb(outp, outn)
@@ -59,7 +62,7 @@ echo "vn_nv = $&vn"
 """
 
 
-def simulate(text, folder):
+def simulate(text, folder, figures=("gain_db", "vn_nv")):
     """Run a deck in batch ngspice, one thread, in its own folder; the printed figures."""
     tool = shutil.which("ngspice")
     if tool is None:
@@ -72,8 +75,9 @@ def simulate(text, folder):
     run = subprocess.run([tool, "-b", "stage.cir"], cwd=folder, capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     (folder / "stage.log").write_text(run.stdout + run.stderr)
+    wanted = set(figures)
     figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-    if run.returncode != 0 or set(figures) != {"gain_db", "vn_nv"}:
+    if run.returncode != 0 or set(figures) != wanted:
         tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
         raise CheckError(f"the stage deck in {folder} failed (exit {run.returncode}):\n{tail}")
     return figures

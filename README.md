@@ -127,6 +127,11 @@ corner and writes `design/rxchain/sizes.toml`. The equations, their derivation a
 table are in doc/sizing.rst. A spec file that cannot be read, an unknown key or a target the
 tables cannot reach stops with one line and exit status 2.
 
+`alops study noise-ratio` compares the input noise of the thesis's classic pair with the
+double pair at equal current and equal input devices, at 0.25, 1 and 4 uA and the three
+corners, beside the ratio of its equations (4.5) and (4.8); the result is in doc/study.rst
+and gates nothing.
+
 ## Self-check
 
 Extraction gives resistance and capacitance only, so a pair whose A and B gates no longer
