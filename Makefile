@@ -6,7 +6,7 @@ PRIMS ?= build/prim
 KITLVS_JOBS ?= 2
 GMID ?= build/gmid
 
-.PHONY: build check-prims gmid kitlvs signoff sizes test venv
+.PHONY: build check-prims gmid kitlvs rxchain signoff sizes stages test venv
 
 venv: $(VENV)/.done
 
@@ -29,6 +29,14 @@ kitlvs: build
 
 gmid: venv
 	@$(ALOPS) size gmid --out $(GMID) --plot > /dev/null
+
+# the subcircuits of rxchain from their topology files and the sizes
+rxchain: venv
+	@$(ALOPS) build rxchain > /dev/null
+
+# every stage and bias bench at the three corners, on the schematic
+stages: rxchain
+	@$(ALOPS) stages
 
 # the hand table, and design/rxchain/sizes.toml from it
 sizes: gmid

@@ -102,8 +102,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Each loop OTA has its own 5 nA tail (Gm about 65 nS) with CR about 5 pF, and hand.py prints
        f_u at every corner.
      - Partly built. hand.py sizes each loop OTA at a 5 nA tail on 5 pF and prints f_u at every
-       corner, 0.64 kHz (stage 1) and 0.74 kHz (stage 2) at ff_cold in the hand table of
-       doc/sizing.rst (``make sizes``). The band_lo row at ff_cold and the area row will cover
+       corner, 0.77 kHz (stage 1) and 0.99 kHz (stage 2) at ff_cold in the hand table of
+       doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.56 to 0.78 kHz
+       (doc/rxchain.rst). The band_lo row at ff_cold and the area row will cover
        the built block.
    * - DR11
      - high
@@ -142,9 +143,10 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Stage 2 and the band-pass input pairs are sized for capacitance (5/1 devices of two fingers
        put the edge at 569 to 680 kHz), because in weak inversion gm is set by the current. Their
        matching is left to the offset loops.
-     - Not built yet. Issue 12 (the double-pair stage with its offset loop, and the bias bank)
-       sizes stage 2 and its ``make stages`` run gives both edges per corner. Issue 13 (the gm-C
-       band-pass) sizes its input pair. The band_hi row at all three corners will cover it.
+     - Partly built. Stage 2 has 5/1 input devices, and the stage1 bench of ``make stages``
+       (doc/rxchain.rst), loaded by stage 2, puts stage 1's upper edge at 584 to 723 kHz over the
+       three corners. Issue 13 (the gm-C band-pass) sizes its input pair. The band_hi row at all
+       three corners will cover the block.
    * - DR16
      - medium
      - A constant-gm reference makes every current proportional to absolute temperature, about 19 %
@@ -152,9 +154,10 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        resistors, a crossing that the specification's ranges allow.
      - The current budget is held at the hot corner with bcs resistors, and the bias bench prints
        the total at every corner and crossing.
-     - Not built yet. Issue 12 builds the bias bench at every corner and at 85 C with bcs
-       resistors. The current row and ``make crossings`` (``alops:crossings:rxchain`` in
-       signoff/pending) will cover it.
+     - Partly built. The bias bench of ``make stages`` prints every tail and the bank's own
+       current at the three corners (doc/rxchain.rst), and ``benches/crossing.py`` at 85 C with
+       bcs resistors, where the bank draws 205 nA against its 200 nA budget. The current row and
+       ``make crossings`` (``alops:crossings:rxchain`` in signoff/pending) will cover the block.
    * - DR17
      - high
      - Stage 2 is DC-coupled, so its offset loop must cancel stage 1's residual as well as its own
@@ -163,8 +166,11 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Each correction tail carries at least 1.3 (gm_n + gm_p) times 3 sigma of the offset it
        cancels, about 0.2 uA for stage 2, with a long and narrow pair (W/L about 0.03) so that the
        loop's unity-gain frequency stays low.
-     - Not built yet. Issue 12 builds the offset loops and their bench at 3 sigma of input
-       offset. The offset and offset_extremes rows will cover it.
+     - Partly built. The stage-2 correction tail is 0.25 uA, and the loop2 bench of ``make
+       stages`` holds the stage-2 output at 0.4 mV for 12 mV of input offset at every corner,
+       where 0.2 uA ran out of correction current at ff_cold. The offset benches give 8.0 mV
+       (mean plus 3 sigma over 40 samples) at the stage-2 output. The offset and
+       offset_extremes rows will cover the block.
    * - DR18
      - high
      - The 0.1 pF VOUT load adds 40 % to C2, and a tt band of 80 to 220 kHz then has its upper edge
@@ -193,8 +199,10 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The bias bench adds two operating points at every corner. With the core held at zero
        current by a bench source on a labelled bias net the start-up leg must inject at least 20 %
        of the reference current, and with the core running it must carry under 1 %.
-     - Not built yet. Issue 12 builds both operating points and a deliberate test patch that
-       removes the start-up device, which must fail the first.
+     - The bias_startup bench of ``make stages`` prints both operating points at every corner:
+       the start-up leg injects 955 % to 3252 % of the reference current with the core held and
+       carries 0.006 % to 0.12 % once it runs. tests/test_bias.py applies
+       tests/faults/bias_no_startup.patch to a copy and sees the held figure fail.
    * - DR21
      - medium
      - At a step of a fortieth of the carrier period each 50 ms burst deck is 268,000 points, 20 to

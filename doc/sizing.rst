@@ -183,53 +183,56 @@ poles. The band of the whole chain is left to the benches of the block.
    sizes at tt
      stage1 nmos  W    30.18 um  L  4.00 um  I  0.392 uA  gm/ID  24.0  IC  0.230
      stage1 pmos  W    63.29 um  L  4.00 um  I  0.392 uA  gm/ID  21.3  IC  0.237
-     stage1 load   1.012 MOhm  rppd    3893 squares,  1946.6 um long at 0.5 um
+     stage1 load   1.048 MOhm  rppd    4032 squares,  2015.8 um long at 0.5 um
      stage2 nmos  W     5.00 um  L  1.00 um  I  0.300 uA  gm/ID  24.9  IC  0.266
      stage2 pmos  W     5.00 um  L  1.00 um  I  0.300 uA  gm/ID  18.5  IC  0.574
-     stage2 load   0.801 MOhm  rppd    3080 squares,  1540.1 um long at 0.5 um
+     stage2 load   0.830 MOhm  rppd    3193 squares,  1596.5 um long at 0.5 um
      bandpass input       W    12.32 um  L  4.00 um  I  0.160 uA  gm  3.843 uS
      bandpass feedback    W    12.32 um  L  4.00 um  I  0.160 uA  gm  3.843 uS
      bandpass integrator  W     0.98 um  L  4.00 um  I  0.013 uA  gm  0.305 uS
      bandpass load        W     1.55 um  L  4.00 um  I  0.020 uA  gm  0.484 uS
-     stage1 loop ota         W    0.522 um  L 10.00 um  I    2.50 nA
+     stage1 loop ota         W    4.356 um  L 10.00 um  I    2.50 nA
      stage1 loop correction  W    0.300 um  L 10.00 um  I   50.00 nA
-     stage2 loop ota         W    0.522 um  L 10.00 um  I    2.50 nA
-     stage2 loop correction  W    0.300 um  L 10.00 um  I  100.00 nA
+     stage2 loop ota         W    4.356 um  L 10.00 um  I    2.50 nA
+     stage2 loop correction  W    0.300 um  L 10.00 um  I  125.00 nA
      bandpass C1 5 pF  C2 0.25 pF
 
 ::
 
-   corner   stage         gain dB  noise nV    I uA  f0 kHz     Q      -3dB kHz  fu kHz cancels mV
-   tt       stage1          25.00      39.3   0.784                                               
-   tt       stage1_loop                       0.110                               0.522        4.4
-   tt       stage2          20.00      47.5   0.600                                               
-   tt       stage2_loop                       0.210                               0.596       12.3
-   tt       bandpass        18.00             1.412   154.0  0.50    63.8-371.8                   
-   tt       total           63.00             3.316                                               
-   ss_hot   stage1          25.00      45.7   0.860                                               
-   ss_hot   stage1_loop                       0.119                               0.431        5.2
-   ss_hot   stage2          20.00      55.2   0.661                                               
-   ss_hot   stage2_loop                       0.228                               0.493       14.7
-   ss_hot   bandpass        18.00             1.548   127.3  0.50    52.7-307.3                   
-   ss_hot   total           63.00             3.616                                               
-   ff_cold  stage1          25.00      32.5   0.687                                               
-   ff_cold  stage1_loop                       0.098                               0.644        3.5
-   ff_cold  stage2          20.00      39.4   0.520                                               
-   ff_cold  stage2_loop                       0.187                               0.736        9.9
-   ff_cold  bandpass        18.00             1.238   190.1  0.50    78.8-459.0                   
-   ff_cold  total           63.00             2.930                                               
+   corner   stage         gain dB  noise nV sigma mV    I uA  f0 kHz     Q      -3dB kHz  fu kHz cancels mV
+   tt       stage1          25.30      39.2     0.51   0.784                                               
+   tt       stage1_loop                                0.110                               0.627        4.4
+   tt       stage2          20.30      47.4     2.81   0.600                                               
+   tt       stage2_loop                                0.260                               0.803       15.4
+   tt       bandpass        18.00                      1.412   154.0  0.50    63.8-371.8                   
+   tt       total           63.60                      3.366                                               
+   ss_hot   stage1          25.30      45.6     0.51   0.860                                               
+   ss_hot   stage1_loop                                0.120                               0.518        5.2
+   ss_hot   stage2          20.30      55.1     2.81   0.661                                               
+   ss_hot   stage2_loop                                0.282                               0.664       18.4
+   ss_hot   bandpass        18.00                      1.548   127.3  0.50    52.7-307.3                   
+   ss_hot   total           63.60                      3.671                                               
+   ff_cold  stage1          25.30      32.5     0.51   0.687                                               
+   ff_cold  stage1_loop                                0.098                               0.774        3.5
+   ff_cold  stage2          20.30      39.3     2.81   0.520                                               
+   ff_cold  stage2_loop                                0.232                               0.991       12.4
+   ff_cold  bandpass        18.00                      1.238   190.1  0.50    78.8-459.0                   
+   ff_cold  total           63.60                      2.974                                               
 
-   worst gain_db        62.995 dB at ff_cold, misses the target 63
-   worst current_ua      3.616 uA at ss_hot, misses the target 3
-   worst noise_nv       45.654 nV/rtHz at stage 1 at ss_hot, misses the target 40
-   worst loop_fu_khz     0.644 kHz, stage-1 loop at ff_cold, meets the target 5
-   worst loop_fu_khz     0.736 kHz, stage-2 loop at ff_cold, meets the target 5
+   worst gain_db        63.595 dB at ff_cold, meets the target 63
+   worst current_ua      3.671 uA at ss_hot, misses the target 3
+   worst noise_nv       45.603 nV/rtHz at stage 1 at ss_hot, misses the target 40
+   worst loop_fu_khz     0.774 kHz, stage-1 loop at ff_cold, meets the target 5
+   worst loop_fu_khz     0.991 kHz, stage-2 loop at ff_cold, meets the target 5
 
-At this first step the current is 3.3 uA at tt and 3.6 uA at ss_hot, over the 3.0 uA
+At this first step the current is 3.4 uA at tt and 3.7 uA at ss_hot, over the 3.0 uA
 sought but under the 4.0 uA limit, because the band-pass takes 1.4 uA of its 1.0 uA budget at
-:math:`Q = 0.5`. Stage 1 reaches 45.7 nV/rtHz at ss_hot against the 40 nV/rtHz sought, because
+:math:`Q = 0.5`. Stage 1 reaches 45.6 nV/rtHz at ss_hot against the 40 nV/rtHz sought, because
 it is sized for noise at tt. These misses are for the optimiser, which closes the targets at
-every corner.
+every corner. The stage gains of spec/rx.toml are 0.3 dB above the Budgets table's 25 and 20
+dB, and the stage-2 correction tail is 0.25 uA against its 0.2 uA, because at those values
+the simulated stages fell 0.04 to 0.08 dB short at ff_cold and the stage-2 loop ran out of
+correction current at ff_cold for 12 mV of input offset (``make stages``, doc/rxchain.rst).
 
 Cross-checks
 ------------
@@ -252,17 +255,17 @@ and holds within 1.5 dB and 25 %):
      - Hand noise (nV/rtHz)
      - Simulated noise (nV/rtHz)
    * - stage 1
-     - 25.00
-     - 25.23
-     - 39.3
-     - 37.4
+     - 25.30
+     - 25.62
+     - 39.2
+     - 37.3
    * - stage 2
-     - 20.00
-     - 20.16
-     - 47.5
-     - 49.2
+     - 20.30
+     - 20.55
+     - 47.4
+     - 49.1
 
-The simulated gains lie 0.2 dB above the hand gains and the noise within 5 %. The cause of
+The simulated gains lie 0.25 to 0.32 dB above the hand gains and the noise within 5 %. The cause of
 the gain difference was not isolated by a further run. Two known differences are candidates:
 the tables were swept at :math:`V_{SB} = 0`, while the stage's NMOS sources sit about 1 V
 above their bulk, and the hand figures leave out the rppd capacitance. The noise uses the

@@ -59,7 +59,7 @@ def test_missing_spec_refused(alops, tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     ("gain_db = 63.0 ", "gain_db = 200.0 ", "short of the 200 dB target"),
-    ("current_ua = 1.15\ngain_db = 25.0", "current_ua = 1.15\ngain_db = 95.0", "stage1 cannot reach 95 dB"),
+    ("current_ua = 1.15\ngain_db = 25.3", "current_ua = 1.15\ngain_db = 95.0", "stage1 cannot reach 95 dB"),
     ("noise_nv = 40.0 ", "noise_nv = 5.0 ", "over its budget"),
 ])
 def test_unreachable_target_refused(tables, tmp_path, old, new, words):
@@ -108,9 +108,11 @@ def test_bandpass_equations_against_the_transfer_function(sized):
     assert cmath.phase(bandpass(2j * math.pi * row["f0_khz"] * 1e3, g)) == pytest.approx(0, abs=1e-4)
 
 
-def test_gains_add_to_the_target_at_tt(sized):
+def test_gains_add_to_the_stage_budgets_at_tt(sized):
     spec, result = sized
-    assert result["rows"]["tt"]["total"]["gain_db"] == pytest.approx(spec["target"]["gain_db"], abs=0.01)
+    budgets = sum(spec["stages"][name]["gain_db"] for name in ("stage1", "stage2", "bandpass"))
+    assert result["rows"]["tt"]["total"]["gain_db"] == pytest.approx(budgets, abs=0.01)
+    assert budgets >= spec["target"]["gain_db"]
 
 
 @pytest.mark.parametrize("stage", ["stage1", "stage2"])

@@ -217,6 +217,39 @@ def job_count(value):
     return jobs
 
 
+@build_group.command(name="rxchain")
+@click.option("--topology", default="design/rxchain/topology", show_default=True, help="folder of NAME.sp files")
+@click.option("--sizes", default="design/rxchain/sizes.toml", show_default=True)
+@click.option("--out", default="design/rxchain", show_default=True, help="folder for NAME.spice")
+def build_rxchain(topology, sizes, out):
+    """The subcircuits of rxchain from their topology files and the sizes."""
+    from alops.block import writer
+
+    try:
+        paths = writer.write_all(topology, sizes, out, "alops build rxchain")
+    except writer.BlockError as error:
+        fail(error)
+    for path in paths:
+        click.echo(str(path))
+
+
+@main.command(name="stages")
+@click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
+@click.option("--jobs", default="2", show_default=True, help="benches run at once")
+@click.option("--out", default="build/stages", show_default=True, help="folder of the table")
+def stages_command(config, jobs, out):
+    """Every stage and bias bench on the schematic at tt, ss_hot and ff_cold, as one table."""
+    from alops.block import stages
+
+    jobs = job_count(jobs)
+    try:
+        results = stages.run_all(config, jobs=jobs)
+    except stages.StagesError as error:
+        fail(error, status=1)
+    click.echo(stages.table(results), nl=False)
+    click.echo(str(stages.write(results, out)))
+
+
 def example_names(examples):
     try:
         return list(tomllib.loads(Path(examples).read_text()))
@@ -307,7 +340,11 @@ def size_rxchain(spec_path, hand, tables, out):
         fail(error, status=1)
     click.echo(hand_sizing.report(result, spec))
     command = f"alops size rxchain --spec {spec_path} --hand"
-    common.write_atomic(Path(out), hand_sizing.sizes_toml(result, command))
+    try:
+        text = hand_sizing.sizes_toml(result, command, tables)
+    except ValueError as error:
+        fail(f"--spec: the bias bank cannot be sized ({error})")
+    common.write_atomic(Path(out), text)
     click.echo(str(out))
 
 

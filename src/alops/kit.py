@@ -392,3 +392,25 @@ def rppd_sheet(corner="typ"):
     if corner not in ("typ", "bcs", "wcs"):
         raise ValueError(f"no resistor corner {corner!r}: typ, bcs or wcs")
     return _rppd_sheet(str(Kit().models), corner)
+
+
+MISMATCH_FILE = "sg13g2_moshv_mismatch.lib"
+
+
+@functools.cache
+def _vt_mismatch(models, kind):
+    path = Path(models) / MISMATCH_FILE
+    key = f"sg13g2_hv_{kind}_delvto_mm"
+    for number, text in spice_cards(path):
+        if text.split()[0].lower() == ".param":
+            found = assignments(text[len(".param"):])
+            if key in found:
+                return evaluate(found[key], {}, f"kit file {path} line {number}: .param {key}", str(path))
+    raise KitError(f"kit file {path} sets no .param {key}")
+
+
+def vt_mismatch(kind):
+    """Sigma of one HV device's threshold in V um: its delvto over the root of W L in um2."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"no HV device kind {kind!r}")
+    return _vt_mismatch(str(Kit().models), kind)

@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from alops import kit
+from alops.size import bias
 
 FIGURE = re.compile(r"^(gain_db|vn_nv) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -14,11 +15,10 @@ class CheckError(RuntimeError):
 
 
 def rppd_length(resistance, width, rsh):
-    """Drawn length in um of an rppd of the given resistance, as its model counts it: the
-    sheet over the effective width and the two end resistances."""
-    weff = width + 0.006
-    ends = 2 * 35.0 / width
-    return (resistance - ends) * weff / rsh
+    """Drawn length in um of a straight rppd of the given resistance, as its model counts it:
+    the sheet over the effective width and the two end resistances."""
+    length, _, _ = bias.rppd_shape(resistance, width, rsh, bends=0)
+    return length
 
 
 def header(process, res, temp):
@@ -62,8 +62,9 @@ echo "vn_nv = $&vn"
 """
 
 
-def simulate(text, folder, figures=("gain_db", "vn_nv")):
-    """Run a deck in batch ngspice, one thread, in its own folder; the printed figures."""
+def batch(text, folder, name="stage"):
+    """Run a deck in batch ngspice, one thread, in its own folder with the kit's OSDI models:
+    the exit status and everything it printed, also kept in NAME.log."""
     tool = shutil.which("ngspice")
     if tool is None:
         raise CheckError("ngspice is not on PATH")
@@ -71,13 +72,19 @@ def simulate(text, folder, figures=("gain_db", "vn_nv")):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit.Kit().root / "libs.tech" / "ngspice" / "osdi"
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in OSDI))
-    (folder / "stage.cir").write_text(text)
-    run = subprocess.run([tool, "-b", "stage.cir"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.cir").write_text(text)
+    run = subprocess.run([tool, "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
-    (folder / "stage.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run.returncode, run.stdout, run.stderr
+
+
+def simulate(text, folder, figures=("gain_db", "vn_nv")):
+    """The printed figures of a stage deck; a failed run or a missing figure fails."""
+    returncode, stdout, stderr = batch(text, folder)
     wanted = set(figures)
-    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-    if run.returncode != 0 or set(figures) != wanted:
-        tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
-        raise CheckError(f"the stage deck in {folder} failed (exit {run.returncode}):\n{tail}")
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
+    if returncode != 0 or set(figures) != wanted:
+        tail = "\n".join((stdout + stderr).strip().splitlines()[-5:])
+        raise CheckError(f"the stage deck in {folder} failed (exit {returncode}):\n{tail}")
     return figures

@@ -1,0 +1,14 @@
+* stage 2 residual output offset under mismatch, no offset applied
+vdd vdd 0 {vdd}
+xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+esp inp vcm 0 0 0
+esn inn vcm 0 0 0
+xdut vdd 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2
+.control
+op
+let residual_mv = (v(outp) - v(outn)) * 1e3
+echo "residual_mv = $&residual_mv"
+let vota = v(xdut.ota)
+echo "vota_v = $&vota"
+.endc
+.end

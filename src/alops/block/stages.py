@@ -1,0 +1,136 @@
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+# the figures each bench must print, in the order of the table
+FIGURES = {
+    "bias": ("iref_na", "gm_us", "tp1_na", "tn1_na", "tp2_na", "tn2_na", "tc1_na", "tc2_na", "to1_na",
+             "to2_na", "ibank_ua", "vcm_v"),
+    "bias_startup": ("held_pct", "running_pct", "t_ready_us", "iref_end_pct", "startup_ok"),
+    "stage1": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),
+    "stage2": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),
+    "loop1": ("residual_mv", "fu_khz"),
+    "loop2": ("residual_mv", "fu_khz"),
+}
+# benches run over mismatch, with the samples of the specification's offset rows
+SAMPLES = {"offset1": ("residual_mv",), "offset2": ("residual_mv",)}
+MISMATCH_SAMPLES = 40
+SPREAD = re.compile(r"^(?P<low>\S+)\.\.(?P<high>\S+)\(sigma (?P<sigma>\S+)\)$")
+NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
+
+
+class StagesError(RuntimeError):
+    pass
+
+
+def items(text, start, what):
+    """KEY=VALUE items of the one line of text that starts with start."""
+    lines = [line for line in text.splitlines() if line.startswith(start)]
+    if len(lines) != 1:
+        raise StagesError(f"{what}: signoff sim printed no line of figures")
+    found = {}
+    for item in lines[0][len(start):].split(", "):
+        key, _, value = item.partition("=")
+        found[key.strip()] = value.strip()
+    return found
+
+
+def parse(bench, corner, text, wanted):
+    """The figures of one signoff sim run, from its line 'BENCH CORNER: a=1, b=2'."""
+    found = items(text, f"{bench} {corner}: ", f"{bench} at {corner}")
+    figures = {}
+    for key in wanted:
+        if key not in found:
+            raise StagesError(f"{bench} at {corner}: no figure {key}")
+        if not NUMBER.fullmatch(found[key]):
+            raise StagesError(f"{bench} at {corner}: {key} is {found[key]!r}, not a number")
+        figures[key] = float(found[key])
+    return figures
+
+
+def parse_spread(bench, corner, text, wanted):
+    """The figures of a mismatch run, from 'BENCH CORNER mismatch: a=LOW..HIGH(sigma S)': the
+    least, the greatest and three sigma of each."""
+    found = items(text, f"{bench} {corner} mismatch: ", f"{bench} at {corner} over mismatch")
+    figures = {}
+    for key in wanted:
+        match = SPREAD.fullmatch(found.get(key, ""))
+        if key not in found or not match or not all(NUMBER.fullmatch(match.group(name))
+                                                    for name in ("low", "high", "sigma")):
+            raise StagesError(f"{bench} at {corner}: {key} is {found.get(key)!r}, not LOW..HIGH(sigma S)")
+        figures[f"{key}_least"] = float(match.group("low"))
+        figures[f"{key}_greatest"] = float(match.group("high"))
+        figures[f"{key}_3sigma"] = 3 * float(match.group("sigma"))
+    return figures
+
+
+def run_bench(config, bench, wanted, corners, samples=0):
+    """One bench at each corner, one after the other, because signoff sim keeps one folder a bench."""
+    tool = shutil.which("signoff")
+    if tool is None:
+        raise StagesError("signoff is not on PATH")
+    result = {}
+    for corner in corners:
+        command = [tool, "sim", str(config), bench, "--schematic", "--corner", corner]
+        if samples:
+            command += ["--samples", str(samples)]
+        run = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if run.returncode != 0:
+            tail = " ".join((run.stdout + run.stderr).strip().splitlines()[-3:])
+            raise StagesError(f"{bench} at {corner}: signoff sim exited {run.returncode} ({tail})")
+        if samples:
+            figures = parse_spread(bench, corner, run.stdout, wanted)
+            figures.update(sample_means(config, bench, corner, wanted, samples))
+        else:
+            figures = parse(bench, corner, run.stdout, wanted)
+        result[corner] = figures
+    return result
+
+
+def sample_means(config, bench, corner, wanted, samples):
+    """The mean of each figure over the runs of one corner, from the logs that signoff sim
+    leaves in its folder (a run empties it, so they are read before the next corner)."""
+    folder = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    logs = sorted(folder.glob(f"{corner}_sample_*/run.log"))
+    if len(logs) != samples:
+        raise StagesError(f"{bench} at {corner}: {len(logs)} run logs in {folder}, not {samples}")
+    means = {}
+    for key in wanted:
+        values = []
+        for log in logs:
+            found = re.findall(rf"^{re.escape(key)} = (\S+)\s*$", log.read_text(), re.MULTILINE)
+            if len(found) != 1 or not NUMBER.fullmatch(found[0]):
+                raise StagesError(f"{bench} at {corner}: {log} holds no single {key}")
+            values.append(float(found[0]))
+        means[f"{key}_mean"] = sum(values) / len(values)
+    return means
+
+
+def run_all(config, figures=None, spreads=None, corners=CORNERS, jobs=2):
+    figures = FIGURES if figures is None else figures
+    spreads = SAMPLES if spreads is None else spreads
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {bench: pool.submit(run_bench, config, bench, wanted, corners) for bench, wanted in figures.items()}
+        futures.update({bench: pool.submit(run_bench, config, bench, wanted, corners, MISMATCH_SAMPLES)
+                        for bench, wanted in spreads.items()})
+        return {bench: future.result() for bench, future in futures.items()}
+
+
+def table(results, corners=CORNERS):
+    lines = ["| bench | figure | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for bench, by_corner in results.items():
+        for key in next(iter(by_corner.values())):
+            cells = " | ".join(f"{by_corner[corner][key]:.4g}" for corner in corners)
+            lines.append(f"| {bench} | {key} | {cells} |")
+    return "\n".join(lines) + "\n"
+
+
+def write(results, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "table.md"
+    path.write_text(table(results))
+    return path

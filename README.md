@@ -17,6 +17,8 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes.toml` from `spec/rx.toml` |
+| `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes |
+| `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md` |
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
