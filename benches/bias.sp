@@ -11,8 +11,12 @@ vtn1 tn1 0 1.0
 vtn2 tn2 0 1.0
 vto1 to1 0 1.0
 vto2 to2 0 1.0
+vtb1 tb1 0 1.0
+vtb2 tb2 0 1.0
+vtb3 tb3 0 1.0
+vtb4 tb4 0 1.0
 icm 0 vcm dc 0
-xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb1 tb2 tb3 tb4 bias_bank
 
 .control
 op
@@ -34,6 +38,14 @@ let tn1_na = -1e9 * i(vtn1)
 let tn2_na = -1e9 * i(vtn2)
 let to1_na = -1e9 * i(vto1)
 let to2_na = -1e9 * i(vto2)
+let tb1_na = -1e9 * i(vtb1)
+let tb2_na = -1e9 * i(vtb2)
+let tb3_na = -1e9 * i(vtb3)
+let tb4_na = -1e9 * i(vtb4)
+echo "tb1_na = $&tb1_na"
+echo "tb2_na = $&tb2_na"
+echo "tb3_na = $&tb3_na"
+echo "tb4_na = $&tb4_na"
 echo "tp1_na = $&tp1_na"
 echo "tn1_na = $&tn1_na"
 echo "tp2_na = $&tp2_na"

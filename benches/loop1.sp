@@ -1,6 +1,7 @@
 * stage 1 offset loop: residual output offset for a DC input offset, and the loop's corner frequency
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
+vtb tb 0 1.0
 * the input offset: 3 sigma of stage 1's own input offset: delvto_mm of the kit's HV mismatch file (7 mV NMOS, 4.5 mV PMOS) over the root of each input device's area, about 0.5 mV sigma
 .param vos_mv = 1.5
 vsrc src 0 dc {vos_mv * 1e-3} ac 1

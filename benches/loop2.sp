@@ -1,6 +1,7 @@
 * stage 2 offset loop: residual output offset for a DC input offset, and the loop's corner frequency
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
+vtb tb 0 1.0
 * the input offset: 3 sigma of what the stage-2 loop cancels, its own offset and stage 1's residual, about 4 mV sigma (design review DR17)
 .param vos_mv = 12
 vsrc src 0 dc {vos_mv * 1e-3} ac 1

@@ -1,6 +1,7 @@
 * stage 2 residual output offset under mismatch, no offset applied
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
+vtb tb 0 1.0
 esp inp vcm 0 0 0
 esn inn vcm 0 0 0
 xdut vdd 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2

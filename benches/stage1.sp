@@ -1,6 +1,7 @@
 * stage 1 at 134.2 kHz: gain, both -3 dB edges, input noise and current, loaded by stage 2
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1b tn1b tp2 tn2 tc1b tc2 to1b to2 bias_bank
+xbias vdd 0 vcm vbn tp1b tn1b tp2 tn2 tc1b tc2 to1b to2 tb tb tb tb bias_bank
+vtb tb 0 1.0
 * the stage's tails through zero sources, so that its current can be read
 vtp tp1b tp1 0
 vtc tc1b tc1 0

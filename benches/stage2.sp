@@ -1,6 +1,7 @@
 * stage 2 at 134.2 kHz: gain, both -3 dB edges, input noise and current, loaded by the band-pass input pair
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2b tn2 tc1 tc2b to1 to2b bias_bank
+xbias vdd 0 vcm vbn tp1 tn1 tp2b tn2 tc1 tc2b to1 to2b tb tb tb tb bias_bank
+vtb tb 0 1.0
 vtp tp2b tp2 0
 vtc tc2b tc2 0
 vto to2 to2b 0

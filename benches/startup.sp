@@ -10,12 +10,13 @@ vtn1 tn1 0 1.0
 vtn2 tn2 0 1.0
 vto1 to1 0 1.0
 vto2 to2 0 1.0
-xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+vtb tb 0 1.0
+xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
 
 * a second bank on the full supply, its core held in the zero-current state
 vheld held 0 {vdd}
 vhold vbnh 0 0
-xheld held 0 vcmh vbnh tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 bias_bank
+xheld held 0 vcmh vbnh tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
 
 .save v(vbn) v(vcm) i(vhold) @n.xdut.xm1.nsg13_hv_nmos[ids]
 

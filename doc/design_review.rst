@@ -112,7 +112,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        band rows run without mismatch, so CI would stay green on dies that fail.
      - The plan sets offset budgets of 8 mV after stage 1 and 10 mV after stage 2, a band-pass
        feedback tail of at least half its input tail, and 60 dB on each of 40 mismatch samples.
-     - Not built yet. The gain_mc row will cover it.
+     - Partly built. The band-pass feedback pair carries its input pair's tail (350 nA each at
+       tt), and the offset benches of ``make stages`` give 6.6 mV and 5.8 mV at the stage-1 and
+       stage-2 outputs (mean plus 3 sigma, doc/rxchain.rst). The gain_mc row will cover the block.
    * - DR12
      - high
      - If start-up fails at ss_hot the bias stays at zero and the startup bench times the dead
@@ -177,10 +179,11 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        near 141 kHz at ss_hot, under 150 kHz.
      - Hand sizing and Optuna judge every corner with and without the load, and the tt band is
        centred higher, about 93 to 246 kHz with f0 near 154 kHz.
-     - Not built yet. Issue 6 (gm/ID tables and hand sizing) writes the band into spec/rx.toml,
-       issue 13 runs the band-pass bench unloaded and at 0.1 pF, and issue 14 (the rxchain
-       schematic through every bench) loads every bench. Listed in signoff/pending as
-       ``alops:miss:dr13_vout_load``.
+     - Partly built. spec/rx.toml asks 93 to 246 kHz at tt, and the band-pass bench of ``make
+       stages`` runs the band-pass unloaded and with 0.1 pF at every corner: its upper edge is at
+       least 236 kHz (ss_hot, loaded) and its lower edge at most 77.5 kHz (doc/rxchain.rst).
+       Issue 14 (the rxchain schematic through every bench) loads every bench of the block, and
+       ``alops:miss:dr13_vout_load`` stays in signoff/pending until then.
    * - DR19
      - high
      - The gain_mc row ran at tt only, but 2 n UT falls from 67 mV at 27 C to 52 mV at -40 C, and
@@ -189,8 +192,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        feedback tail is about equal to its input tail, and the offset budgets are set against
        52 mV.
      - The gain_mc_extremes row is in the lock and is held open by ``rxchain:spec:gain*`` in
-       signoff/pending. The band-pass (issue 13) and the block's benches (issue 14) are not built
-       yet, and the gain_mc and gain_mc_extremes rows will cover it.
+       signoff/pending. The band-pass is built with its feedback tail equal to its input tail;
+       the block's benches (issue 14) are not built yet, and the gain_mc and gain_mc_extremes
+       rows will cover it.
    * - DR20
      - medium
      - A weak-inversion beta multiplier with no start-up device still starts in simulation from

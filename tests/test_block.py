@@ -132,3 +132,56 @@ def test_sample_means_refuse_missing_or_garbled(tmp_path, monkeypatch, values, c
     monkeypatch.chdir(tmp_path)
     with pytest.raises(stages.StagesError, match=words):
         stages.sample_means("signoff/rxchain.toml", "offset1", "tt", ("residual_mv",), count)
+
+
+CASE = ROOT / "tests" / "cases" / "bandpass_tt.txt"
+
+
+def recorded():
+    return stages.parse("bandpass", "tt", CASE.read_text(), stages.FIGURES["bandpass"])
+
+
+def test_bandpass_prediction_against_hand_calculation():
+    # gm2 G1 = 1 uS * 0.25 uS over C1 C2 = 5 pF * 0.25 pF gives w0 = 2e5 * sqrt(5) rad/s, and
+    # G2 = 0.5 uS with gm1 = 5 uS gives H0 = 10, 20 dB, and Q = w0 C2 / G2 = 0.2236
+    figures = {"gm_in_us": 5.0, "gm_fb_us": 1.0, "gm_int_us": 0.25, "gm_load_us": 0.5}
+    found = stages.bandpass_predicted(figures, 5e-12, 0.25e-12)
+    omega = 2e5 * 5 ** 0.5
+    assert found["gain_db_u"] == pytest.approx(20.0)
+    assert found["f0_khz_u"] == pytest.approx(omega / (2 * 3.141592653589793) / 1e3)
+    quality = omega * 0.25e-12 / 0.5e-6
+    assert found["f3db_hi_khz_u"] - found["f3db_lo_khz_u"] == pytest.approx(found["f0_khz_u"] / quality)
+    assert found["f3db_hi_khz_u"] * found["f3db_lo_khz_u"] == pytest.approx(found["f0_khz_u"] ** 2)
+
+
+def test_recorded_bandpass_against_its_equations():
+    # the lower edge lies 10.3 % under (4.25), the one figure past 10 % (doc/rxchain.rst)
+    misses = stages.bandpass_misses(recorded(), 5e-12, 0.25e-12)
+    assert [miss.split(":")[0] for miss in misses] == ["f3db_lo_khz_u"]
+
+
+@pytest.mark.parametrize("change", ["swap", "gm_load", "gm_int"])
+def test_wrong_design_shows_as_misses(change):
+    figures = recorded()
+    c1, c2 = 5e-12, 0.25e-12
+    if change == "swap":
+        c1, c2 = c2, c1
+    else:
+        figures[f"{change}_us"] *= 2
+    assert len(stages.bandpass_misses(figures, c1, c2)) >= 2
+
+
+@pytest.mark.parametrize("scale, count", [(1.09, 0), (1.11, 1), (0.91, 0), (0.89, 1)])
+def test_bandpass_tolerance_edges(scale, count):
+    figures = {"gm_in_us": 5.0, "gm_fb_us": 1.0, "gm_int_us": 0.25, "gm_load_us": 0.5}
+    predicted = stages.bandpass_predicted(figures, 5e-12, 0.25e-12)
+    figures.update(predicted)
+    figures["f0_khz_u"] *= scale
+    assert len(stages.bandpass_misses(figures, 5e-12, 0.25e-12)) == count
+
+
+def test_bandpass_check_needs_every_figure():
+    figures = recorded()
+    del figures["gm_load_us"]
+    with pytest.raises(stages.StagesError, match="gm_load_us"):
+        stages.bandpass_misses(figures, 5e-12, 0.25e-12)

@@ -242,9 +242,13 @@ def stages_command(config, jobs, out):
     from alops.block import stages
 
     jobs = job_count(jobs)
+    from alops.block import writer
+
     try:
         results = stages.run_all(config, jobs=jobs)
-    except stages.StagesError as error:
+        sizes = writer.read_sizes("design/rxchain/sizes.toml")
+        stages.with_predictions(results, sizes["bandpass.c1.c_pf"] * 1e-12, sizes["bandpass.c2.c_pf"] * 1e-12)
+    except (stages.StagesError, writer.BlockError, KeyError) as error:
         fail(error, status=1)
     click.echo(stages.table(results), nl=False)
     click.echo(str(stages.write(results, out)))

@@ -1,4 +1,4 @@
-.subckt bias_bank VDD VSS VCM VBN TP1 TN1 TP2 TN2 TC1 TC2 TO1 TO2
+.subckt bias_bank VDD VSS VCM VBN TP1 TN1 TP2 TN2 TC1 TC2 TO1 TO2 TB1 TB2 TB3 TB4
 
 * core
 * The rppd sits between the two gates, not under the k units, so that every source stays at VSS
@@ -43,6 +43,16 @@ xtc2_{n} TC2 vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
 xto1_{n} TO1 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
 * repeat bias.units.to2
 xto2_{n} TO2 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
+
+* band-pass tails: its two pairs on the core's units, its OTAs on the fine ones
+* repeat bias.units.tb1
+xtb1_{n} TB1 VBN VSS VSS sg13_hv_nmos w={bias.nmos.w}u l={bias.nmos.l}u ng=1
+* repeat bias.units.tb2
+xtb2_{n} TB2 VBN VSS VSS sg13_hv_nmos w={bias.nmos.w}u l={bias.nmos.l}u ng=1
+* repeat bias.units.tb3
+xtb3_{n} TB3 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
+* repeat bias.units.tb4
+xtb4_{n} TB4 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
 
 * common-mode reference
 * repeat bias.units.vcm

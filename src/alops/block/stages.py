@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -8,10 +9,12 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # the figures each bench must print, in the order of the table
 FIGURES = {
     "bias": ("iref_na", "gm_us", "tp1_na", "tn1_na", "tp2_na", "tn2_na", "tc1_na", "tc2_na", "to1_na",
-             "to2_na", "ibank_ua", "vcm_v"),
+             "to2_na", "tb1_na", "tb2_na", "tb3_na", "tb4_na", "ibank_ua", "vcm_v"),
     "bias_startup": ("held_pct", "running_pct", "t_ready_us", "iref_end_pct", "startup_ok"),
     "stage1": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),
     "stage2": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),
+    "bandpass": ("gain_db_u", "f0_khz_u", "f3db_lo_khz_u", "f3db_hi_khz_u", "gain_db_l", "f0_khz_l",
+                 "f3db_lo_khz_l", "f3db_hi_khz_l", "idd_ua", "gm_in_us", "gm_fb_us", "gm_int_us", "gm_load_us"),
     "loop1": ("residual_mv", "fu_khz"),
     "loop2": ("residual_mv", "fu_khz"),
 }
@@ -134,3 +137,46 @@ def write(results, out):
     path = out / "table.md"
     path.write_text(table(results))
     return path
+
+
+def bandpass_predicted(figures, c1, c2):
+    """Peak gain, f0 and -3 dB edges of equation (4.25) on the simulated Gm of each OTA, with
+    C1 and C2 in farads: H0 = gm1 / G2, w0^2 = gm2 G1 / (C1 C2), w0 / Q = G2 / C2."""
+    for key in ("gm_in_us", "gm_fb_us", "gm_int_us", "gm_load_us"):
+        if key not in figures:
+            raise StagesError(f"the band-pass figures have no {key}")
+    gm1, gm2 = figures["gm_in_us"] * 1e-6, figures["gm_fb_us"] * 1e-6
+    g1, g2 = figures["gm_int_us"] * 1e-6, figures["gm_load_us"] * 1e-6
+    omega = math.sqrt(gm2 * g1 / (c1 * c2))
+    quality = omega * c2 / g2
+    spread = math.sqrt(1 + 1 / (4 * quality ** 2))
+    f0 = omega / (2 * math.pi) / 1e3
+    return {"gain_db_u": 20 * math.log10(gm1 / g2), "f0_khz_u": f0,
+            "f3db_lo_khz_u": f0 * (spread - 1 / (2 * quality)), "f3db_hi_khz_u": f0 * (spread + 1 / (2 * quality))}
+
+
+def bandpass_misses(figures, c1, c2, tolerance=0.10):
+    """The figures of the unloaded band-pass more than tolerance from (4.25); the peak gain is
+    compared as a ratio."""
+    misses = []
+    for key, value in bandpass_predicted(figures, c1, c2).items():
+        if key not in figures:
+            raise StagesError(f"the band-pass figures have no {key}")
+        simulated = figures[key]
+        if key.startswith("gain"):
+            ratio = 10 ** ((simulated - value) / 20)
+        else:
+            ratio = simulated / value
+        if abs(ratio - 1) > tolerance:
+            misses.append(f"{key}: simulated {simulated:.4g} against {value:.4g}")
+    return misses
+
+
+def with_predictions(results, c1, c2):
+    """The band-pass figures at tt with (4.25) on their own Gm beside them, as pred_ figures; the
+    other corners are left out, because C1 and C2 are the typical values."""
+    for corner, figures in results.get("bandpass", {}).items():
+        predicted = bandpass_predicted(figures, c1, c2) if corner == "tt" else {}
+        figures.update({f"pred_{key}": predicted.get(key, math.nan) for key in
+                        ("gain_db_u", "f0_khz_u", "f3db_lo_khz_u", "f3db_hi_khz_u")})
+    return results

@@ -33,11 +33,13 @@ CHOICES = {
 # repeated line cannot name its neighbour's node
 CHAIN = 7
 
-FINE = ("to1", "to2")
+FINE = ("to1", "to2", "tb3", "tb4")
 OUTPUTS = {
     "tp1": "stage1.nmos", "tn1": "stage1.nmos", "tp2": "stage2.nmos", "tn2": "stage2.nmos",
     "tc1": "stage1.loop.correction", "tc2": "stage2.loop.correction",
     "to1": "stage1.loop.ota", "to2": "stage2.loop.ota",
+    # the band-pass: its input and feedback pairs, the integrator OTA1 and the load OTA2
+    "tb1": "bandpass.input", "tb2": "bandpass.feedback", "tb3": "bandpass.integrator", "tb4": "bandpass.load",
 }
 
 

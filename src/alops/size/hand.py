@@ -31,6 +31,12 @@ CHOICES = {
     "stage1_correction_ua": 0.1,  # stage 2's comes from the budget, which also covers stage 1's residual
     "loop_c_pf": 5.0,
     "ota_mirror_l": 10.0,
+    "bandpass_mirror_w": 0.5,  # the band-pass OTAs' mirrors, in moderate inversion (Fig. 31) and short,
+                               # so that their poles lie far above the band
+    "bandpass_mirror_l": 4.0,
+    # the band-pass reference low-pass from VCM: 1 MOhm and 5 pF, about 32 kHz
+    "reference_filter_mohm": 1.0,
+    "reference_filter_pf": 5.0,
     "rppd_w": 0.5,
     "ri_kohm": 50.0,          # stage 1's input bias resistors, as the thesis's 50 kOhm (section 4.1.2)
 }
@@ -418,7 +424,18 @@ def sizes_toml(result, command, tables="build/gmid"):
                       f"r_kohm = {CHOICES['ri_kohm']:g}", *rppd(CHOICES["ri_kohm"] * 1e3), ""])
     for name, part in result["bandpass"].items():
         device_table(f"bandpass.{name}", part)
-    lines.extend(["[bandpass.capacitors]", f"c1_pf = {result['c1'] * 1e12:g}", f"c2_pf = {result['c2'] * 1e12:g}", ""])
+    for name, kind in (("mirror_n", "nmos"), ("mirror_p", "pmos")):
+        lines.extend([f"[bandpass.{name}]", f"model = \"{MODELS[kind]}\"", f"w = {CHOICES['bandpass_mirror_w']:.3f}",
+                      f"l = {CHOICES['bandpass_mirror_l']:.3f}", ""])
+    lines.extend(["[bandpass.filter]", "model = \"rppd\"", f"r_mohm = {CHOICES['reference_filter_mohm']:g}",
+                  *rppd(CHOICES["reference_filter_mohm"] * 1e6), ""])
+    side, _ = kit.cmim_size(CHOICES["reference_filter_pf"] * 1e-12)
+    lines.extend(["[bandpass.filter_c]", "model = \"cap_cmim\"", f"c_pf = {CHOICES['reference_filter_pf']:g}",
+                  f"w = {side:.3f}", f"l = {side:.3f}", ""])
+    for name, value in (("c1", result["c1"]), ("c2", result["c2"])):
+        side, _ = kit.cmim_size(value)
+        lines.extend([f"[bandpass.{name}]", "model = \"cap_cmim\"", f"c_pf = {value * 1e12:g}",
+                      f"w = {side:.3f}", f"l = {side:.3f}", ""])
     for stage, loop in result["loops"].items():
         for name, part in loop.items():
             device_table(f"{stage}.loop.{name}", part)
