@@ -5,6 +5,7 @@ from pathlib import Path
 from alops import kit
 from alops.prim import common, selfcheck, units
 from alops.prim.common import ParamError
+from alops.prim.drawn import Drawn
 from alops.prim.pair import PLANS, recorded_dummies
 from alops.prim.units import nm
 
@@ -91,7 +92,9 @@ def tap_size(ring):
 
 
 @dataclass
-class Ring:
+class Ring(Drawn):
+    generator = "ring_gen.py"
+
     type: str = "psub"
     around: object = "build/prim/pair.gds"
     name: str = "ring"
@@ -169,25 +172,25 @@ class Ring:
             lines.append(line)
         return "\n".join(lines) + "\n"
 
+    @property
     def params(self):
         enclosed = self.enclosed()
         return {"type": self.type, "name": self.name, "around": str(Path(self.around).resolve()),
                 "port": self.port(enclosed), **self.geometry()}
 
     def prepare(self):
+        """Draw the enclosed primitive first when the ring goes around one not drawn yet."""
         if self.inner is not None and not getattr(self.inner, "drawn", False):
             self.inner.build()
             self.enclosed()
 
     def spice(self):
         self.prepare()
-        return common.write_atomic(self.out / f"{self.name}.spice", self.netlist())
+        return super().spice()
 
     def gds(self):
         self.prepare()
-        path, = common.run_generator("ring_gen.py", self.params(), [f"{self.name}.gds"], self.out)
-        self.drawn = True
-        return path
+        return super().gds()
 
     def check(self, plans=None):
         """The self-check of the ring's GDS with its ring item, drawn first unless this object has
@@ -204,9 +207,7 @@ class Ring:
 
     def build(self):
         self.prepare()
-        text = self.netlist()
-        gds = self.gds()
-        return gds, common.write_atomic(self.out / f"{self.name}.spice", text)
+        return super().build()
 
 
 def recorded_ring(gds):
