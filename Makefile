@@ -6,7 +6,7 @@ PRIMS ?= build/prim
 KITLVS_JOBS ?= 2
 GMID ?= build/gmid
 
-.PHONY: build check-prims gmid kitlvs rxchain signoff sizes stages test venv
+.PHONY: build chain check-prims gmid kitlvs rxchain signoff sizes stages test venv
 
 venv: $(VENV)/.done
 
@@ -16,8 +16,10 @@ $(VENV)/.done: pyproject.toml
 	@$(VENV)/bin/pip install --quiet --disable-pip-version-check click klayout matplotlib numpy pytest spicelib
 	@touch $@
 
+# every primitive example and the rxchain netlists, from src and the topology files
 build: venv
 	@$(ALOPS) build prims --examples $(EXAMPLES) --out $(PRIMS) > /dev/null
+	@$(ALOPS) build rxchain > /dev/null
 
 # redraws every example from src before judging it, so that a patched generator is what
 # gets checked, never a GDS left from an earlier build
@@ -37,6 +39,10 @@ rxchain: venv
 # every stage and bias bench at the three corners, on the schematic
 stages: rxchain
 	@$(ALOPS) stages
+
+# the whole chain at tt against its stages (run make stages first) and a Pelgrom estimate
+chain: rxchain
+	@$(ALOPS) chain
 
 # the hand table, and design/rxchain/sizes.toml from it
 sizes: gmid

@@ -1,68 +1,43 @@
-bias bank start-up: supply step, and the start-up leg with the core held off and running
+* rxchain start-up: VDD steps from 0 to {vdd} in 10 us; the time of the last entry of VOUT into
+* the 10 mV band about the live operating point, VOUT unloaded and with 0.1 pF
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-
-* outputs held as in the bias bench
-vtp1 tp1 0 2.0
-vtp2 tp2 0 2.0
-vtc1 tc1 0 2.4
-vtc2 tc2 0 2.4
-vtn1 tn1 0 1.0
-vtn2 tn2 0 1.0
-vto1 to1 0 1.0
-vto2 to2 0 1.0
-vtb tb 0 1.0
-xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
-
-* a second bank on the full supply, its core held in the zero-current state
-vheld held 0 {vdd}
-vhold vbnh 0 0
-xheld held 0 vcmh vbnh tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
-
-.save v(vbn) v(vcm) i(vhold) @n.xdut.xm1.nsg13_hv_nmos[ids]
-
+* the antenna side: 200 pF coupling capacitors and a differential source about 0 V
+vsrc src 0 dc 0 ac 1
+esp sp 0 src 0 0.5
+esn sn 0 src 0 -0.5
+cip sp vinp 200p
+cin sn vinn 200p
+xdut vdd 0 vinp vinn vout rxchain
+cload vout 0 0.1p
+* Gear integration, a tighter reltol and trtol: with the defaults, and with any one of these
+* alone, the step at VINP collapsed to 1e-17 s at one corner or another in the first 0.2 ms, while
+* VCM charges the input capacitors (tried at the three corners with steps of 2 to 20 us)
+.option method=gear reltol=1e-4 trtol=1
+.save v(vout) @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 .control
+* the live operating point, with the supply at its DC value
 op
-let iref = @n.xdut.xm1.nsg13_hv_nmos[ids]
-let iref_na = 1e9 * iref
-let vbn = v(vbn)
-let vcm = v(vcm)
-echo "iref_na = $&iref_na"
-set iref_op = $&iref
-set vbn_op = $&vbn
-set vcm_op = $&vcm
-
-* the leg's share of I_ref, held and running. The start-up device's current is taken from
-* the currents about VBN (hold source, M4, M1), so that a bank without it still prints 0.
-let kick = i(vhold) - @n.xheld.xm4.nsg13_hv_pmos[ids] + @n.xheld.xm1.nsg13_hv_nmos[ids]
-let held_pct = 100 * kick / iref
-let leg = @n.xdut.xchain1.nsg13_hv_pmos[ids] + iref - @n.xdut.xm4.nsg13_hv_pmos[ids]
-let running_pct = 100 * leg / iref
-let kick_ok = held_pct ge 20
-let quiet_ok = running_pct lt 1
-echo "held_pct = $&held_pct"
-echo "running_pct = $&running_pct"
-echo "kick_ok = $&kick_ok"
-echo "quiet_ok = $&quiet_ok"
-set kick_ok = $&kick_ok
-set quiet_ok = $&quiet_ok
-
-* supply step: the last time outside a 10 mV band about the live operating point
-tran 0.2u 1m 0 2u
-let late = time * (abs(v(vbn) - $vbn_op) gt 0.01)
-let t_vbn_us = 1e6 * vecmax(late)
-let late = time * (abs(v(vcm) - $vcm_op) gt 0.01)
-let t_vcm_us = 1e6 * vecmax(late)
-let t_ready_us = max(t_vbn_us, t_vcm_us)
-let current = @n.xdut.xm1.nsg13_hv_nmos[ids]
-let iref_end_pct = 100 * (current[length(current) - 1] - $iref_op) / $iref_op
-* settled: in the band within the first half of the run, and I_ref at its end within 1 %
-let settled_ok = (t_ready_us lt 500) and (abs(iref_end_pct) lt 1)
-let startup_ok = $kick_ok and $quiet_ok and settled_ok
-echo "t_vbn_us = $&t_vbn_us"
-echo "t_vcm_us = $&t_vcm_us"
-echo "t_ready_us = $&t_ready_us"
-echo "iref_end_pct = $&iref_end_pct"
-echo "settled_ok = $&settled_ok"
-echo "startup_ok = $&startup_ok"
+let vout_op = v(vout)
+let iref_op = @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+set vout_op = $&vout_op
+set iref_op = $&iref_op
+* a run of 30 ms, half as long again as the 20 ms limit. When the reference current at its end is
+* more than 1 % from the operating point's, the chain never reached that point within the run and
+* t_ready_ms is the whole run.
+foreach load 0 0.1p
+  alter cload $load
+  tran 2u 30m 0 20u
+  let outside = time * (abs(v(vout) - $vout_op) gt 0.01)
+  let t_band_ms = 1e3 * vecmax(outside)
+  let current = @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+  let iref_end_pct = 100 * (current[length(current) - 1] - $iref_op) / $iref_op
+  let bias_ok = abs(iref_end_pct) lt 1
+  let t_ready_ms = bias_ok * t_band_ms + (1 - bias_ok) * 1e3 * time[length(time) - 1]
+  echo "load = $load"
+  echo "t_band_ms = $&t_band_ms"
+  echo "iref_end_pct = $&iref_end_pct"
+  echo "bias_ok = $&bias_ok"
+  echo "t_ready_ms = $&t_ready_ms"
+end
 .endc
 .end

@@ -6,8 +6,9 @@ with the severities of that review), a second review of the plan (DR12 to DR14, 
 reading) and the Later findings of the Design review of the plan (DR15 to DR21). Of those, DR15
 and DR16 were found by simulation probes on the kit's models with ideal tail currents in the probe
 deck, and DR17 to DR21 by a second review of the block, by reading and short runs. The figures
-quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. Nothing
-was simulated for DR12 to DR14, because the parts they concern are not built yet. A finding whose
+quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. DR12 and
+DR13 are covered by the block's benches on the schematic; nothing was simulated for DR14,
+because ``make crossings`` is not built yet. A finding whose
 part is not built yet has its rule written here, the issue that builds it, and a row in
 signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.toml.
 
@@ -33,7 +34,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        lands near 58 to 59.7 dB and the band-pass centre falls to about 0.76 of its tt value.
      - An on-chip constant-gm reference makes stage gains ratios of resistors or transconductances,
        the budget asks for 63 dB at every corner, and the tt band is about 80 to 220 kHz.
-     - Not built yet. The gain, band_lo and band_hi rows at all three corners will cover it.
+     - The bias bank is a constant-gm reference. On the schematic of the block the gain is 64.1 to
+       65.1 dB over the three corners and both loads (65.0 dB at ss_hot against 64.8 dB at tt),
+       and the gain, band_lo and band_hi rows pass at all three; their layout items stay open.
    * - DR3
      - high
      - Signoff patches a copy of the project, but an alops installed in the venv still runs the
@@ -62,14 +65,19 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        and ``i()`` of a current source does not exist, which voids the run.
      - With the bias on chip the figure is ``idd_ua = -1e6*i(vdd)`` alone, and a unit test runs
        the supply deck on a 3 MOhm load and expects 1.0.
-     - Not built yet. The current row and that unit test will cover it.
+     - benches/supply.sp prints ``idd_ua = -1e6 * i(vdd)`` under each load, and
+       test_supply_bench_on_three_megohm in tests/test_benches.py runs it through ``signoff sim``
+       on a 3 MOhm stand-in for the block and reads 1.0 twice. The current row passes on the
+       schematic at the three corners (3.74 uA at worst, ss_hot); the layout item stays open.
    * - DR6
      - high
      - Three 50 ms bursts at three corners on the extracted block need about 2.4 M time points,
        which at 2.2 ms of CPU a point is 90 CPU-minutes or more, beyond the CI limit.
      - Each burst is one deck from the operating point with a step of at most T/40 and ``minutes``
        set, the burst rows run at tt only, and ``make bursts-corners`` runs the extremes outside CI.
-     - Not built yet. The burst1m_134, burst1m_124 and burst40u rows at tt will cover it.
+     - One deck a burst (benches/burst134.sp, burst124.sp, burst40u.sp) from the operating point,
+       ``minutes = 40`` each, listed first in signoff/rxchain.toml; the lock runs the burst rows
+       at tt only. The step is T/20 after DR21. ``make bursts-corners`` is not built yet.
    * - DR7
      - high
      - Make echoes ``--centroid ABBA`` and signoff refuses a fault whose clean run prints its word,
@@ -88,13 +96,21 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        common-centroid row, so the rebuild errors and no catch is counted.
      - The stage-1 tail is a row of 8k units, and the patch changes one line of the block writer
        to connect one unit in eight, with the rest as shorted dummies.
-     - Not built yet. Faults stage1_bias_eighth_gain and stage1_bias_eighth_noise will cover it.
+     - The bias bank writes the stage-1 tails as ``* row`` lines of 16 units with a shorted
+       dummy at each end, and tests/faults/stage1_bias_eighth.patch adds one line to the block
+       writer's row code so that one unit in eight stays connected. In signoff's faults check the
+       patched copy, rebuilt with ``make build``, fails the gain and noise rows on the schematic
+       (faults stage1_bias_eighth_gain and stage1_bias_eighth_noise); a tt run of that copy read
+       50.3 dB and 119 nV/rtHz. test_stage1_bias_patch_cuts_seven_units_in_eight in
+       tests/test_block.py checks that the patch changes only those units' connections.
    * - DR9
      - high
      - A sampled row without named corners runs mismatch at tt only, though the offset limit binds
        at all three corners.
      - The lock adds offset_extremes, the same limit on 40 samples at ss_hot and ff_cold.
-     - Not built yet. The offset and offset_extremes rows will cover it.
+     - The offset bench prints vos2_mv under each load; offset (tt) and offset_extremes (ss_hot,
+       ff_cold) pass on the schematic over 40 samples each, 6.6 mV at worst (mean plus or minus 3
+       sigma) against 30 mV.
    * - DR10
      - high
      - The thesis's 112 nA loop OTAs need about 90 pF for f_u under 5 kHz at ff_cold, over 60,000
@@ -104,8 +120,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Partly built. hand.py sizes each loop OTA at a 5 nA tail on 5 pF and prints f_u at every
        corner, 0.77 kHz (stage 1) and 0.99 kHz (stage 2) at ff_cold in the hand table of
        doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.56 to 0.78 kHz
-       (doc/rxchain.rst). The band_lo row at ff_cold and the area row will cover
-       the built block.
+       (doc/rxchain.rst). The band_lo row passes on the schematic of the block (78.2 kHz at
+       most, ff_cold); the area row waits for the layout.
    * - DR11
      - high
      - A legal 30 mV residual offset cuts the band-pass input gm by 1.7 to 2.7 dB, and the gain and
@@ -113,15 +129,23 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The plan sets offset budgets of 8 mV after stage 1 and 10 mV after stage 2, a band-pass
        feedback tail of at least half its input tail, and 60 dB on each of 40 mismatch samples.
      - Partly built. The band-pass feedback pair carries its input pair's tail (350 nA each at
-       tt), and the offset benches of ``make stages`` give 6.6 mV and 5.8 mV at the stage-1 and
-       stage-2 outputs (mean plus 3 sigma, doc/rxchain.rst). The gain_mc row will cover the block.
+       tt), and the offset benches of ``make stages`` give 7.1 mV and 5.7 mV at the stage-1 and
+       stage-2 outputs (mean plus 3 sigma, doc/rxchain.rst). On the block, gain_mc and gain_mc_extremes pass on the
+       schematic: 62.7 dB at worst at tt and 61.6 dB at ff_cold over 40 samples each.
    * - DR12
      - high
      - If start-up fails at ss_hot the bias stays at zero and the startup bench times the dead
        output as ready at once. Every other bench starts from the live operating point.
      - The startup bench takes the final level from the live operating point, times the last entry
        into its 10 mV band, and fails unless the bias current at the end matches that point.
-     - Not built yet. Listed in signoff/pending as ``alops:miss:dr12_startup_dead_bias``.
+     - benches/startup.sp runs 30 ms from a 10 us supply step, takes the band from the live
+       operating point, and gives the whole run as t_ready_ms unless the reference current ends
+       within 1 % of that point's. tests/test_benches.py runs it on stand-ins: VOUT on a 2 ms RC
+       gives 2 ms ln(150) = 10.0 ms, and a reference whose gate never charges gives 30 ms. The
+       startup row passes on the schematic, 1.94 ms at worst (ss_hot). The bench found that the
+       chain's own start-up was slow (6 ms at tt on the chain's picoamperes) and could latch with
+       the start-up device on; the bias bank gained a supply-step kick and a sense on VBN
+       (doc/rxchain.rst, section Bias bank).
    * - DR13
      - high
      - No bench loads VOUT, where C2 (0.25 pF) sits. A 0.1 pF next stage moves the upper edge at
@@ -129,7 +153,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - VOUT has a stated maximum load of 0.1 pF (the next stage and its wiring), the ac, noise and
        burst benches run unloaded and at that load, and C2 is enlarged or VOUT buffered until every
        row holds in both.
-     - Not built yet. Listed in signoff/pending as ``alops:miss:dr13_vout_load``.
+     - Every bench but the bursts runs unloaded and with 0.1 pF on VOUT, by ``alter`` of one
+       capacitor, and prints each figure under both; the bursts run loaded. C2 was not changed:
+       band_hi is 219 kHz at worst (ss_hot, loaded) on the schematic.
    * - DR14
      - medium
      - ``make crossings`` runs only the supply bench, whose maximum is met more easily by a chain
@@ -148,7 +174,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Partly built. Stage 2 has 5/1 input devices, and the stage1 bench of ``make stages``
        (doc/rxchain.rst), loaded by stage 2, puts stage 1's upper edge at 584 to 723 kHz over the
        three corners. Issue 13 (the gm-C band-pass) sizes its input pair. The band_hi row at all
-       three corners will cover the block.
+       three corners passes on the schematic of the block, 219 kHz at worst.
    * - DR16
      - medium
      - A constant-gm reference makes every current proportional to absolute temperature, about 19 %
@@ -158,8 +184,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        the total at every corner and crossing.
      - Partly built. The bias bench of ``make stages`` prints every tail and the bank's own
        current at the three corners (doc/rxchain.rst), and ``benches/crossing.py`` at 85 C with
-       bcs resistors, where the bank draws 205 nA against its 200 nA budget. The current row and
-       ``make crossings`` (``alops:crossings:rxchain`` in signoff/pending) will cover the block.
+       bcs resistors, where the bank draws 205 nA against its 200 nA budget. The current row
+       passes on the schematic of the block, 3.74 uA at ss_hot; ``make crossings``
+       (``alops:crossings:rxchain`` in signoff/pending) is not built yet.
    * - DR17
      - high
      - Stage 2 is DC-coupled, so its offset loop must cancel stage 1's residual as well as its own
@@ -170,9 +197,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        loop's unity-gain frequency stays low.
      - Partly built. The stage-2 correction tail is 0.25 uA, and the loop2 bench of ``make
        stages`` holds the stage-2 output at 0.4 mV for 12 mV of input offset at every corner,
-       where 0.2 uA ran out of correction current at ff_cold. The offset benches give 8.0 mV
-       (mean plus 3 sigma over 40 samples) at the stage-2 output. The offset and
-       offset_extremes rows will cover the block.
+       where 0.2 uA ran out of correction current at ff_cold. On the block, the offset and
+       offset_extremes rows pass on the schematic, 6.6 mV at worst over 40 samples.
    * - DR18
      - high
      - The 0.1 pF VOUT load adds 40 % to C2, and a tt band of 80 to 220 kHz then has its upper edge
@@ -181,9 +207,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        centred higher, about 93 to 246 kHz with f0 near 154 kHz.
      - Partly built. spec/rx.toml asks 93 to 246 kHz at tt, and the band-pass bench of ``make
        stages`` runs the band-pass unloaded and with 0.1 pF at every corner: its upper edge is at
-       least 236 kHz (ss_hot, loaded) and its lower edge at most 77.5 kHz (doc/rxchain.rst).
-       Issue 14 (the rxchain schematic through every bench) loads every bench of the block, and
-       ``alops:miss:dr13_vout_load`` stays in signoff/pending until then.
+       least 255 kHz (ss_hot, loaded) and its lower edge at most 81.9 kHz (doc/rxchain.rst).
+       Every bench of the block runs both loads, and band_lo and band_hi pass on the schematic:
+       78.2 kHz at most and 219 kHz at least.
    * - DR19
      - high
      - The gain_mc row ran at tt only, but 2 n UT falls from 67 mV at 27 C to 52 mV at -40 C, and
@@ -191,10 +217,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The lock adds gain_mc_extremes (40 mismatch samples at ss_hot and ff_cold), the band-pass
        feedback tail is about equal to its input tail, and the offset budgets are set against
        52 mV.
-     - The gain_mc_extremes row is in the lock and is held open by ``rxchain:spec:gain*`` in
-       signoff/pending. The band-pass is built with its feedback tail equal to its input tail;
-       the block's benches (issue 14) are not built yet, and the gain_mc and gain_mc_extremes
-       rows will cover it.
+     - The band-pass is built with its feedback tail equal to its input tail. gain_mc and
+       gain_mc_extremes pass on the schematic of the block: 62.7 dB at worst at tt, 63.3 dB at
+       ss_hot and 61.6 dB at ff_cold, each over 40 samples; their layout items stay open.
    * - DR20
      - medium
      - A weak-inversion beta multiplier with no start-up device still starts in simulation from
@@ -204,8 +229,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        current by a bench source on a labelled bias net the start-up leg must inject at least 20 %
        of the reference current, and with the core running it must carry under 1 %.
      - The bias_startup bench of ``make stages`` prints both operating points at every corner:
-       the start-up leg injects 955 % to 3252 % of the reference current with the core held and
-       carries 0.006 % to 0.12 % once it runs. tests/test_bias.py applies
+       the start-up leg injects 955 % to 3249 % of the reference current with the core held and
+       carries 0.006 % to 0.11 % once it runs. tests/test_bias.py applies
        tests/faults/bias_no_startup.patch to a copy and sees the held figure fail.
    * - DR21
      - medium
@@ -215,5 +240,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The step is a twentieth of the period (the sampled peak is then at most 1.2 % low), the
        burst decks start first, and the CI budget is set from the cost per point measured on the
        first extracted block.
-     - Not built yet. Issue 14 builds the burst decks and gives their CPU time. Listed in
-       signoff/pending as ``alops:bench:burst1m`` with the stretch rows.
+     - The burst decks step at most T/20, start from the operating point and are listed first.
+       On the schematic (191 kit devices) they took 437.6, 426.0 and 273.1 CPU-seconds, 3.07,
+       3.13 and 2.03 ms a point (doc/rxchain.rst, section Bursts). The extracted block's cost is
+       not measured yet.

@@ -6,9 +6,8 @@ loops, a gm-C band-pass and the bias bank that feeds them, on a 3.0 V supply (th
 frequency RFID active devices for applications in the agribusiness industry", chapter 4). Its
 subcircuits are written by ``alops build rxchain`` from the topology files in
 design/rxchain/topology and the sizes of design/rxchain/sizes.toml (``make sizes``, see
-doc/sizing.rst), so that every size is given once. This page covers the parts built so far:
-the two stages with their offset loops, the band-pass and the bias bank. The whole block is not
-built yet.
+doc/sizing.rst), so that every size is given once. This page covers the two stages with their offset loops, the band-pass, the bias bank and
+the block ``rxchain`` that joins them. The block's layout is not drawn yet.
 
 Double-pair stage
 -----------------
@@ -87,8 +86,20 @@ Bias bank
 NMOS pair and an rppd of 1.56 MOhm in the gate path of the eight units, so that the pair's
 :math:`n U_T \ln K` falls across it and :math:`I_{ref} = n U_T \ln K / R` (49 nA at tt),
 with a PMOS mirror. A chain of seven PMOS diodes holds the gate of the start-up device high
-while the core is off, and once the core runs a sense device on the core's gate pulls it low,
-so that the start-up leg carries only the chain's current. Every tail of the stages and
+while the core is off, a 10 x 10 um MIM capacitor from VDD lifts that gate with a supply step,
+and once the core runs a sense device on VBN pulls it low, so that the start-up leg carries only
+the chain's current. The capacitor and the sense on VBN came with the whole chain: with the
+chain's picoamperes alone, the chain's start-up bench found the core still off 6 ms after the
+supply step at tt, and with the capacitor but the sense on the core's other gate, the start-up
+device lifted VBN to 1.3 V, M1 then held that other gate near VSS, the sense never released the
+start-up device and the chain stayed in that state for the whole 30 ms run. Both were seen in
+runs of ``benches/startup.sp`` on the chain at tt. The capacitor's plus plate, where the kit's
+model puts its 55 mOhm series resistor, is on VDD: with it on the start-up gate, which carries
+only picoamperes, ngspice found no operating point for the bias bench at ff_cold. Each bias
+line, VBN and the PMOS gate line, has 5 pF of MIM to its rail (the same square as a loop
+capacitor). Without them the band-pass's tails coupled its output into VBN: on a 1 mV burst at
+124.2 kHz VBN moved 30 mV peak to peak, every tail followed, and the stage outputs swung 250 mV
+peak to peak in common mode; with them VBN moved 2.7 mV (tt runs of the burst124 deck). Every tail of the stages and
 loops is a whole number of the core's unit devices: the stage-1 tail is 16 units, two rows of
 eight (design review DR8). VCM comes from a PMOS follower on a diode and a level shifter fed
 from the reference.
@@ -114,8 +125,8 @@ Figures
 
 Every figure below was printed by ``make stages`` (``signoff sim signoff/rxchain.toml BENCH
 --schematic --corner C`` for each bench and corner, with 40 fixed-seed mismatch samples for
-the offset benches), run on the tree of the commit that adds the band-pass to this page. It took 65 s on this
-machine. The stage benches feed every tail and VCM from the bias
+the offset benches), run on the tree of the commit that adds the block rxchain to this page. It took 59 s on this
+machine, beside other ngspice runs. The stage benches feed every tail and VCM from the bias
 bank, drive stage 1 through 200 pF coupling capacitors, and load stage 1 with stage 2 and
 stage 2 with the band-pass input pair of sizes.toml (``bpload``). The loop benches apply 3
 sigma of the offset each loop cancels (1.5 mV for stage 1, 12 mV for stage 2) and take the
@@ -147,31 +158,31 @@ in mV at the stage output.
    | bias | tb4_na | 38.46 | 42.52 | 32.66 |
    | bias | ibank_ua | 0.1526 | 0.1677 | 0.1312 |
    | bias | vcm_v | 1.282 | 1.24 | 1.319 |
-   | bias_startup | held_pct | 2699 | 955.1 | 3245 |
-   | bias_startup | running_pct | 0.03413 | 0.1204 | 0.005958 |
-   | bias_startup | t_ready_us | 32.82 | 38.11 | 35.94 |
-   | bias_startup | iref_end_pct | 3.28e-05 | -2.147e-05 | -5.072e-05 |
+   | bias_startup | held_pct | 2700 | 955.1 | 3249 |
+   | bias_startup | running_pct | 0.03414 | 0.1101 | 0.005958 |
+   | bias_startup | t_ready_us | 38.76 | 43.99 | 31.15 |
+   | bias_startup | iref_end_pct | 3.746e-05 | -7.243e-06 | -4.083e-05 |
    | bias_startup | startup_ok | 1 | 1 | 1 |
    | stage1 | gain_db | 25.42 | 25.54 | 25.22 |
    | stage1 | f3db_lo_khz | 14.53 | 13.1 | 16.25 |
    | stage1 | f3db_hi_khz | 648.1 | 583.8 | 722.5 |
-   | stage1 | vn_nv | 38.31 | 43.85 | 32.28 |
+   | stage1 | vn_nv | 38.27 | 43.82 | 32.23 |
    | stage1 | idd_ua | 0.8717 | 0.9575 | 0.7492 |
    | stage1 | vout_dc_mv | 0.2811 | 0.3003 | 0.2723 |
    | stage2 | gain_db | 20.39 | 20.52 | 20.2 |
    | stage2 | f3db_lo_khz | 0.8696 | 0.7285 | 1.048 |
-   | stage2 | f3db_hi_khz | 894.2 | 828 | 949.6 |
-   | stage2 | vn_nv | 61.94 | 69.59 | 53.47 |
+   | stage2 | f3db_hi_khz | 894.2 | 828 | 949.7 |
+   | stage2 | vn_nv | 55.51 | 63.73 | 46.6 |
    | stage2 | idd_ua | 0.8223 | 0.9031 | 0.7069 |
    | stage2 | vout_dc_mv | 0.2747 | 0.2922 | 0.2675 |
-   | bandpass | gain_db_u | 18.98 | 18.94 | 18.88 |
-   | bandpass | f0_khz_u | 163.8 | 137.7 | 195.3 |
-   | bandpass | f3db_lo_khz_u | 66.75 | 57.62 | 77.45 |
-   | bandpass | f3db_hi_khz_u | 402.2 | 329.2 | 492.7 |
-   | bandpass | gain_db_l | 19.08 | 18.77 | 19.23 |
-   | bandpass | f0_khz_l | 136.3 | 116.3 | 160.2 |
-   | bandpass | f3db_lo_khz_l | 66.24 | 57.27 | 76.4 |
-   | bandpass | f3db_hi_khz_l | 280.6 | 236.1 | 335.9 |
+   | bandpass | gain_db_u | 18.79 | 18.95 | 18.34 |
+   | bandpass | f0_khz_u | 164.9 | 137.4 | 199.4 |
+   | bandpass | f3db_lo_khz_u | 67.73 | 56.45 | 81.91 |
+   | bandpass | f3db_hi_khz_u | 401.4 | 334.4 | 485.2 |
+   | bandpass | gain_db_l | 18.99 | 18.87 | 18.77 |
+   | bandpass | f0_khz_l | 137.7 | 116.6 | 163.4 |
+   | bandpass | f3db_lo_khz_l | 63.44 | 53.27 | 76.02 |
+   | bandpass | f3db_hi_khz_l | 299 | 255.1 | 351.5 |
    | bandpass | idd_ua | 1.516 | 1.665 | 1.304 |
    | bandpass | gm_in_us | 4.38 | 4.026 | 4.75 |
    | bandpass | gm_fb_us | 4.435 | 4.054 | 4.844 |
@@ -185,29 +196,29 @@ in mV at the stage output.
    | loop1 | fu_khz | 0.664 | 0.564 | 0.7795 |
    | loop2 | residual_mv | 0.3774 | 0.3982 | 0.3749 |
    | loop2 | fu_khz | 0.6818 | 0.6221 | 0.6135 |
-   | offset1 | residual_mv_least | -3.049 | -3.039 | -3.047 |
-   | offset1 | residual_mv_greatest | 5.314 | 5.301 | 5.335 |
-   | offset1 | residual_mv_3sigma | 5.82 | 5.76 | 5.85 |
-   | offset1 | residual_mv_mean | 0.7758 | 0.7872 | 0.7745 |
-   | offset2 | residual_mv_least | -4.119 | -4.081 | -4.147 |
-   | offset2 | residual_mv_greatest | 3.388 | 3.372 | 3.417 |
-   | offset2 | residual_mv_3sigma | 5.55 | 5.49 | 5.61 |
-   | offset2 | residual_mv_mean | 0.2103 | 0.2302 | 0.2008 |
+   | offset1 | residual_mv_least | -3.06 | -2.995 | -3.116 |
+   | offset1 | residual_mv_greatest | 4.668 | 4.644 | 4.704 |
+   | offset1 | residual_mv_3sigma | 6.75 | 6.69 | 6.78 |
+   | offset1 | residual_mv_mean | 0.3384 | 0.3527 | 0.3342 |
+   | offset2 | residual_mv_least | -4.206 | -4.159 | -4.243 |
+   | offset2 | residual_mv_greatest | 3.379 | 3.409 | 3.381 |
+   | offset2 | residual_mv_3sigma | 5.67 | 5.61 | 5.73 |
+   | offset2 | residual_mv_mean | 0.01024 | 0.02977 | 0.001162 |
 
 Against the budgets
 -------------------
 
 Each stage meets its gain of the Budgets table at every corner, 25.22 dB at least for stage 1
 and 20.20 dB for stage 2 (both at ff_cold). The residual offsets over mismatch, as the mean
-plus 3 sigma, are 6.6 mV at the stage-1 output (budget 8 mV) and 5.8 mV at the stage-2 output
-(budget 10 mV), at the worst corner. Each loop's corner lies between 0.56 and 0.78 kHz, under
+plus 3 sigma, are 7.1 mV at the stage-1 output (budget 8 mV) and 5.7 mV at the stage-2 output
+(budget 10 mV), at the worst corner (ff_cold for both). Each loop's corner lies between 0.56 and 0.78 kHz, under
 the 5 kHz allowed. The stage-1 upper edge with stage 2 as its load is 584 to 723 kHz, so the
 small stage-2 devices keep it far above the band (design review DR15). The bias bank draws
 153 nA at tt and 168 nA at ss_hot, and every current rises with temperature as a
 constant-gm reference makes it (design review DR16): the stage-1 tail is 785 nA at tt and
 862 nA at ss_hot. Its own figures at 85 C with bcs resistors, which signoff sim cannot set,
-come from ``benches/crossing.py``. The start-up leg injects 955 % to 3252 % of the reference
-current with the core held at zero, and 0.006 % to 0.12 % once it runs (design review DR20).
+come from ``benches/crossing.py``. The start-up leg injects 955 % to 3249 % of the reference
+current with the core held at zero, and 0.006 % to 0.11 % once it runs (design review DR20).
 
 Cross-checks at tt
 ------------------
@@ -229,7 +240,7 @@ Cross-checks at tt
      - 20.39
    * - stage 2 input noise (nV/rtHz)
      - 47.4
-     - 61.9
+     - 55.5
    * - stage-1 tail (nA)
      - 784
      - 785
@@ -237,15 +248,15 @@ Cross-checks at tt
      - 47.3
      - 49.2
 
-The stage-2 noise lies 31 % above the hand figure, outside the 25 % sought. The noise
-contributions of one tt run (``noise ... 1`` in a copy of the stage-2 bench) name the cause:
-after the input devices, the largest sources are the bias bank's reference resistor and the
-devices that feed VCM (its feed and level devices and the reference mirror). Their noise reaches VCM, and VCM drives one gate of the stage-2 correction pair,
-whose other gate is the filtered OTA output, so it comes out as a differential current. Stage
-1's correction pair carries 98 nA instead of 245 nA and its noise stays within 3 % of the hand
-figure. Referred to the chain's input through stage 1's gain, the stage-2 noise adds about
-3.4 nV/rtHz. A filter on that gate, or a quieter reference for it, would close the gap; it
-is not built.
+The stage-2 noise lies 17 % above the hand figure, within the 25 % sought. Before the bias
+lines were decoupled (section Bias bank) it lay 31 % above, at 62.2 nV/rtHz. The noise
+contributions of one tt run of that earlier bank (``noise ... 1`` in a copy of the stage-2
+bench) named the cause: after the input devices, the largest sources were the bias bank's
+reference resistor and the devices that feed VCM (its feed and level devices and the reference
+mirror). Their noise reaches VCM, and VCM drives one gate of the stage-2 correction pair, whose
+other gate is the filtered OTA output, so it comes out as a differential current. The 5 pF on
+VBN and on the PMOS gate line filter the reference's noise before it reaches the tails and VCM.
+The contributions were not listed again for the decoupled bank.
 
 Band-pass
 ---------
@@ -275,20 +286,174 @@ holds three of the four figures within it.
 Against its budget and the band
 --------------------------------
 
-The band-pass gives 18.8 to 19.2 dB at 134.2 kHz at every corner, loaded or not (budget 18 dB).
+The band-pass gives 18.3 to 19.0 dB at 134.2 kHz at every corner, loaded or not (budget 18 dB).
 Its band contains 120 to 150 kHz with more than 10 kHz to spare at each edge at every corner:
-the lower edge is at most 77.5 kHz (ff_cold) and the upper edge at least 236 kHz (ss_hot with
+the lower edge is at most 81.9 kHz (ff_cold) and the upper edge at least 255 kHz (ss_hot with
 0.1 pF). It draws 1.30 to 1.67 uA over the corners, over its 1.0 uA budget, as the hand
 sizing gave it (1.4 uA at tt): each pair's tail is copied once more by its mirror, so the
 supply carries twice the tails. The optimiser is what would close that, for example with a
 smaller C2, which lowers G2 and gm1 in proportion.
 
-At tt, against (4.25) on the simulated Gm, the gain at 134.2 kHz is 0.23 dB under :math:`H_0`, f0 is 2.6 % low and
-the upper edge 5.9 % high, within the 10 % sought. The lower edge, 66.7 kHz against 74.4 kHz,
-lies 10.3 % low, just past it. The band is that much wider than the equations give: the
-simulated edges put :math:`Q` at 0.49 against 0.55, as about 0.05 uS more conductance at VOUT
-than G2 = 0.48 uS would give. The output conductances of the devices at VOUT are the likely
-source; they were not read in this run. The difference is written down here rather than tuned
-away. tests/test_block.py holds the check on a recorded
-tt run (tests/cases/bandpass_tt.txt), where a swapped C1 and C2, or a doubled G1 or G2, gives
-misses on two figures or more.
+At tt, against (4.25) on the simulated Gm, the gain at 134.2 kHz is 0.42 dB under :math:`H_0`,
+f0 is 1.9 % low, the upper edge 5.7 % high and the lower edge, 67.7 kHz against 74.4 kHz, 9.0 %
+low, all within the 10 % sought (tests/cases/bandpass_tt_decoupled.txt, a tt run of
+``signoff sim signoff/rxchain.toml bandpass --schematic --corner tt`` with the bias lines
+decoupled). Before that, the lower edge lay 10.3 % low, just past it (tests/cases/bandpass_tt.txt).
+The band is wider than the equations give: the simulated edges put :math:`Q` under its design
+value, as more conductance at VOUT than G2 = 0.48 uS would give. The output conductances of the
+devices at VOUT are the likely source; they were not read. tests/test_block.py holds the check
+on both recorded tt runs, where a swapped C1 and C2, or a doubled G1 or G2, gives misses on two
+figures or more.
+
+The block
+---------
+
+``rxchain`` joins the bias bank, stage 1, stage 2 (DC-coupled to stage 1) and the band-pass on
+one supply (design/rxchain/topology/rxchain.sp). design/rxchain/rxchain.spice, written by
+``alops build rxchain``, holds every subcircuit that it instantiates, and nothing ideal: kit
+transistors, rppd resistors and MIM capacitors only. The stage-1 tails are rows of 16 units
+with a shorted dummy at each end (design review DR8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VDD, VSS
+     - 3.0 V supply and ground; nothing else is fed
+   * - VINP, VINN
+     - inputs, the chip side of the antenna's 200 pF coupling capacitors, which the benches hold;
+       Ri (50 kOhm of rppd) to VCM sets their DC
+   * - VOUT
+     - band-pass output, single-ended about VCM, with a stated maximum load of 0.1 pF (the next
+       stage and its wiring, design review DR13)
+
+The benches (benches/supply.sp, ac.sp, noise.sp, offset.sp, psrr.sp, startup.sp and the three
+bursts) feed VDD from ``{vdd}``, drive the inputs from a differential source about 0 V through
+200 pF each, and print ``name = number``. Each but the bursts runs VOUT unloaded and then with
+0.1 pF, by ``alter`` of one capacitor, so that one mismatch sample is one die under both loads,
+and prints every figure under each ``load = ...`` line. The supply current is
+``-1e6*i(vdd)`` (design review DR5). The start-up bench steps VDD from 0 to 3.0 V in 10 us and
+runs 30 ms; it times the last entry of VOUT into the 10 mV band about the live operating point,
+and gives the whole run as t_ready_ms unless the reference current at the end lies within 1 %
+of that point's (design review DR12). It runs with Gear integration, reltol 1e-4 and trtol 1:
+with the defaults, and with any one of these alone, the step at VINP collapsed to 1e-17 s at one
+corner or another while VCM charges the input capacitors. The bursts run 50 ms from the
+operating point with a largest step of a twentieth of the carrier period (design review DR21),
+with 0.1 pF on VOUT, and print the peak of VOUT about its operating point over the run and over
+its last 10 ms.
+
+Every bench but the start-up bench holds an ``optran 1 1 1 1u 50m 0`` line: where Newton's
+iterations, gmin stepping and source stepping all fail, ngspice settles the circuit in a
+transient, by default for 10 us, far shorter than the 2 ms in which the chain settles. That
+default left a supply current of -17 uA on the stage-1 bias fault and gain figures of -35 to
+-147 dB on 2.5 V, none of them an operating point. At 3.0 V the iterations converge and the line
+changes nothing; on 2.5 V (the lowbatt_gain row) signoff notes that the operating point came from
+the fallback, and signoff/pending lists it as ``alops:miss:op_2v5_transient_fallback``.
+
+Rows at each corner
+~~~~~~~~~~~~~~~~~~~
+
+The table is written by ``alops rows`` from spec/values.csv of the signoff run named in its
+first line; each cell is the worst value at that corner (over both loads, and over the 40
+mismatch samples where the row has them) and, in brackets, its margin to the limit in the row's
+unit, negative when outside. offset and gain_mc run their samples at tt and offset_extremes and
+gain_mc_extremes at ss_hot and ff_cold, as the lock names them, so each is "not run" at the
+others; the rows of the layout and of the Verilog-A model (area, va_gain, va_band) have no
+value yet, and lowbatt_gain is at 2.5 V.
+
+.. include:: rxchain_rows.rst
+
+Every binding row passes on the schematic at the three corners; the smallest margins are the
+current at ss_hot and gain_mc_extremes at ff_cold. The stretch row burst40u misses: the 40 uV
+burst peaks at 89.6 mV against 100 mV.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``make chain`` (``alops chain``) runs the supply, ac and noise benches at tt and the offset
+bench on 40 mismatch samples, and compares them with the stage table of ``make stages`` and a
+Pelgrom estimate. The run on the tree of the commit that adds this section gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Chain
+     - Reference
+     - Tolerance
+   * - gain at 134.2 kHz unloaded (dB), against stage 1 + stage 2 + band-pass unloaded
+     - 64.84
+     - 64.60
+     - 1.5 dB
+   * - gain with 0.1 pF (dB), against the same with the band-pass loaded
+     - 65.01
+     - 64.80
+     - 1.5 dB
+   * - input noise at 134.2 kHz (nV/rtHz), against stage 1's input noise
+     - 38.38
+     - 38.27
+     - 20 %
+   * - supply current (uA), against stage 1 + stage 2 + band-pass + the bank's own current
+     - 3.402
+     - 3.363
+     - 5 %
+   * - sigma of the stage-2 output offset over 40 samples (mV), against Pelgrom
+     - 2.154
+     - 2.092
+     - factor 1.5
+
+The Pelgrom estimate is that of the stage-2 loop OTA, whose input offset the loop leaves at the
+stage-2 output: its input pair (4.355 x 10 um), its two PMOS mirrors (7.2 x 10 um) and its NMOS
+mirror (9.8 x 10 um), each a pair with :math:`\sqrt{2} A_{VT}/\sqrt{WL}`, with the kit's
+:math:`A_{VT}` of 7 mV um (sg13_hv_nmos) and 4.5 mV um (sg13_hv_pmos) as alops.kit reads them.
+That is 1.50, 0.75, 0.75 and 1.00 mV, 2.09 mV in root sum of squares; every branch carries the
+same current in weak inversion, so each mirror's gm is taken equal to the pair's. Current-factor
+mismatch is left out.
+
+Before the bias lines were decoupled, the chain read 66.16 dB against the same stage sum of
+64.79 dB, 1.37 dB over it: the band-pass's tails coupled its output into VBN, which moved every
+tail at the carrier and fed back. With 5 pF on VBN and on the PMOS gate line the chain's gain
+came down to within 0.25 dB of the stage sum, PSRR rose from 63 to 73 dB, and the 1 mV bursts,
+whose step had collapsed at VINP as the stage outputs swung 250 mV peak to peak in common mode,
+ran through.
+
+Bursts
+~~~~~~
+
+At tt the 1 mV bursts drive VOUT near both rails, 1416 mV peak at 134.2 kHz and 1424 mV at
+124.2 kHz (1376 and 1382 mV over the last 10 ms). The 40 uV burst gives 89.6 mV, under the
+stretch row's 100 mV. Against the ac bench's 65.01 dB it should give 71.1 mV; a 6 ms run of the
+same deck with 4 uV gave 7.06 mV, 64.93 dB, so the small-signal gain holds, and with 40 uV the
+amplitude over 4 to 6 ms was 85.8 mV, 66.63 dB. The gain rises with the signal: OTA2, which is
+G2 between REF and VOUT, sees the whole output swing at its input, 86 mV against its linear range
+of about 2 n UT, so G2 falls and :math:`H_0 = g_{m1}/G_2` rises. Those two short runs were made by
+hand from the burst deck and are not a bench.
+
+Each burst deck ran once on its own in ngspice (one thread) under ``/usr/bin/time`` on this
+machine, with other runs beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - CPU time (s)
+     - CPU per point (ms)
+   * - burst134
+     - 142,640
+     - 437.6
+     - 3.07
+   * - burst124
+     - 136,161
+     - 426.0
+     - 3.13
+   * - burst40u
+     - 134,208
+     - 273.1
+     - 2.03
+
+A 50 ms burst at a twentieth of the period needs at least 134,200 points at 134.2 kHz; the
+1 mV decks take about 6 % more where VOUT clips. Design review DR21 expected 10 CPU-minutes a
+burst on a 147-instance proxy; this schematic of 191 kit devices (174 transistors) takes 4.6 to
+7.3.

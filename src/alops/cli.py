@@ -254,6 +254,44 @@ def stages_command(config, jobs, out):
     click.echo(str(stages.write(results, out)))
 
 
+@main.command(name="chain")
+@click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
+@click.option("--stages", "stage_path", default="build/stages/table.md", show_default=True,
+              help="the table that alops stages wrote")
+@click.option("--jobs", default="2", show_default=True, help="cores for signoff sim")
+@click.option("--out", default="build/chain", show_default=True, help="folder of the runs and the table")
+def chain_command(config, stage_path, jobs, out):
+    """The rxchain at tt against its stages: gain, noise, current and the 40-sample offset."""
+    from alops.block import chain, stages, writer
+
+    try:
+        sizes = writer.read_sizes("design/rxchain/sizes.toml")
+        rows = chain.run(config, stage_path, sizes, out, job_count(jobs))
+    except (stages.StagesError, writer.BlockError, KeyError) as error:
+        fail(error, status=1)
+    text = chain.table(rows)
+    path = Path(out) / "checks.md"
+    path.write_text(text)
+    click.echo(text, nl=False)
+    click.echo(str(path))
+
+
+@main.command(name="rows")
+@click.option("--values", "values_path", default="build/signoff/rxchain/spec/values.csv", show_default=True,
+              help="the values that a signoff run left")
+@click.option("--limits", "limits_path", default="signoff/rxchain.limits.toml", show_default=True)
+@click.option("--out", default="doc/rxchain_rows.rst", show_default=True)
+@click.option("--run", required=True, help="words naming the run, for the first line")
+def rows_command(values_path, limits_path, out, run):
+    """Every row of the specification at each corner with its margin, as a table for the docs."""
+    from alops.block import rows
+
+    try:
+        click.echo(str(rows.write(values_path, limits_path, out, run)))
+    except rows.RowsError as error:
+        fail(error, status=1)
+
+
 def example_names(examples):
     try:
         return list(tomllib.loads(Path(examples).read_text()))

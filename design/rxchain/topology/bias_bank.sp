@@ -11,9 +11,12 @@ xm3 vbp vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
 xm4 VBN vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
 
 * start-up
-* The chain holds start high while the core is off. Once the shared gate rises, xsense pulls
-* start to VSS and xstart is left with VGS below zero. The chain is written out because a
-* repeated line cannot name its neighbour's node, and bias.py checks its current at this depth.
+* The chain holds start high while the core is off, and xkick lifts it with a supply step, which
+* the chain's few picoamperes would take milliseconds to do. Once VBN rises, xsense pulls start
+* to VSS and xstart is left with VGS below zero. xsense watches VBN, not the shared gate: with
+* start held high, xstart can lift VBN far enough that M1 pins the shared gate near VSS, and a
+* sense on that gate would then never release it. The chain is written out because a repeated
+* line cannot name its neighbour's node, and bias.py checks its current at this depth.
 xchain1 VDD chain1 chain1 VDD sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
 xchain2 chain1 chain2 chain2 chain1 sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
 xchain3 chain2 chain3 chain3 chain2 sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
@@ -21,13 +24,24 @@ xchain4 chain3 chain4 chain4 chain3 sg13_hv_pmos w={bias.startup.chain_w}u l={bi
 xchain5 chain4 chain5 chain5 chain4 sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
 xchain6 chain5 chain6 chain6 chain5 sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
 xchain7 chain6 start start chain6 sg13_hv_pmos w={bias.startup.chain_w}u l={bias.startup.chain_l}u ng=1
-xsense start shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
+xsense start VBN VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
 xstart vbp start VBN VSS sg13_hv_nmos w={bias.startup.start_w}u l={bias.startup.start_l}u ng=1
+* xkick's plus plate, where the kit model puts its 55 mOhm series resistor, is on VDD: on start,
+* which carries only picoamperes, that resistor's node left ngspice's operating point unsolved
+* at ff_cold
+xkick VDD start cap_cmim w={bias.startup.kick_w}u l={bias.startup.kick_l}u
 
-* stage tails
-* repeat bias.units.tp1
+* bias lines: each held to its rail at the carrier, so that the band-pass, whose output swings
+* rail to rail on a 1 mV burst, does not modulate every tail through them (30 mV peak to peak on
+* VBN without, 2.7 mV with, in a 124.2 kHz burst at tt). The plus plate, with the kit model's
+* series resistor, is on the rail.
+xdecn VSS VBN cap_cmim w={bias.decouple.w}u l={bias.decouple.l}u
+xdecp VDD vbp cap_cmim w={bias.decouple.w}u l={bias.decouple.l}u
+
+* stage tails; stage 1's are rows with a shorted dummy at each end
+* row bias.units.tp1 dummies 1
 xtp1_{n} TP1 vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
-* repeat bias.units.tn1
+* row bias.units.tn1 dummies 1
 xtn1_{n} TN1 VBN VSS VSS sg13_hv_nmos w={bias.nmos.w}u l={bias.nmos.l}u ng=1
 * repeat bias.units.tp2
 xtp2_{n} TP2 vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1

@@ -26,6 +26,7 @@ CHOICES = {
     "chain_l": 10.0,
     "start_w": 0.3,
     "start_l": 10.0,
+    "kick_um": 10.0,          # the supply-step kick on the start node, a square of MIM
     "leak_share": 0.002,      # the chain's current at ss by the table, over I_ref (the limit is 1 %)
 }
 
@@ -209,5 +210,10 @@ def toml_lines(result, sizes, folder="build/gmid"):
     lines += ["[bias.vcm]", f"v = {vcm:.3f}", f"level_w = {level_w:.3f}", f"level_l = {level_l:.3f}", ""]
     lines += ["[bias.startup]", f"chain = {CHAIN}", f"chain_w = {chain_w:.3f}",
               f"chain_l = {chain_l:.3f}", f"start_w = {CHOICES['start_w']:.3f}",
-              f"start_l = {CHOICES['start_l']:.3f}", f"leak_pa = {leak * 1e12:.2f}", ""]
+              f"start_l = {CHOICES['start_l']:.3f}", f"kick_w = {CHOICES['kick_um']:.3f}",
+              f"kick_l = {CHOICES['kick_um']:.3f}", f"leak_pa = {leak * 1e12:.2f}", ""]
+    # the two bias lines held to their rails at the carrier: the same MIM square as a loop capacitor
+    loop = "stage1.loop.capacitor"
+    lines += ["[bias.decouple]", "model = \"cap_cmim\"", f"c_pf = {sizes[f'{loop}.c_pf']:g}",
+              f"w = {sizes[f'{loop}.w']:.3f}", f"l = {sizes[f'{loop}.l']:.3f}", ""]
     return lines

@@ -1,0 +1,37 @@
+* rxchain gain at 134.2 kHz and both -3 dB edges relative to the peak, VOUT unloaded and with 0.1 pF
+vdd vdd 0 {vdd}
+* the antenna side: 200 pF coupling capacitors and a differential source about 0 V
+vsrc src 0 dc 0 ac 1
+esp sp 0 src 0 0.5
+esn sn 0 src 0 -0.5
+cip sp vinp 200p
+cin sn vinn 200p
+xdut vdd 0 vinp vinn vout rxchain
+cload vout 0 0.1p
+.control
+* When Newton's iterations, gmin stepping and source stepping all fail, ngspice settles the
+* circuit in a transient instead. Its default 10 us is far shorter than the 2 ms in which the
+* chain settles, and left, on 2.5 V, a supply current of the wrong sign; 50 ms in 1 us steps
+* settles it. It changes nothing where the iterations converge, as at 3.0 V.
+optran 1 1 1 1u 50m 0
+foreach load 0 0.1p
+  alter cload $load
+  ac dec 40 1k 10meg
+  let g = vdb(vout)
+  meas ac gain find g at=134.2k
+  meas ac peak max g
+  let limit = peak - 3
+  meas ac flo when g=limit rise=1
+  meas ac fhi when g=limit fall=last
+  let gain_db = gain
+  let peak_db = peak
+  let f3db_lo_khz = flo / 1e3
+  let f3db_hi_khz = fhi / 1e3
+  echo "load = $load"
+  echo "gain_db = $&gain_db"
+  echo "peak_db = $&peak_db"
+  echo "f3db_lo_khz = $&f3db_lo_khz"
+  echo "f3db_hi_khz = $&f3db_hi_khz"
+end
+.endc
+.end

@@ -19,6 +19,7 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes.toml` from `spec/rx.toml` |
 | `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes |
 | `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md` |
+| `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `build/stages/table.md` and a Pelgrom estimate, into `build/chain/checks.md` |
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
