@@ -51,9 +51,21 @@ def test_stage_table_reads_tt():
     assert found["stage1"]["vn_nv"] == 38.31 and found["bandpass"]["gain_db_l"] == 19.09
 
 
+def test_stage_table_finds_tt_by_its_header():
+    # the same figures with the corners in another order: tt is still the third-listed value here
+    moved = "\n".join("|".join([*line.split("|")[:3], line.split("|")[4], line.split("|")[3], *line.split("|")[5:]])
+                      for line in STAGE.strip().splitlines()) + "\n"
+    assert "| bench | figure | ss_hot | tt | ff_cold |" in moved
+    assert chain.stage_table(moved) == chain.stage_table(STAGE)
+
+
 @pytest.mark.parametrize("text, words", [
     (STAGE.replace("| bias | ibank_ua | 0.1526 | 0.1677 | 0.1312 |\n", ""), "no bias ibank_ua"),
     (STAGE.replace("| 38.31 |", "| x |"), "stage1 vn_nv as 'x'"),
+    (STAGE.replace("| 38.31 |", "| nan |"), "stage1 vn_nv as 'nan'"),
+    (STAGE.replace("| tt |", "| typical |"), "no tt column"),
+    (STAGE.split("\n", 2)[2], "no header line"),
+    (STAGE + "| stage1 | vn_nv | 40.0 | 1 | 1 |\n", "stage1 vn_nv twice"),
 ])
 def test_stage_table_refuses_missing_or_garbled(text, words):
     with pytest.raises(StagesError, match=words):

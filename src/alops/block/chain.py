@@ -54,18 +54,32 @@ def by_load(text, wanted, what):
 
 
 def stage_table(text):
-    """{bench: {figure: value at tt}} from the table that `alops stages` writes."""
-    figures = {}
+    """{bench: {figure: value at tt}} from the table that `alops stages` writes, its tt column
+    found by the header."""
+    figures, column = {}, None
     for line in text.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 3 or cells[0] in ("bench", "---"):
+        if cells[:2] == ["bench", "figure"]:
+            if "tt" not in cells:
+                raise StagesError("the stage table has no tt column")
+            column = cells.index("tt")
             continue
-        bench, name, value = cells[0], cells[1], cells[2]
+        if len(cells) < 3 or set(cells[0]) <= {"-"}:
+            continue
+        if column is None:
+            raise StagesError("the stage table has no header line before its figures")
+        bench, name = cells[0], cells[1]
         if bench in STAGE_FIGURES and name in STAGE_FIGURES[bench]:
+            value = cells[column] if column < len(cells) else ""
             try:
-                figures.setdefault(bench, {})[name] = float(value)
+                number = float(value)
             except ValueError:
-                raise StagesError(f"the stage table gives {bench} {name} as {value!r}") from None
+                number = math.nan
+            if not math.isfinite(number):
+                raise StagesError(f"the stage table gives {bench} {name} as {value!r}")
+            if name in figures.get(bench, {}):
+                raise StagesError(f"the stage table gives {bench} {name} twice")
+            figures.setdefault(bench, {})[name] = number
     for bench, names in STAGE_FIGURES.items():
         for name in names:
             if name not in figures.get(bench, {}):
