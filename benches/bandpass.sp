@@ -1,5 +1,5 @@
-* band-pass alone behind stage 2: gain at 134.2 kHz, peak, both -3 dB edges and current,
-* unloaded (_u) and with 0.1 pF on VOUT (_l), two chains from one source
+* band-pass alone behind stage 2 (schematic only: probes devices): gain at 134.2 kHz, peak,
+* both -3 dB edges and current, unloaded (_u) and with 0.1 pF on VOUT (_l), two chains from one source
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 * the unloaded chain: its own bias bank, stage 2 and the band-pass

@@ -1,4 +1,4 @@
-bias bank: mirror outputs, supply current, reference and VCM
+bias bank (schematic only: probes devices): mirror outputs, supply current, reference and VCM
 vdd vdd 0 {vdd}
 
 * outputs at the stage nodes they feed

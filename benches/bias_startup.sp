@@ -1,4 +1,4 @@
-bias bank start-up: supply step, and the start-up leg with the core held off and running
+bias bank start-up (schematic only: probes devices): supply step, and the start-up leg with the core held off and running
 vdd vdd 0 {vdd}
 
 * outputs held as in the bias bench

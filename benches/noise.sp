@@ -9,11 +9,11 @@ cin sn vinn 200p
 xdut vdd 0 vinp vinn vout rxchain
 cload vout 0 0.1p
 .control
-* When Newton's iterations, gmin stepping and source stepping all fail, ngspice settles the
-* circuit in a transient instead. Its default 10 us is far shorter than the 2 ms in which the
-* chain settles, and left, on 2.5 V, a supply current of the wrong sign; 50 ms in 1 us steps
-* settles it. It changes nothing where the iterations converge, as at 3.0 V.
-optran 1 1 1 1u 50m 0
+* When Newton's iterations, gmin and source stepping all fail, as on 2.5 V and under the stage-1
+* bias fault, ngspice settles the circuit in a 5 ms transient of 1 us steps. That gave the gain,
+* edges and noise of a 50 ms settle, where 2 us or 10 us steps failed (doc/rxchain.rst). The
+* supply current it leaves is not a DC figure. Nothing changes where the iterations converge.
+optran 1 1 1 1u 5m 0
 * each noise analysis leaves its spectrum as the current plot
 alter cload 0
 noise v(vout) vsrc lin 1 134.2k 134.2k

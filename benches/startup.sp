@@ -13,29 +13,39 @@ cload vout 0 0.1p
 * alone, the step at VINP collapsed to 1e-17 s at one corner or another in the first 0.2 ms, while
 * VCM charges the input capacitors (tried at the three corners with steps of 2 to 20 us)
 .option method=gear reltol=1e-4 trtol=1
-.save v(vout) @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+* bench sources and labelled nets only, so that the deck runs on the extracted block too
+.save v(vout) i(vdd) v(xdut.vbn)
 .control
 * the live operating point, with the supply at its DC value
 op
 let vout_op = v(vout)
-let iref_op = @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let idd_op = -1e6 * i(vdd)
+let vbn_op = v(xdut.vbn)
 set vout_op = $&vout_op
-set iref_op = $&iref_op
-* a run of 30 ms, half as long again as the 20 ms limit. When the reference current at its end is
-* more than 1 % from the operating point's, the chain never reached that point within the run and
+set idd_op = $&idd_op
+set vbn_op = $&vbn_op
+echo "idd_op_ua = $idd_op"
+echo "vbn_op_v = $vbn_op"
+* a run of 30 ms, half as long again as the 20 ms limit. When the supply current at its end is
+* more than 1 % from the operating point's, or VBN more than 1 mV from it (about 3 % of the
+* reference current in weak inversion), the chain never reached that point within the run and
 * t_ready_ms is the whole run.
 foreach load 0 0.1p
   alter cload $load
   tran 2u 30m 0 20u
   let outside = time * (abs(v(vout) - $vout_op) gt 0.01)
   let t_band_ms = 1e3 * vecmax(outside)
-  let current = @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
-  let iref_end_pct = 100 * (current[length(current) - 1] - $iref_op) / $iref_op
-  let bias_ok = abs(iref_end_pct) lt 1
-  let t_ready_ms = bias_ok * t_band_ms + (1 - bias_ok) * 1e3 * time[length(time) - 1]
+  let last = length(time) - 1
+  let idd = -1e6 * i(vdd)
+  let idd_end_pct = 100 * (idd[last] - $idd_op) / $idd_op
+  let vbn = v(xdut.vbn)
+  let vbn_end_mv = 1e3 * (vbn[last] - $vbn_op)
+  let bias_ok = (abs(idd_end_pct) lt 1) and (abs(vbn_end_mv) lt 1)
+  let t_ready_ms = bias_ok * t_band_ms + (1 - bias_ok) * 1e3 * time[last]
   echo "load = $load"
   echo "t_band_ms = $&t_band_ms"
-  echo "iref_end_pct = $&iref_end_pct"
+  echo "idd_end_pct = $&idd_end_pct"
+  echo "vbn_end_mv = $&vbn_end_mv"
   echo "bias_ok = $&bias_ok"
   echo "t_ready_ms = $&t_ready_ms"
 end

@@ -3,9 +3,11 @@ Design review findings
 
 The table follows the Design review of the plan (DR1 to DR11, found by reading alops architecture,
 with the severities of that review), a second review of the plan (DR12 to DR14, also found by
-reading) and the Later findings of the Design review of the plan (DR15 to DR21). Of those, DR15
+reading) and the Later findings of the Design review of the plan (DR15 to DR26). Of those, DR15
 and DR16 were found by simulation probes on the kit's models with ideal tail currents in the probe
-deck, and DR17 to DR21 by a second review of the block, by reading and short runs. The figures
+deck, DR17 to DR21 by a second review of the block, by reading and short runs, and DR22 to DR26
+by a review of the plan for the Optuna sizing and the block's layout, by reading the plan, the
+schematic, the benches and a clean run's logs, with short calculations. The figures
 quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. DR12 and
 DR13 are covered by the block's benches on the schematic; nothing was simulated for DR14,
 because ``make crossings`` is not built yet. A finding whose
@@ -231,7 +233,12 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The bias_startup bench of ``make stages`` prints both operating points at every corner:
        the start-up leg injects 955 % to 3249 % of the reference current with the core held and
        carries 0.006 % to 0.11 % once it runs. tests/test_bias.py applies
-       tests/faults/bias_no_startup.patch to a copy and sees the held figure fail.
+       tests/faults/bias_no_startup.patch to a copy and sees the held figure fail. On this
+       design the chain does not start from leakage either: with the same patch the chain's
+       start-up bench ends its 30 ms run with the supply current 99.99 % under its operating point
+       at every corner (signoff sim of the startup bench on a patched copy of 00b3a02), and
+       test_chain_without_its_start_up_device_is_caught in tests/test_benches.py holds that at
+       ss_hot.
    * - DR21
      - medium
      - At a step of a fortieth of the carrier period each 50 ms burst deck is 268,000 points, 20 to
@@ -244,3 +251,63 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        On the schematic (191 kit devices) they took 437.6, 426.0 and 273.1 CPU-seconds, 3.07,
        3.13 and 2.03 ms a point (doc/rxchain.rst, section Bursts). The extracted block's cost is
        not measured yet.
+   * - DR22
+     - high
+     - The start-up bench reads the reference current as a device probe
+       (``@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]``), which does not exist in the flat, renumbered
+       extracted netlist, so every start-up run on the extracted block is void. bias.sp,
+       bias_startup.sp and bandpass.sp probe devices too.
+     - A bench that runs on an extracted cell reads only bench sources and labelled nets. The
+       start-up bench judges the end state by the supply current and by ``v(xdut.vbn)``, and device
+       probes stay in figures run with --schematic only.
+     - Built. benches/startup.sp reads ``i(vdd)``, ``v(vout)`` and ``v(xdut.vbn)`` only, and
+       requires at the end of its run the supply current within 1 % of the operating point's and
+       VBN within 1 mV of it. On the schematic the startup row passes at the three corners, 1.89 to
+       1.94 ms. tests/test_benches.py holds the bench on stand-ins whose VBN or supply current is
+       dead, and on the chain with tests/faults/bias_no_startup.patch applied to a copy. The
+       bias, bias_startup and bandpass benches name themselves schematic-only in their title
+       line. VBN is not labelled in a layout yet, because the top cell is not drawn (issue 23).
+   * - DR23
+     - high
+     - A rule that puts every cap_cmim's bottom plate on a rail would flip the kick capacitor and
+       the two bias-line capacitors, whose top plate is on the rail on purpose, and the start-up
+       bench then finds no operating point at ff_cold.
+     - Every cap_cmim keeps the terminal order of its topology file, in the schematic and the
+       layout alike, and a capacitor whose Metal5 plate is a bias line lies over the bias bank's
+       own rows.
+     - Built for the schematic. test_capacitors_keep_their_terminal_order in tests/test_block.py
+       holds the terminals of every cap_cmim of design/rxchain against its topology file. The
+       layout of the bias bank is not drawn yet (issue 22), and its LVS will hold the order there.
+   * - DR24
+     - high
+     - The optimiser judges a trial by its nominal gain, so a best trial on 63 dB gives about
+       60.5 dB at ff_cold over 40 mismatch samples, where the worst sample lies 1.7 to 2.5 dB under
+       nominal.
+     - Each trial carries a Pelgrom estimate of the gain's sigma, and nominal gain less 2.5 sigma
+       must reach 60 dB plus the extraction loss of the drawn stages. The best trial's ac bench
+       runs 40 samples at ff_cold before its sizes are committed.
+     - Not built yet (issue 21, ``alops:size:optuna`` in signoff/pending). Until then the
+       gain_mc and gain_mc_extremes rows hold the committed sizes over 40 samples.
+   * - DR25
+     - high
+     - Every bench but the start-up settles a failed operating point in 50 ms of 1 us steps, paid
+       on each 2.5 V run and under the stage-1 bias fault at two loads and three corners, about
+       45 CPU-minutes on the schematic.
+     - The fallback is sized to the chain's settle of about 2 ms, checked once against the 50 ms
+       settle on the fault and on 2.5 V, and a fallback at 3.0 V on the nominal block is a miss.
+     - Built. Every bench's fallback settles 5 ms in 1 us steps. On 2.5 V at the three corners
+       and on the stage-1 bias fault, the gain, edges and noise lie within 0.0053 dB and 0.047 %
+       of the 50 ms settle, and the 2.5 V ac run at tt took 28.9 s of CPU against 177.5 s
+       (doc/rxchain.rst, section Operating-point fallback). Steps of 2 us and 10 us failed.
+       test_chain_operating_point_needs_no_fallback in tests/test_benches.py fails if the supply
+       bench needs the fallback at 3.0 V at any corner, and sees it on 2.5 V. The supply current
+       after a fallback is not a DC figure (``alops:miss:supply_after_fallback``).
+   * - DR26
+     - medium
+     - The optimiser's area estimate counts the MIM beside the devices from arrays with dummies,
+       about 85,000 to 95,000 um2 before wiring, so no trial near today's sizes is feasible.
+     - The estimate is the larger of the MIM footprint (single plates with their enclosure, C1 and
+       C2 at the array's density) and the footprint of devices, resistors and rings fitted on the
+       drawn stages, times the wiring allowance.
+     - Not built yet. The stages are drawn in issue 20 and the optimiser in issue 21
+       (``alops:size:optuna`` in signoff/pending).

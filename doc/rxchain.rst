@@ -335,21 +335,151 @@ bursts) feed VDD from ``{vdd}``, drive the inputs from a differential source abo
 and prints every figure under each ``load = ...`` line. The supply current is
 ``-1e6*i(vdd)`` (design review DR5). The start-up bench steps VDD from 0 to 3.0 V in 10 us and
 runs 30 ms; it times the last entry of VOUT into the 10 mV band about the live operating point,
-and gives the whole run as t_ready_ms unless the reference current at the end lies within 1 %
-of that point's (design review DR12). It runs with Gear integration, reltol 1e-4 and trtol 1:
+and gives the whole run as t_ready_ms unless, at the end, the supply current lies within 1 % of
+that point's and VBN within 1 mV of it (design review DR12). It reads only bench sources and the
+labelled net VBN, so that it can run on the flat, renumbered netlist of an extracted block
+(design review DR22). The bias, bias_startup and bandpass benches still probe devices, and their
+title lines say that they run on the schematic only. It runs with Gear integration, reltol 1e-4 and trtol 1:
 with the defaults, and with any one of these alone, the step at VINP collapsed to 1e-17 s at one
 corner or another while VCM charges the input capacitors. The bursts run 50 ms from the
 operating point with a largest step of a twentieth of the carrier period (design review DR21),
 with 0.1 pF on VOUT, and print the peak of VOUT about its operating point over the run and over
 its last 10 ms.
 
-Every bench but the start-up bench holds an ``optran 1 1 1 1u 50m 0`` line: where Newton's
-iterations, gmin stepping and source stepping all fail, ngspice settles the circuit in a
-transient, by default for 10 us, far shorter than the 2 ms in which the chain settles. That
-default left a supply current of -17 uA on the stage-1 bias fault and gain figures of -35 to
--147 dB on 2.5 V, none of them an operating point. At 3.0 V the iterations converge and the line
-changes nothing; on 2.5 V (the lowbatt_gain row) signoff notes that the operating point came from
-the fallback, and signoff/pending lists it as ``alops:miss:op_2v5_transient_fallback``.
+Every bench but the start-up bench holds an ``optran`` line. Where Newton's iterations, gmin
+stepping and source stepping all fail, ngspice settles the circuit in a transient, by default
+for 10 us, far shorter than the 2 ms in which the chain settles. That default left a supply
+current of -17 uA on the stage-1 bias fault and gain figures of -35 to -147 dB on 2.5 V, none of
+them an operating point, so the benches settle for 5 ms in 1 us steps (next section). At 3.0 V
+the iterations converge and the line changes nothing, which test_chain_operating_point_needs_no_fallback
+in tests/test_benches.py holds at the three corners. On 2.5 V (the lowbatt_gain row) signoff notes
+that the operating point came from the fallback, and signoff/pending lists it as
+``alops:miss:op_2v5_transient_fallback``.
+
+Operating-point fallback
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fallback settles the chain for 5 ms in 1 us steps (``optran 1 1 1 1u 5m 0``), a tenth of
+the 50 ms that the benches held before and over twice the 2 ms in which the chain settles. Each
+case below ran once with each settle, both loads in one run, by ``signoff sim
+signoff/rxchain.toml BENCH --schematic --corner C --samples 0 --at vdd=V`` in a copy of commit
+00b3a02 with the uncommitted bench change: the ac bench on 2.5 V at the three corners, and the
+ac and noise benches at 3.0 V on the stage-1 bias fault (tests/faults/stage1_bias_eighth.patch,
+applied to the copy, which ``alops build rxchain`` then rebuilt). On the fault at ss_hot the
+iterations converge and neither settle runs, so that corner is left out. The 5 ms settle gives
+every figure within 0.0053 dB and 0.047 % of the 50 ms settle, against the 0.1 dB and 1 % sought.
+
+.. list-table:: Figures with each settle, unloaded / with 0.1 pF
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - 50 ms in 1 us steps
+     - 5 ms in 1 us steps
+     - Largest difference
+   * - 2.5 V, tt
+     - gain at 134.2 kHz (dB)
+     - 64.481 / 64.651
+     - 64.480 / 64.653
+     - +0.0012 dB
+   * - 2.5 V, tt
+     - lower edge (kHz)
+     - 65.99 / 64.05
+     - 65.98 / 64.04
+     - -0.014 %
+   * - 2.5 V, tt
+     - upper edge (kHz)
+     - 315.83 / 254.50
+     - 315.81 / 254.49
+     - -0.006 %
+   * - 2.5 V, ss_hot
+     - gain at 134.2 kHz (dB)
+     - 64.763 / 64.632
+     - 64.764 / 64.632
+     - +0.0006 dB
+   * - 2.5 V, ss_hot
+     - lower edge (kHz)
+     - 55.90 / 54.25
+     - 55.88 / 54.24
+     - -0.038 %
+   * - 2.5 V, ss_hot
+     - upper edge (kHz)
+     - 269.08 / 219.81
+     - 269.03 / 219.76
+     - -0.025 %
+   * - 2.5 V, ff_cold
+     - gain at 134.2 kHz (dB)
+     - 63.798 / 64.222
+     - 63.798 / 64.222
+     - -0.0007 dB
+   * - 2.5 V, ff_cold
+     - lower edge (kHz)
+     - 78.12 / 75.80
+     - 78.11 / 75.81
+     - +0.015 %
+   * - 2.5 V, ff_cold
+     - upper edge (kHz)
+     - 371.95 / 295.20
+     - 371.95 / 295.22
+     - +0.009 %
+   * - fault, tt
+     - gain at 134.2 kHz (dB)
+     - 48.455 / 48.632
+     - 48.460 / 48.632
+     - +0.0053 dB
+   * - fault, tt
+     - lower edge (kHz)
+     - 66.05 / 64.10
+     - 66.05 / 64.11
+     - +0.003 %
+   * - fault, tt
+     - upper edge (kHz)
+     - 316.88 / 255.47
+     - 316.88 / 255.48
+     - +0.005 %
+   * - fault, tt
+     - input noise (nV/rtHz)
+     - 118.40 / 118.41
+     - 118.35 / 118.41
+     - -0.047 %
+   * - fault, ff_cold
+     - gain at 134.2 kHz (dB)
+     - 47.929 / 48.363
+     - 47.928 / 48.363
+     - -0.0012 dB
+   * - fault, ff_cold
+     - lower edge (kHz)
+     - 78.76 / 76.40
+     - 78.76 / 76.40
+     - -0.002 %
+   * - fault, ff_cold
+     - upper edge (kHz)
+     - 373.58 / 296.84
+     - 373.63 / 296.84
+     - +0.016 %
+   * - fault, ff_cold
+     - input noise (nV/rtHz)
+     - 98.34 / 98.34
+     - 98.34 / 98.34
+     - 0.000 %
+
+The ac bench at tt on 2.5 V took 177.5 s of CPU time with the 50 ms settle and 28.9 s with the
+5 ms settle (user and system time of ``/usr/bin/time -v`` around signoff sim). The other cases
+took 175 to 205 s with the 50 ms settle and 30 to 36 s with the 5 ms settle; the fault's ac run
+at tt with the 50 ms settle shared its timing with a 2.5 V run and is not counted.
+
+The step is kept at 1 us because the fallback's transient failed (``Error: Transient op failed,
+timestep too small``) with coarser steps over 5 ms: with 10 us steps on the fault at ff_cold,
+over 10 ms too, and with 2 us steps in the loaded run on 2.5 V at tt and at ff_cold. Steps of
+5 us over 5 ms met every case above at 12 to 17 s a run on 2.5 V.
+
+A supply current read at an operating point that the fallback found is not a DC figure. The
+supply bench at tt on 2.5 V gave 3.471 and 3.163 uA (unloaded, 0.1 pF) with the 50 ms settle and
+9.680 and -2.907 uA with the 5 ms settle, and 3.304 uA for both loads with the 5 ms settle and
+``.option method=gear`` added to a copy of the deck, so the current depends on the integration
+method of the fallback's transient. The small-signal figures above do not show it. No row
+reads the supply current through the fallback, because the current row runs at 3.0 V, and
+signoff/pending lists the figure as ``alops:miss:supply_after_fallback``.
 
 Rows at each corner
 ~~~~~~~~~~~~~~~~~~~

@@ -1,13 +1,16 @@
-"""The rxchain benches on stand-ins for the block, whose answers follow from Ohm's law and an RC settling time."""
 import math
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("design", "benches", "signoff", "spec")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CASES = ROOT / "tests" / "cases"
 
 # 3 MOhm from VDD to VSS, and a DC path to VSS for each pin that the bench holds with a capacitor
 LOAD = """* stand-in for rxchain: 3 MOhm across the supply
@@ -20,23 +23,23 @@ rout VOUT VSS 1meg
 """
 
 # VOUT settles as 1.5 V (1 - exp(-t / 2 ms)) from 0.5 MOhm and 4 nF, so it enters the 10 mV band
-# about 1.5 V for good at 2 ms ln(150) = 10.02 ms. The reference device's gate follows the supply
-# through 5 MOhm and GATE: 10 pF settles in 50 us, 1 uF (5 s) leaves it dead for the whole run.
-TIMED = """* stand-in for rxchain: VOUT on an RC of 2 ms, and a reference device whose gate lags the supply
+# about 1.5 V for good at 2 ms ln(150) = 10.02 ms. VBN follows half the supply through 5 MOhm and
+# its capacitor, and a branch of 1 MOhm and a capacitor draws supply current until that has
+# charged. 10 pF settles either within 50 us, 1 uF (5 s and 1 s) leaves it off its operating point
+# for the whole run.
+TIMED = """* stand-in for rxchain: VOUT on an RC of 2 ms, and VBN and a supply branch that lag the supply
 .subckt rxchain VDD VSS VINP VINN VOUT
 rinp VINP VSS 1meg
 rinn VINN VSS 1meg
 rup VDD VOUT 1meg
 rdown VOUT VSS 1meg
 cout VOUT VSS 4n
-xbias VDD VSS standin_bias
+ehalf half VSS VDD VSS 0.5
+rbias half vbn 5meg
+cbias vbn VSS {bias}
+rdrain VDD drain 1meg
+cdrain drain VSS {drain}
 .ends rxchain
-.subckt standin_bias VDD VSS
-rg1 VDD g 10meg
-rg2 g VSS 10meg
-cg g VSS GATE
-xm1 VDD g VSS VSS sg13_hv_nmos w=1u l=1u
-.ends standin_bias
 """
 
 
@@ -47,15 +50,36 @@ def project(tmp_path, netlist):
     return tmp_path
 
 
-def simulate(root, bench):
+def patched(tmp_path, patch):
+    """A copy of the project with a patch applied and the chain's netlists written again by alops build rxchain."""
+    for folder in (*FOLDERS, "src"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    run = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain"], cwd=tmp_path, capture_output=True,
+                         text=True, env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")))
+    assert run.returncode == 0, run.stdout + run.stderr
+    return tmp_path
+
+
+def run_bench(root, bench, corners=("tt",), out=None, at=()):
+    """signoff sim of one bench on the schematic, and each corner's ngspice log."""
     tool = shutil.which("signoff")
     assert tool, "signoff is not on PATH"
-    run = subprocess.run([tool, "sim", "signoff/rxchain.toml", bench, "--schematic", "--corner", "tt",
-                          "--samples", "0", "--out", str(root / "sim")], cwd=root, capture_output=True,
+    out = out or root / "sim"
+    extra = [word for setting in at for word in ("--at", setting)]
+    run = subprocess.run([tool, "sim", "signoff/rxchain.toml", bench, "--schematic", "--corner", ",".join(corners),
+                          "--samples", "0", "-j", "2", "--out", str(out), *extra], cwd=root, capture_output=True,
                          text=True, stdin=subprocess.DEVNULL)
-    log = root / "sim" / "spec" / bench / "tt" / "run.log"
-    assert log.is_file(), run.stdout + run.stderr
-    return log.read_text()
+    suffix = "".join(f"_{setting.replace('=', '_')}" for setting in at)
+    logs = {corner: out / "spec" / bench / f"{corner}{suffix}" / "run.log" for corner in corners}
+    for log in logs.values():
+        assert log.is_file(), run.stdout + run.stderr
+    return logs
+
+
+def simulate(root, bench):
+    return run_bench(root, bench)["tt"].read_text()
 
 
 def values(text, name):
@@ -67,6 +91,16 @@ def values(text, name):
     return found
 
 
+def fallback_used(log):
+    """Whether ngspice reached an operating point only by its transient fallback (optran), from a run's log."""
+    if not log.is_file():
+        raise ValueError(f"{log}: no ngspice log")
+    text = log.read_text()
+    if "Doing analysis at TEMP" not in text:
+        raise ValueError(f"{log}: ngspice ran no analysis")
+    return "Note: Transient op started" in text
+
+
 def test_supply_bench_on_three_megohm(tmp_path):
     text = simulate(project(tmp_path, LOAD), "supply")
     found = values(text, "idd_ua")
@@ -76,16 +110,65 @@ def test_supply_bench_on_three_megohm(tmp_path):
 
 
 def test_startup_bench_times_the_last_entry(tmp_path):
-    text = simulate(project(tmp_path, TIMED.replace("GATE", "10p")), "startup")
+    text = simulate(project(tmp_path, TIMED.format(bias="10p", drain="10p")), "startup")
     assert values(text, "bias_ok") == [1, 1]
-    for ready in values(text, "t_ready_ms"):
-        assert ready == pytest.approx(2 * math.log(150), abs=0.05)
+    assert values(text, "idd_end_pct") == [pytest.approx(0, abs=0.01)] * 2
+    assert values(text, "vbn_end_mv") == [pytest.approx(0, abs=0.01)] * 2
+    ready = values(text, "t_ready_ms")
+    assert ready == [pytest.approx(2 * math.log(150), abs=0.05)] * 2
 
 
-def test_startup_bench_fails_a_dead_reference(tmp_path):
-    # the output settles as before, but the reference current at the end of the 30 ms run is far
+# at 30 ms VBN is 1.5 V (1 - exp(-30 ms / 5 s)) = 9.0 mV, 1491 mV under its operating point, and the
+# branch draws (3 V - 3 V (1 - exp(-30 ms / 1 s))) / 1 MOhm = 2.91 uA beside the 1.5 uA of the
+# operating point, 194 % more
+@pytest.mark.parametrize("bias, drain, dead, end, live", [
+    ("1u", "10p", "vbn_end_mv", -1491.0, "idd_end_pct"),
+    ("10p", "1u", "idd_end_pct", 194.1, "vbn_end_mv"),
+], ids=["vbn", "supply"])
+def test_startup_bench_fails_a_dead_reference(tmp_path, bias, drain, dead, end, live):
+    # the output settles as before, but VBN or the supply current at the end of the 30 ms run is far
     # from the operating point's, so the chain is never ready within the run
-    text = simulate(project(tmp_path, TIMED.replace("GATE", "1u")), "startup")
+    text = simulate(project(tmp_path, TIMED.format(bias=bias, drain=drain)), "startup")
+    assert values(text, dead) == [pytest.approx(end, rel=1e-3)] * 2
+    assert values(text, live) == [pytest.approx(0, abs=0.01)] * 2
     assert values(text, "bias_ok") == [0, 0]
     assert values(text, "t_ready_ms") == [pytest.approx(30.0)] * 2
-    assert all(ready > 20 for ready in values(text, "t_ready_ms"))
+
+
+def test_chain_without_its_start_up_device_is_caught(tmp_path):
+    root = patched(tmp_path, "tests/faults/bias_no_startup.patch")
+    for tree, count in ((ROOT, 1), (root, 0)):
+        lines = (tree / "design/rxchain/rxchain.spice").read_text().splitlines()
+        assert sum(line.startswith("xstart ") for line in lines) == count
+    # at ss_hot, where leakage is largest and a bank without start-up is likeliest to start on its own
+    text = run_bench(root, "startup", ("ss_hot",))["ss_hot"].read_text()
+    ready = values(text, "t_ready_ms")
+    end = {name: values(text, name) for name in ("idd_end_pct", "vbn_end_mv", "bias_ok")}
+    assert len(ready) == 2 and all(time > 20 for time in ready), f"t_ready_ms {ready}, {end}"
+
+
+def test_fallback_found_in_a_2v5_run():
+    # the supply deck at tt on 2.5 V, where Newton's iterations, gmin and source stepping all fail,
+    # and on 3.0 V, where gmin stepping converges
+    assert fallback_used(CASES / "supply_2v5_tt.txt")
+    assert not fallback_used(CASES / "supply_tt.txt")
+
+
+@pytest.mark.parametrize("text", [None, "", "Note: No compatibility mode selected!\n"],
+                         ids=["missing", "empty", "no analysis"])
+def test_fallback_check_fails_without_a_log(tmp_path, text):
+    log = tmp_path / "run.log"
+    if text is not None:
+        log.write_text(text)
+    with pytest.raises(ValueError):
+        fallback_used(log)
+
+
+def test_chain_operating_point_needs_no_fallback(tmp_path):
+    logs = run_bench(ROOT, "supply", CORNERS, tmp_path / "sim")
+    for corner, log in logs.items():
+        assert len(values(log.read_text(), "idd_ua")) == 2, corner
+        assert not fallback_used(log), f"{corner}: the operating point came from the transient fallback"
+    # the same check sees the fallback that 2.5 V needs, with this machine's ngspice
+    low = run_bench(ROOT, "supply", ("tt",), tmp_path / "low", at=("vdd=2.5",))["tt"]
+    assert fallback_used(low)

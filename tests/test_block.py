@@ -279,3 +279,23 @@ def test_bandpass_check_needs_every_figure():
     del figures["gm_load_us"]
     with pytest.raises(stages.StagesError, match="gm_load_us"):
         stages.bandpass_misses(figures, 5e-12, 0.25e-12)
+
+
+def test_capacitors_keep_their_terminal_order():
+    # the kick and bias-line capacitors have their top plate on the rail on purpose (their
+    # operating point needs it), so the written netlists must never swap a cap_cmim's terminals
+    written = {}
+    for path in (ROOT / "design" / "rxchain").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 3 and fields[3] == "cap_cmim":
+                written.setdefault(fields[0], set()).add(tuple(fields[1:3]))
+    drawn = {}
+    for path in (ROOT / "design" / "rxchain" / "topology").glob("*.sp"):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 3 and fields[3] == "cap_cmim":
+                drawn[fields[0]] = tuple(fields[1:3])
+    assert sorted(drawn) == ["xc1", "xc2", "xcf", "xcr", "xdecn", "xdecp", "xkick"]
+    assert drawn["xkick"] == ("VDD", "start") and drawn["xdecn"] == ("VSS", "VBN")
+    assert {name: {order} for name, order in drawn.items()} == written

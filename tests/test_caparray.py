@@ -1,12 +1,13 @@
 import re
 import subprocess
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from alops import kit
-from alops.prim import caparray, selfcheck
+from alops.prim import caparray, selfcheck, units
 from alops.prim.caparray import CapArray
 from alops.prim.common import ParamError
 from cases.caparray_layouts import draw
@@ -165,3 +166,138 @@ def test_readme_command_as_typed(alops, tmp_path):
     assert run.stdout.splitlines()[-1] == "caparray: self-check passed"
     run = alops("check", tmp_path / "caparray.gds")
     assert (run.returncode, run.stdout) == (0, "caparray: self-check passed\n")
+
+
+CASES = ROOT / "tests" / "cases"
+EXAMPLES = ROOT / "design" / "prim" / "examples.toml"
+
+
+def test_two_flat_case_is_signed_off_as_an_example():
+    case = tomllib.loads((CASES / "cap_two_flat.toml").read_text())
+    assert list(case) == ["cap_two_flat"]
+    assert tomllib.loads(EXAMPLES.read_text())["cap_two_flat"] == case["cap_two_flat"]
+
+
+def layers(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+
+    labels = {}
+    for shape in top.shapes(layout.layer(*kit.layer("TopMetal2.text"))).each():
+        labels[shape.text.string] = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+    return region, labels
+
+
+def test_two_flat_case_draws_two_ports(alops, tmp_path):
+    run = alops("build", "prims", "--examples", CASES / "cap_two_flat.toml", "--out", tmp_path, "--check")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout == "cap_two_flat: self-check passed\n"
+    region, labels = layers(tmp_path / "cap_two_flat.gds")
+    import klayout.db as db
+
+    # each TopMetal2 piece carries one port, and the pieces keep TM2_b apart
+    metal = region("TopMetal2")
+    assert metal.count() == 2
+    for name in ("PLUS", "PLUS2"):
+        assert metal.interacting(db.Region(db.Box(labels[name], labels[name]).enlarged(1, 1))).count() == 1
+    assert metal.space_check(units.nm(kit.rule("TM2_b"))).is_empty()
+    # every TopVia2 sits on a unit's plate, enclosed by TV2_c
+    plates = region("TopMetal1")
+    cuts = region("TopVia2")
+    assert cuts.count() == 7
+    assert (cuts.sized(units.nm(kit.rule("TV2_c"))) - plates).is_empty()
+
+
+def dummies_reach_the_ring(cells):
+    rows, columns = len(cells), len(cells[0])
+    seen = {(row, column) for row in range(rows) for column in range(columns)
+            if row in (0, rows - 1) or column in (0, columns - 1)}
+    todo = list(seen)
+    while todo:
+        row, column = todo.pop()
+        for near in ((row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)):
+            if near not in seen and 0 <= near[0] < rows and 0 <= near[1] < columns \
+                    and cells[near[0]][near[1]] == caparray.DUMMY:
+                seen.add(near)
+                todo.append(near)
+    return all((row, column) in seen for row in range(rows) for column in range(columns)
+               if cells[row][column] == caparray.DUMMY)
+
+
+@pytest.mark.parametrize("centroid", [False, True])
+def test_every_dummy_joins_the_ring(centroid):
+    # the dummies' top plates are bridged in TopMetal1 only to neighbouring dummies
+    for first in range(1, 41):
+        for second in (0, 1, 2, 3, 6):
+            counts = [first, second] if second else [first]
+            if centroid and sum(count % 2 for count in counts) > 1:
+                continue
+            names = ["PLUS", "PLUS2"][:len(counts)]
+            inner = caparray.placement(names, counts, centroid)
+            columns = len(inner[0]) + 2
+            cells = [[caparray.DUMMY] * columns, *([caparray.DUMMY, *row, caparray.DUMMY] for row in inner),
+                     [caparray.DUMMY] * columns]
+            assert dummies_reach_the_ring(cells), (counts, centroid, inner)
+
+
+def test_walled_in_dummy_is_found():
+    cells = [["MINUS"] * 5, ["MINUS", "PLUS", "PLUS", "PLUS", "MINUS"], ["MINUS", "PLUS", "MINUS", "PLUS", "MINUS"],
+             ["MINUS", "PLUS", "PLUS", "PLUS", "MINUS"], ["MINUS"] * 5]
+    assert not dummies_reach_the_ring(cells)
+    cells[3][2] = "MINUS"
+    assert dummies_reach_the_ring(cells)
+
+
+def test_even_counts_leave_no_centre_dummy():
+    # 14 units would fill a 3 by 5 core but for its centre cell
+    assert caparray.grid([14], True) == (4, 4)
+    assert caparray.grid([14], False) == (3, 5)
+    assert caparray.grid([14, 1], True) == (3, 5)
+
+
+@pytest.mark.parametrize("unit, side", [("10f", 2.53), ("0.1p", 8.11), ("0.25p", 12.855)])
+def test_plate_width_against_the_pcell(tmp_path, unit, side):
+    array = CapArray(c=unit, unit=unit, name="one", out=tmp_path)
+    assert array.side == side
+    array.gds()
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / "one.gds"))
+    cmim, = [cell for cell in layout.each_cell() if cell.basic_name() == "cmim"]
+    plate = cmim.bbox(layout.layer(*kit.layer("TopMetal1")))
+    assert units.length_text(plate.width()) == units.length_text(units.nm(kit.cmim_plate(side)))
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--c", "20f", "--unit", "5f"], "0.005p is a 1.775 um square, and a TopVia2 on the top plate needs "
+                                     "units of at least 2.4 um"),
+    (["--c", "0.5p", "--c2", "0.05p", "--unit", "50f"], "0.05p is a 5.72 um square, and the strips of two "
+                                                        "capacitors need units of at least 6.18 um"),
+])
+def test_unit_too_small_for_its_strips(alops, tmp_path, args, words):
+    out = tmp_path / "out"
+    run = alops("prim", "caparray", *args, "--out", out)
+    assert (run.returncode, run.stderr.count("\n")) == (2, 1)
+    assert run.stderr.startswith(f"alops: --unit: {words}")
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_smallest_units_are_drawn():
+    # the smallest side for each strip count, and one grid step under it
+    assert kit.cmim_plate(2.4) >= caparray.strip_span(1) > kit.cmim_plate(2.395)
+    assert kit.cmim_plate(6.18) >= caparray.strip_span(2) > kit.cmim_plate(6.175)
+    CapArray(c="0.6p", c2="0.06p", unit="0.06p", out=Path("/tmp"))
+    with pytest.raises(ParamError, match="^unit: "):
+        CapArray(c="0.57p", c2="0.057p", unit="0.057p", out=Path("/tmp"))
+
+
+@pytest.mark.parametrize("side, count, gap", [(12.855, 2, 1.6), (6.18, 2, 1.82), (2.53, 1, 1.63), (3.11, 1, 1.6)])
+def test_gap_wide_enough_for_strips_and_plates(side, count, gap):
+    assert caparray.unit_gap(side, count) == pytest.approx(gap)

@@ -22,3 +22,13 @@ def test_generator_keeps_its_own_temp_folder(tmp_path):
                           "--out", str(tmp_path / "out")], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "out" / "pair.gds").stat().st_size > 0
+
+
+
+def test_readme_python_calls(tmp_path):
+    # in a fresh interpreter; the ring draws its pair first
+    env = dict(os.environ, PYTHONPATH=str(SRC))
+    case = SRC.parent / "tests" / "cases" / "readme_calls.py"
+    run = subprocess.run([sys.executable, str(case), str(tmp_path)], env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "ring.gds pair.spice\n"

@@ -9,8 +9,9 @@ import klayout.db as db
 import pytest
 
 from alops import kit
-from alops.prim import selfcheck
+from alops.prim import caparray, selfcheck
 from alops.prim.pair import PLANS, Pair
+from cases.caparray_layouts import draw_two
 from cases.selfcheck_layouts import CASES, draw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,6 +65,76 @@ def test_centroid_takes_the_worse_pair(nmos, pmos, worst):
                                     ("GPA", "GPB", [gate(0, 9000)], [gate(pmos, 9000)])])
     assert item.figure == pytest.approx(8)
     assert worst in item.message
+
+
+def stacked(nmos, pmos):
+    """The centroid item of a stacked pair whose B gates sit nmos and pmos (dx, dy) from their A gates."""
+    return selfcheck.centroid_item([("GNA", "GNB", [gate(0, 0)], [gate(*nmos)]),
+                                    ("GPA", "GPB", [gate(0, 9000)], [gate(pmos[0], 9000 + pmos[1])])])
+
+
+@pytest.mark.parametrize("nmos, pmos, worst", [
+    ((0, 3), (100, 0), "GPA against GPB"),
+    ((100, 0), (0, 3), "GNA against GNB"),
+    ((0, 100), (3, 0), "GNA against GNB"),
+    ((3, 0), (0, 100), "GPA against GPB"),
+])
+def test_centroid_takes_the_worse_pair_across_axes(nmos, pmos, worst):
+    item = stacked(nmos, pmos)
+    assert not item.ok
+    assert item.figure == pytest.approx(100)
+    assert item.message.startswith(f"centroid off by 100 nm ({worst}:")
+
+
+@pytest.mark.parametrize("nmos, pmos, figure, worst", [
+    ((4, 4), (0, 0), 4, None),   # the larger axis, not the 5.7 nm between the centroids
+    ((3, 3), (0, 4), 4, None),
+    ((0, 4), (3, 3), 4, None),
+    ((5, 5), (5, 0), 5, None),
+    ((6, 2), (5, 5), 6, "GNA against GNB"),
+    ((5, 5), (2, 6), 6, "GPA against GPB"),
+])
+def test_centroid_of_pairs_off_in_both_axes(nmos, pmos, figure, worst):
+    item = stacked(nmos, pmos)
+    assert item.figure == pytest.approx(figure)
+    assert item.ok is (worst is None)
+    if worst:
+        assert item.message.startswith(f"centroid off by {figure} nm ({worst}:")
+
+
+CAPS = [caparray.plan(2)]
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ({"PLUS": (0, 3), "PLUS2": (100, 0)}, "PLUS2"),
+    ({"PLUS": (100, 0), "PLUS2": (0, 3)}, "PLUS"),
+    ({"PLUS": (0, 100), "PLUS2": (3, 0)}, "PLUS"),
+    ({"PLUS": (3, 0), "PLUS2": (0, 100)}, "PLUS2"),
+])
+def test_array_centroid_takes_the_worst_capacitor(tmp_path, offsets, worst):
+    report = selfcheck.check(draw_two(tmp_path / "caps.gds", offsets), CAPS, 1)
+    item = report.item("centroid")
+    assert not report.ok
+    assert item.figure == pytest.approx(100)
+    assert item.message.startswith(f"centroid off by 100 nm ({worst} against the array centre:")
+
+
+@pytest.mark.parametrize("offsets, figure, worst", [
+    ({}, 0, None),
+    ({"PLUS": (4, 4)}, 4, None),
+    ({"PLUS": (3, 3), "PLUS2": (0, 4)}, 4, None),
+    ({"PLUS": (0, 4), "PLUS2": (3, 3)}, 4, None),
+    ({"PLUS": (5, 5), "PLUS2": (5, 0)}, 5, None),
+    ({"PLUS": (6, 2), "PLUS2": (5, 5)}, 6, "PLUS"),
+    ({"PLUS": (5, 5), "PLUS2": (2, 6)}, 6, "PLUS2"),
+])
+def test_array_centroid_off_in_both_axes(tmp_path, offsets, figure, worst):
+    report = selfcheck.check(draw_two(tmp_path / "caps.gds", offsets), CAPS, 1)
+    item = report.item("centroid")
+    assert item.figure == pytest.approx(figure)
+    assert report.ok is (worst is None), report.lines()
+    if worst:
+        assert item.message.startswith(f"centroid off by {figure} nm ({worst} against the array centre:")
 
 
 def test_centroid_weighs_gate_area():
@@ -124,6 +195,15 @@ def test_large_contact_array_rule(tmp_path, block, ok):
     assert report.ok is ok, report.lines()
     if not ok:
         assert "under Cnt_b1 200 nm" in failed(report)["contacts"]
+
+
+@pytest.mark.parametrize("steps", [[355, 355, 355, 355, 360], [360, 355, 355, 355, 355]])
+def test_large_contact_array_found_at_its_closest_pitch(tmp_path, steps):
+    # five columns 355 nm apart hold a 5 by 5 array 195 nm apart both ways, beside one column
+    # 360 nm off, which is within the grid step of the pitch
+    message = failed(judged(tmp_path, block=(6, 5, steps, 355)))["contacts"]
+    assert message.startswith("contact pitch: 195 nm between contacts")
+    assert message.endswith("under Cnt_b1 200 nm")
 
 
 @pytest.mark.parametrize("pitch, distance, rule", [
@@ -224,14 +304,16 @@ def test_check_command_reads_dummies_beside_the_gds(alops, tmp_path):
     assert "2 tied to its rail, 1 requested" in run.stdout
 
 
-@pytest.mark.parametrize("first", [None, "* pair: a netlist without its parameters\n"])
+@pytest.mark.parametrize("first", [None, b"* pair: a netlist without its parameters\n", b"\xff\xfe\x00pair\n"],
+                         ids=["missing", "garbled", "not text"])
 def test_check_command_without_a_dummy_count_fails(alops, tmp_path, first):
     path = draw(tmp_path / "case.gds")
     if first:
-        (tmp_path / "case.spice").write_text(first)
+        (tmp_path / "case.spice").write_bytes(first)
     run = alops("check", path)
     assert run.returncode == 1
     assert "give --dummies" in run.stdout
+    assert len(run.stdout.splitlines()) == 1 and not run.stderr
 
 
 def test_generated_aabb_against_hand_calculation(alops, tmp_path):

@@ -1,4 +1,6 @@
+from alops.prim.caparray import CapArray
 from alops.prim.mirror import Mirror
 from alops.prim.pair import Pair
+from alops.prim.ring import Ring
 
-__all__ = ["Mirror", "Pair"]
+__all__ = ["CapArray", "Mirror", "Pair", "Ring"]

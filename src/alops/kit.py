@@ -364,6 +364,27 @@ def cmim_size(c, corner="tt"):
     return side, cmim_capacitance(side, side, corner)
 
 
+# the space between the cmim PCell's TopVia1 cuts, written in its code and not in the tech file
+CMIM_VIA_SPACE = 0.84
+
+
+def cmim_plate(side):
+    """Width in um of the TopMetal1 plate that the cmim PCell draws on a unit of the given
+    side: its TopVia1 cuts, as many as fit inside MIM by Mim_d, enclosed by TV1_d."""
+    cut, space = rule("TV1_a"), CMIM_VIA_SPACE
+    count = math.floor((side - 2 * rule("Mim_d") + space) / (cut + space) + 1e-9)
+    if count < 1:
+        return 0.0
+    return round(count * (cut + space) - space + 2 * rule("TV1_d"), 6)
+
+
+def cmim_side_for_plate(width):
+    """The smallest unit side in um whose cmim plate is at least width um wide."""
+    cut, space = rule("TV1_a"), CMIM_VIA_SPACE
+    count = max(1, math.ceil((width - 2 * rule("TV1_d") + space) / (cut + space) - 1e-9))
+    return round(count * (cut + space) - space + 2 * rule("Mim_d"), 6)
+
+
 def cmim_limits():
     """Smallest and largest w and l of the cmim PCell in um."""
     return {"min": round(quantity("cmim_minLW") * 1e6, 6), "max": round(quantity("cmim_maxLW") * 1e6, 6)}

@@ -42,3 +42,34 @@ def draw(path, inner, ring="MINUS"):
     top.shapes(layout.layer(*LAYERS["Metal5.text"])).insert(db.Text("MINUS", db.Trans(-500, -500)))
     layout.write(str(path))
     return path
+
+
+def draw_two(path, offsets=None):
+    """Two capacitors in the inner row PLUS2 PLUS PLUS PLUS2, PLUS2 joined below the row;
+    offsets: the (dx, dy) in nm by which the MIM of every unit of a capacitor is moved."""
+    draw(path, ["MINUS", "PLUS", "PLUS", "MINUS"])
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    shapes = {name: top.shapes(layout.layer(*LAYERS[name])) for name in ("MIM", "TopMetal1", "TopVia1")}
+
+    def find(layer, box):
+        found, = [shape for shape in shapes[layer].each() if shape.box == box]
+        return found
+
+    y = PITCH
+    for column, net in ((1, "PLUS2"), (2, "PLUS"), (3, "PLUS"), (4, "PLUS2")):
+        x = column * PITCH
+        dx, dy = (offsets or {}).get(net, (0, 0))
+        find("MIM", db.Box(x, y, x + SIDE, y + SIDE)).box = db.Box(x + dx, y + dy, x + SIDE + dx, y + SIDE + dy)
+        if net == "PLUS2":
+            # the tab down to the bar in place of the one up to the sheet
+            tab = db.Box(x + 4000, y + SIDE - 500, x + 6000, y + SIDE + 4000)
+            shapes["TopMetal1"].erase(find("TopMetal1", tab))
+            shapes["TopVia1"].erase(find("TopVia1", db.Box(x + 4500, y + SIDE + 2500, x + 5500, y + SIDE + 3500)))
+            shapes["TopMetal1"].insert(db.Box(x + 1000, y - 5000, x + 2000, y + 1000))
+    shapes["TopMetal1"].insert(db.Box(PITCH + 1000, y - 5000, 4 * PITCH + 2000, y - 3500))
+    label = db.Text("PLUS2", db.Trans(PITCH + 1500, y - 4250))
+    top.shapes(layout.layer(*LAYERS["TopMetal1.text"])).insert(label)
+    layout.write(str(path))
+    return path

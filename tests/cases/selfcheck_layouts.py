@@ -54,8 +54,9 @@ def draw(path, islands=None, shift=None, pitch=345, odd=None, labels=True, gates
     """islands: (gate labels, strip nets) left to right; shift: x offset in nm of the gates of
     a label; pitch: contact pitch down each strip, or a list of one pitch an island; odd:
     (strip index, gap index, pitch) for one gap that differs; ring: the arguments of
-    draw_ring, for a guard ring around it all; block: (columns, rows, x pitch, y pitch) of a
-    contact array on a diffusion of its own below the tap."""
+    draw_ring, for a guard ring around it all, or a list of them for rings drawn inside out;
+    block: (columns, rows, x pitch, y pitch) of a contact array on a diffusion of its own below
+    the tap, the x pitch a number or a list of the steps from column to column."""
     islands = CASES["abba"] if islands is None else islands
     shift = shift or {}
     drawing = Drawing()
@@ -102,14 +103,16 @@ def draw(path, islands=None, shift=None, pitch=345, odd=None, labels=True, gates
 
     if block is not None:
         columns, rows, step_x, step_y = block
+        steps = step_x if isinstance(step_x, list) else [step_x] * (columns - 1)
+        xs = [150 + sum(steps[:i]) for i in range(columns)]
         top = -3000
-        drawing.box("Activ", 0, top - 160 - (rows - 1) * step_y - 140, 160 + (columns - 1) * step_x + 140, top)
-        for i in range(columns):
+        drawing.box("Activ", 0, top - 160 - (rows - 1) * step_y - 140, xs[-1] + 150, top)
+        for x in xs:
             for j in range(rows):
-                drawing.contact(150 + i * step_x, top - 150 - j * step_y)
+                drawing.contact(x, top - 150 - j * step_y)
 
-    if ring is not None:
-        draw_ring(drawing, **ring)
+    for options in [ring] if isinstance(ring, dict) else ring or []:
+        draw_ring(drawing, **options)
 
     for net, xs in spans.items():
         drawing.box("Metal2", min(xs) - 150, bus_y(net) - 150, max(xs) + 150, bus_y(net) + 150)

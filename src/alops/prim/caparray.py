@@ -32,6 +32,20 @@ def farads_text(value):
     return f"{float(value) * 1e12:g}p"
 
 
+def strip_span(count):
+    """Top plate that a unit needs under the TopVia2 cuts of count TopMetal2 strips side by side."""
+    return round((count - 1) * (kit.rule("TM2_a") + kit.rule("TM2_b")) + kit.rule("TV2_a")
+                 + 2 * kit.rule("TV2_c"), 6)
+
+
+def unit_gap(side, count):
+    """Space between the MIM of two units: the generators' own, or more where the count strips of
+    each column, or the top plates' TM1_b, need a wider pitch."""
+    strips = count * (kit.rule("TM2_a") + kit.rule("TM2_b"))
+    plates = kit.cmim_plate(side) + kit.rule("TM1_b")
+    return max(kit.place("mim_gap"), round(max(strips, plates) - side, 6))
+
+
 def plan(count):
     """The self-check's view of an array of count capacitors."""
     plus = ["PLUS", "PLUS2"][:count]
@@ -44,7 +58,9 @@ PLANS = [plan(2), plan(1)]
 def grid(counts, centroid):
     """Rows and columns of the active units, the fewest units with the dummy ring counted and
     then the squarest: with a centroid every capacitor takes cells in pairs about the centre,
-    so at most one count may be odd, and it takes the centre cell."""
+    so at most one count may be odd, and it takes the centre cell. Without an odd count the
+    centre cell of an odd grid would be a dummy walled in by capacitors, whose top plate no
+    TopMetal1 bridge could reach, so such a grid is not used."""
     total = sum(counts)
     odd = [count for count in counts if count % 2]
     best = None
@@ -54,6 +70,8 @@ def grid(counts, centroid):
             break
         for r, c in ((rows, columns), (rows, columns + 1)):
             if centroid and odd and (r % 2 == 0 or c % 2 == 0):
+                continue
+            if centroid and not odd and r % 2 and c % 2:
                 continue
             if r * c < total:
                 continue
@@ -145,6 +163,13 @@ class CapArray(Drawn):
             self.counts.append(int(count))
         if sum(self.counts) > UNITS_MAX:
             raise ParamError("c", f"{sum(self.counts)} units of {farads_text(unit)}, at most {UNITS_MAX}")
+        needed = strip_span(len(self.counts))
+        if kit.cmim_plate(side) < needed:
+            smallest = kit.cmim_side_for_plate(needed)
+            least = Fraction(math.ceil(kit.cmim_capacitance(smallest, smallest) * 1e16), 10**16)
+            what = "the strips of two capacitors need" if len(self.counts) == 2 else "a TopVia2 on the top plate needs"
+            raise ParamError("unit", f"{farads_text(unit)} is a {side:g} um square, and {what} units of "
+                                     f"at least {smallest:g} um ({farads_text(least)})")
         if self.centroid and sum(count % 2 for count in self.counts) > 1:
             raise ParamError("c2", f"counts {' and '.join(map(str, self.counts))} are both odd, and a "
                                    f"common-centroid array can centre only one")
@@ -177,7 +202,8 @@ class CapArray(Drawn):
 
     @property
     def params(self):
-        return {"name": self.name, "side": self.side, "cells": self.cells()}
+        return {"name": self.name, "side": self.side, "gap": unit_gap(self.side, len(self.counts)),
+                "cells": self.cells()}
 
     def netlist(self):
         size = f"w={units.length_text(units.nm(self.side))} l={units.length_text(units.nm(self.side))}"

@@ -154,6 +154,8 @@ def recorded_dummies(gds):
     except OSError:
         raise selfcheck.InputError(f"no netlist {netlist} beside the GDS to read its dummies from; "
                                    f"give --dummies") from None
+    except UnicodeDecodeError:
+        raise selfcheck.InputError(f"the netlist {netlist} is not text; give --dummies") from None
     found = re.search(r"\bdummies (\d+)\)", first)
     if not found:
         raise selfcheck.InputError(f"the first line of {netlist} records no dummies; give --dummies")

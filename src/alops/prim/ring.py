@@ -211,9 +211,19 @@ class Ring(Drawn):
 
 
 def recorded_ring(gds):
-    """True when the netlist beside a GDS records a ring, None when it does not say."""
-    try:
-        first = Path(gds).with_suffix(".spice").read_text().split("\n", 1)[0]
-    except (OSError, UnicodeDecodeError):
+    """True when the netlist beside a GDS records a ring, None when it records another cell of
+    alops or there is no netlist. A netlist whose first line records neither fails, because the
+    ring of a cell it was written for would go unjudged."""
+    netlist = Path(gds).with_suffix(".spice")
+    if not netlist.exists():
         return None
-    return True if re.search(r"written by alops, an? (psub|nwell) ring around", first) else None
+    try:
+        first = netlist.read_text().split("\n", 1)[0]
+    except (OSError, UnicodeDecodeError):
+        first = ""
+    if re.match(r"\* \S+: written by alops, an? (psub|nwell) ring around \S+", first):
+        return True
+    if re.match(r"\* \S+: written by alops from its parameters \(", first):
+        return None
+    raise selfcheck.InputError(f"the first line of {netlist} records no cell written by alops, so "
+                               f"whether {Path(gds).name} is a ring cell is not known")

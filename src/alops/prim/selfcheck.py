@@ -371,7 +371,9 @@ def side_bands(outer, width):
 
 
 def thickness(region, outer):
-    """The ring's width: the narrowest of its sides, each sounded where it reaches the outer edge."""
+    """The ring's width: what most of its probes find, each sounded where it reaches the outer
+    edge, and the narrower of two widths found as often. A neck under one probe then shows as a
+    gap in the ring's band rather than setting the width of the whole ring."""
     found = []
     for k in (1, 2, 3):
         x = outer.left + k * outer.width() // 4
@@ -385,7 +387,9 @@ def thickness(region, outer):
                         "left": box.left == outer.left, "right": box.right == outer.right}[side]
                 if edge:
                     found.append(box.height() if side in ("bottom", "top") else box.width())
-    return min(found) if found else None
+    if not found:
+        return None
+    return min(found, key=lambda width: (-found.count(width), width))
 
 
 def side_of(box, bands):

@@ -9,6 +9,12 @@ from alops import kit  # noqa: E402
 from alops.prim.units import nm, snap  # noqa: E402, F401
 
 
+def stop(message):
+    # klayout exits 0 and prints nothing on SystemExit with a message, so print it and exit 1
+    print(f"ERROR: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 def load(path):
     return json.loads(Path(path).read_text())
 

@@ -11,7 +11,7 @@ def build(params, out):
     wiring = shared_gate("REF", params["drains"], "S", "B")
     unknown = sorted(set(params["order"]) - set(params["drains"]))
     if unknown:
-        raise SystemExit(f"ERROR: the order names {' '.join(unknown)}, which is no drain of the mirror")
+        draw.stop(f"the order names {' '.join(unknown)}, which is no drain of the mirror")
     sequence = ["X"] * params["dummies"] + params["order"] + ["X"] * params["dummies"]
 
     # place the row so that its lowest shape sits at y 0

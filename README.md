@@ -98,18 +98,23 @@ of the kit (its area and perimeter terms at tt), on the 0.005 um grid, so a 0.25
 12.855 um and 249.93 fF. `--c2` draws a second capacitor PLUS2 from the same units, and
 `--centroid` places every capacitor in pairs of units about the array's centre, the odd one
 of them in the centre unit. Both plates of every dummy are on MINUS, the shared bottom
-plate on Metal5. PLUS is joined in TopMetal2 above the array, and PLUS2 below it.
+plate on Metal5. PLUS is joined in TopMetal2 above the array, and PLUS2 below it, by one
+TopMetal2 strip a column for each. The dummies' top plates are joined in TopMetal1, each to
+its neighbouring dummies and the bottom row down to the MINUS bus, so a centroid never leaves
+a dummy walled in by capacitors (14 units take a 4 by 4 core rather than 3 by 5). Where a
+column carries both strips and the units are wide enough, a MINUS strip runs between them.
+The gap between units grows beyond 1.6 um where the strips or the top plates need it.
 
 | parameter | allowed |
 |---|---|
 | `--c`, `--c2` | a capacitance with its unit (`5p`, `250f`), a whole number of units, at most 400 units in all |
-| `--unit` | within the cmim PCell's 1 fF to 8 pF, and a side of 1.14 to 75 um (MIM.g) |
+| `--unit` | within the cmim PCell's 1 fF to 8 pF, and a side of at most 75 um (MIM.g) and at least 2.4 um (9.1 fF), or 6.18 um (58.3 fF) with `--c2`, so that the PCell's top plate holds the TopVia2 cuts of the strips |
 | `--centroid` | at most one of the two counts may be odd |
 
 Its ports are PLUS (PLUS2) MINUS, and each unit is written `C... PLUS MINUS cap_cmim w= l=`
 with its top plate first, the form that the kit's LVS deck and signoff's LVS read; ngspice
-takes cap_cmim as a subcircuit. `signoff extract` of the 5 pF example adds about 90 fF from
-PLUS to MINUS to its 20 units, 1.8 %, which test_readme_array_against_extraction in
+takes cap_cmim as a subcircuit. `signoff extract` of the 5 pF example adds about 56 fF from
+PLUS to MINUS to its 20 units, 1.1 %, which test_readme_array_against_extraction in
 tests/test_caparray.py holds within 2 %, and of the band-pass pair 5.9 fF between PLUS and
 PLUS2, where the centre unit faces C1 units on four sides.
 
@@ -156,7 +161,9 @@ when the check fails. `alops check FILE.gds ...` checks cells already written, r
 from the netlist beside each GDS unless `--dummies N` is given, and `-v` prints each item with
 its figure. From Python, `.check()` of a primitive returns a report with `ok`, `items` and `lines()`.
 A missing, empty or unreadable GDS, one without the port labels, or a top cell without gates
-fails with one line and is never a pass.
+fails with one line and is never a pass. `alops check` judges the ring of a cell whose netlist
+records a ring on its first line, and a netlist beside the GDS whose first line records no cell
+written by alops fails with one line too, because a ring cell would then go unjudged.
 
 The kit's LVS deck exits 0 on a mismatch too, so `make kitlvs` judges each run by the deck's
 own output, which must report that the netlists match with a summary status of PASS. A cell
