@@ -10,6 +10,7 @@ rule = kit.rule
 place = kit.place
 
 NETS = ("PLUS", "PLUS2")
+DUMMY = "MINUS"
 
 
 def square(canvas, layer, x, y, size):
@@ -60,7 +61,7 @@ class Array:
             stop(f"the {self.plate.width()} nm top plate of a unit cannot hold the TopVia2 cuts of "
                  f"{len(self.nets)} strips")
         self.offsets = dict(zip(self.nets, [-half, half] if len(self.nets) == 2 else [0]))
-        self.offsets["MINUS"] = 0
+        self.offsets[DUMMY] = 0
 
     def plate_box(self, row, column):
         x, y = self.origin(row, column)
@@ -117,7 +118,6 @@ def build(params, out):
     cells = params["cells"]
     array = Array(canvas, params["side"], params["gap"], cells)
     array.units()
-    dummy = cells[0][0]
 
     # buses: MINUS on TopMetal1 clear of the bottom row's plates, PLUS2 below it, PLUS above
     over = nm(rule("Mim_c"))
@@ -135,11 +135,11 @@ def build(params, out):
     for x in xs:
         square(canvas, "TopVia1", x, minus_y, via1)
     bridge = nm(place("plate_bridge"))
-    array.dummy_plates(dummy, minus_y + pad - pad // 2, bridge)
+    array.dummy_plates(DUMMY, minus_y + pad - pad // 2, bridge)
     if array.shield:
         top = array.centre(array.rows - 1, 0)[1] + reach
         for column in range(array.columns):
-            x = array.strip_x(column, "MINUS")
+            x = array.strip_x(column, DUMMY)
             square(canvas, "TopVia2", x, minus_y, array.via2)
             canvas.box("TopMetal2", x - array.strip // 2, minus_y - reach, x + array.strip // 2, top)
 
