@@ -6,7 +6,7 @@ PRIMS ?= build/prim
 KITLVS_JOBS ?= 2
 GMID ?= build/gmid
 
-.PHONY: build chain check-prims gmid kitlvs rxchain signoff sizes stages test venv
+.PHONY: area build chain check-prims gmid kitlvs rxchain signoff sizes stages test venv
 
 venv: $(VENV)/.done
 
@@ -32,17 +32,24 @@ kitlvs: build
 gmid: venv
 	@$(ALOPS) size gmid --out $(GMID) --plot > /dev/null
 
-# the subcircuits of rxchain from their topology files and the sizes
+# the subcircuits of rxchain from their topology files and the sizes, and the drawn stages
 rxchain: venv
 	@$(ALOPS) build rxchain > /dev/null
 
-# every stage and bias bench at the three corners, on the schematic
+# every stage and bias bench at the three corners on the schematic, then the stage and loop
+# benches on the extracted stages beside them
 stages: rxchain
 	@$(ALOPS) stages
+	@$(ALOPS) stages --extracted
 
 # the whole chain at tt against its stages (run make stages first) and a Pelgrom estimate
 chain: rxchain
 	@$(ALOPS) chain
+
+# the area of each primitive fitted from cells drawn in build/area, the drawn stages and their
+# parts, and the gain lost to extraction (run make stages first), into design/rxchain/area.toml
+area: build
+	@$(ALOPS) area-fit
 
 # the hand table, and design/rxchain/sizes.toml from it
 sizes: gmid

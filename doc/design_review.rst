@@ -267,6 +267,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        dead, and on the chain with tests/faults/bias_no_startup.patch applied to a copy. The
        bias, bias_startup and bandpass benches name themselves schematic-only in their title
        line. VBN is not labelled in a layout yet, because the top cell is not drawn (issue 23).
+       The stage benches that run on the extracted stages read bench sources and the stages'
+       labelled nets only (the loop benches read ``v(xdut.ota)``, and OTA is labelled in each
+       stage's top cell).
    * - DR23
      - high
      - A rule that puts every cap_cmim's bottom plate on a rail would flip the kick capacitor and
@@ -275,9 +278,14 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Every cap_cmim keeps the terminal order of its topology file, in the schematic and the
        layout alike, and a capacitor whose Metal5 plate is a bias line lies over the bias bank's
        own rows.
-     - Built for the schematic. test_capacitors_keep_their_terminal_order in tests/test_block.py
-       holds the terminals of every cap_cmim of design/rxchain against its topology file. The
-       layout of the bias bank is not drawn yet (issue 22), and its LVS will hold the order there.
+     - Built for the schematic and the stages' layout. test_capacitors_keep_their_terminal_order
+       in tests/test_block.py and the cmim tests of tests/test_layout.py hold the terminals of
+       every cap_cmim of design/rxchain against its topology file, with each capacitor flipped in
+       turn as the failing case. In dpamp1 and dpamp2 the loop capacitor's TopMetal1 plate is
+       joined to OTA and its Metal5 plate to VSS, as in dpamp.sp; the check passes on signoff's
+       extraction of both stages, and tests/fixtures/dpamp1_extracted_caps.spice holds that line
+       of dpamp1 with a flipped copy as the failing case. The bias bank is not drawn yet
+       (issue 22).
    * - DR24
      - high
      - The optimiser judges a trial by its nominal gain, so a best trial on 63 dB gives about
@@ -309,5 +317,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The estimate is the larger of the MIM footprint (single plates with their enclosure, C1 and
        C2 at the array's density) and the footprint of devices, resistors and rings fitted on the
        drawn stages, times the wiring allowance.
-     - Not built yet. The stages are drawn in issue 20 and the optimiser in issue 21
-       (``alops:size:optuna`` in signoff/pending).
+     - The fits are built on the drawn stages: ``alops area-fit`` (``make area``) writes
+       design/rxchain/area.toml with the area per finger of the stacked pair, per um of rppd of a
+       ResArray, per pF of a single plate with its enclosure and per um of ring perimeter, each
+       checked against a second drawing in tests/test_views.py, and the gain lost from the
+       schematic to the extracted stage at each corner. The optimiser that reads them is not
+       built yet (issue 21, ``alops:size:optuna`` in signoff/pending).

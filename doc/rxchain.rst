@@ -587,3 +587,161 @@ A 50 ms burst at a twentieth of the period needs at least 134,200 points at 134.
 1 mV decks take about 6 % more where VOUT clips. Design review DR21 expected 10 CPU-minutes a
 burst on a 147-instance proxy; this schematic of 191 kit devices (174 transistors) takes 4.6 to
 7.3.
+
+Stage layout
+------------
+
+``alops build rxchain`` draws ``dpamp1`` and ``dpamp2`` into build/rxchain from the same
+topology file and sizes as their schematic, with the placement and tracks of
+design/rxchain/floorplan.toml. The parts are primitives, stacked from the bottom: the load
+ResArray (two interleaved strings of 42 segments of 48.9 um for stage 1 and 34 segments of
+48.1 um for stage 2, one dummy segment at each end), the input-resistor ResArray of stage 1
+(two segments a string) mirrored beside it, the loop OTA's NMOS pair, its NMOS mirror, the
+stacked input pair, the two PMOS mirrors and the correction pair. A device wider than 10 um
+is drawn in fingers (stage 1: eight NMOS fingers of 3.775 um and eight PMOS fingers of
+7.91 um, L 4 um), and each 1:1 mirror as two units of half its width. The correction pair
+is one finger a device (0.3/10 um) in a plain row, because the loop cancels its mismatch.
+Every net joins a Metal3 track of the channel right of the parts through Metal2, an nwell
+ring encloses the PMOS parts and passes through the 5 um gap of the stacked pair, a psub
+ring encloses the stage, and the 5 pF loop capacitor is one cmim plate of 57.68 um over the
+parts, its TopMetal1 plate on OTA and its Metal5 plate on VSS, as dpamp.sp writes it. Routing
+uses Metal1 to Metal4; Metal5 and TopMetal1 carry only the capacitor and its two taps.
+
+.. figure:: dpamp1.png
+
+   dpamp1 as drawn (``alops picture build/rxchain/dpamp1.gds``).
+
+.. figure:: dpamp2.png
+
+   dpamp2 as drawn.
+
+Both stages pass signoff's DRC, LVS and extraction (``signoff run signoff/rxchain.toml --only
+drc,lvs,pex`` on this tree). Signoff gives 18,341 um2 for dpamp1 (110.7 by 165.7 um) and
+14,683 um2 for dpamp2. The parts themselves cover about half of that; the channel and the
+spacing between parts take the rest, and the L of 10 um of the loop devices makes their
+rows about 66 um long. design/rxchain/area.toml (``make area``) holds the area fits for the
+optimiser and the gain lost to extraction.
+
+The committed schematic writes each device as its topology file does. Written as drawn
+(``alops build rxchain --as-drawn``), with every finger and rppd segment its own device, the
+chain lost its operating point in ngspice at ss_hot and ff_cold, so that form is not
+committed (``alops:miss:schematic_as_drawn`` in signoff/pending). Signoff's LVS merges the
+fingers and series segments, and the stages match their schematic.
+
+The stage and loop benches run on the extracted stages beside the schematic's bias bank
+(``make stages``, which writes build/stages/extracted.md and compare.md). On the tree of
+this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - ss_hot
+     - ff_cold
+   * - stage 1 gain (dB)
+     - 25.42 / 25.20
+     - 25.54 / 24.34 (false operating point)
+     - 25.22 / 25.05
+   * - stage 1 lower edge (kHz)
+     - 14.53 / 14.18
+     - 13.10 / 13.08
+     - 16.25 / 15.84
+   * - stage 1 upper edge (kHz)
+     - 648.1 / 460.5
+     - 583.8 / 408.7
+     - 722.5 / 513.4
+   * - stage 1 noise (nV/rtHz)
+     - 38.27 / 38.29
+     - 43.82 / 46.72 (false operating point)
+     - 32.23 / 32.23
+   * - stage 2 gain (dB)
+     - 20.39 / 20.40
+     - 20.52 / 20.48
+     - 20.20 / 20.29
+   * - stage 2 lower edge (kHz)
+     - 0.870 / 0.863
+     - 0.729 / 0.723
+     - 1.048 / 1.040
+   * - stage 2 upper edge (kHz)
+     - 894.2 / 645.6
+     - 828.0 / 594.5
+     - 949.7 / 694.0
+   * - stage 2 noise (nV/rtHz)
+     - 55.51 / 55.20
+     - 63.73 / 63.53
+     - 46.60 / 46.11
+   * - loop 1 f_u (kHz)
+     - 0.664 / 0.659
+     - 0.564 / 0.560
+     - 0.780 / 0.773
+   * - loop 2 f_u (kHz)
+     - 0.682 / 0.671
+     - 0.622 / 0.616
+     - 0.614 / 0.582
+   * - offset 1, 3 sigma (mV)
+     - 6.75 / 6.36
+     - 6.69 / 6.33
+     - 6.78 / 6.42
+   * - offset 2, 3 sigma (mV)
+     - 5.67 / 8.82
+     - 5.61 / 8.76
+     - 5.73 / 8.91
+
+The offsets are 40 fixed-seed samples on the schematic and 10 on the extracted stages, so
+their 3 sigma are not comparable to better than about a factor of 1.5. Gain, lower edge,
+noise and loop f_u lie within 0.5 dB and 10 % of the schematic's, but for stage 1 at ss_hot,
+where the extracted bench settled through ngspice's fallback on a false operating point
+(36.07 uA in the stage, 8.45 mV at its output; ``alops:miss:extracted_stage1_op_ss_hot``).
+The upper edges lie 27 to 30 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
+the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
+the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in
+dpamp2 besides, spread along 1 MOhm. The edges stay well above the band-pass, but they shave
+band_hi and the gain at 150 kHz once the whole block is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - dpamp1 total
+     - to VSS
+     - to VDD
+     - dpamp2 total
+   * - OUTP
+     - 89.4
+     - 27.5
+     - 9.4
+     - 63.6
+   * - OUTN
+     - 104.3
+     - 22.3
+     - 9.8
+     - 71.7
+   * - OTA
+     - 51.0
+     - 21.4
+     - 12.1
+     - 44.8
+   * - TP
+     - 20.8
+     - 1.6
+     - 4.8
+     - 7.5
+   * - TN
+     - 16.9
+     - 4.6
+     - 0.0
+     - 9.8
+   * - TC
+     - 8.2
+     - 0.5
+     - 2.2
+     - 6.4
+   * - TO
+     - 10.8
+     - 3.7
+     - 0.0
+     - 8.8
+
+OUTP and OUTN couple to each other by 34.8 fF in dpamp1 and 23.4 fF in dpamp2. The 51 fF on
+OTA add 1 % to the 5 pF loop capacitor.

@@ -56,8 +56,8 @@ def patched(tmp_path, patch):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     run = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain"], cwd=tmp_path, capture_output=True,
-                         text=True, env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")))
+    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--netlists-only"], cwd=tmp_path,
+                         capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")))
     assert run.returncode == 0, run.stdout + run.stderr
     return tmp_path
 

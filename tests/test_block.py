@@ -130,7 +130,8 @@ def test_stage1_bias_patch_cuts_seven_units_in_eight(tmp_path):
     assert "deliberate test bug" in (ROOT / "tests" / "faults" / "stage1_bias_eighth.patch").read_text().splitlines()[0]
     run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--topology",
                           str(ROOT / "design" / "rxchain" / "topology"), "--sizes",
-                          str(ROOT / "design" / "rxchain" / "sizes.toml"), "--out", str(tmp_path / "out")],
+                          str(ROOT / "design" / "rxchain" / "sizes.toml"), "--out", str(tmp_path / "out"),
+                          "--floorplan", str(ROOT / "design" / "rxchain" / "floorplan.toml"), "--netlists-only"],
                          cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")),
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

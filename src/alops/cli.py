@@ -10,10 +10,11 @@ from alops.prim.common import BuildError, ParamError
 from alops.prim.caparray import PLANS as CAPARRAY_PLANS, CapArray
 from alops.prim.mirror import PLANS as MIRROR_PLANS, Mirror
 from alops.prim.pair import PLANS, Pair, recorded_dummies
+from alops.prim.resarray import PLANS as RESARRAY_PLANS, ResArray
 from alops.prim.ring import Ring, recorded_ring
 
 EXAMPLES = Path("design/prim/examples.toml")
-PRIMITIVES = {"pair": Pair, "mirror": Mirror, "ring": Ring, "caparray": CapArray}
+PRIMITIVES = {"pair": Pair, "mirror": Mirror, "ring": Ring, "caparray": CapArray, "resarray": ResArray}
 
 
 def fail(message, status=2):
@@ -44,7 +45,7 @@ def report(result, cell=None, verbose=False):
 
 
 def all_plans():
-    return [PLANS["stacked"], PLANS["nmos"], *MIRROR_PLANS, *CAPARRAY_PLANS]
+    return [PLANS["stacked"], PLANS["nmos"], *MIRROR_PLANS, *CAPARRAY_PLANS, *RESARRAY_PLANS]
 
 
 def self_check(primitive):
@@ -86,12 +87,15 @@ def prim():
 @click.option("--fingers", default="2", show_default=True, help="fingers per device")
 @click.option("--centroid", default="ABBA", show_default=True, help="ABBA or ABAB")
 @click.option("--dummies", default="1", show_default=True, help="dummy fingers at each row end")
+@click.option("--wp", default=None, help="W per finger of the PMOS rows of a stacked pair (default: --w)")
+@click.option("--gap", default=None, help="space in um between the NMOS and PMOS rows of a stacked pair "
+                                          "(default: the row gap, 1.5)")
 @click.option("--name", default="pair", show_default=True, help="cell name and file stem")
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
-def pair(kind, w, l, fingers, centroid, dummies, name, out):
+def pair(kind, w, l, fingers, centroid, dummies, wp, gap, name, out):
     """A matched pair of HV transistors in a common-centroid row."""
     draw_and_check(lambda: Pair(kind=kind, w=w, l=l, fingers=fingers, centroid=centroid, dummies=dummies,
-                                name=name, out=out))
+                                wp=wp, gap=gap, name=name, out=out))
 
 
 @prim.command()
@@ -129,6 +133,21 @@ def ring(ring_type, around, name, out):
 def caparray(c, unit, centroid, c2, name, out):
     """An array of equal MIM units in a ring of dummies, with one or two capacitors."""
     draw_and_check(lambda: CapArray(c=c, unit=unit, centroid=centroid, c2=c2, name=name, out=out))
+
+
+@prim.command()
+@click.option("--r", "resistance", default="1.05M", show_default=True,
+              help="resistance of each string, such as 1.05M, 1.05meg, 50k or 50000")
+@click.option("--count", default="2", show_default=True, help="strings, 1 to 8")
+@click.option("--w", default="0.5", show_default=True, help="width of the rppd body in um")
+@click.option("--segment", default="45", show_default=True, help="longest segment body in um")
+@click.option("--dummies", default="1", show_default=True, help="dummy segments at each row end")
+@click.option("--name", default="resarray", show_default=True, help="cell name and file stem")
+@click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
+def resarray(resistance, count, w, segment, dummies, name, out):
+    """Equal rppd strings of straight segments in one row on a common centroid."""
+    draw_and_check(lambda: ResArray(r=resistance, count=count, w=w, segment=segment, dummies=dummies,
+                                    name=name, out=out))
 
 
 @main.command()
@@ -221,14 +240,29 @@ def job_count(value):
 @click.option("--topology", default="design/rxchain/topology", show_default=True, help="folder of NAME.sp files")
 @click.option("--sizes", default="design/rxchain/sizes.toml", show_default=True)
 @click.option("--out", default="design/rxchain", show_default=True, help="folder for NAME.spice")
-def build_rxchain(topology, sizes, out):
-    """The subcircuits of rxchain from their topology files and the sizes."""
-    from alops.block import writer
+@click.option("--floorplan", default="design/rxchain/floorplan.toml", show_default=True,
+              help="the placement and tracks of the cells drawn")
+@click.option("--layout", "layout_out", default="build/rxchain", show_default=True,
+              help="folder for the drawn cells (CELL.gds) and their parts")
+@click.option("--netlists-only", is_flag=True, help="write the netlists and draw nothing")
+@click.option("--as-drawn", is_flag=True, help="write each drawn cell with the fingers and resistor segments "
+                                               "of its layout")
+def build_rxchain(topology, sizes, out, floorplan, layout_out, netlists_only, as_drawn):
+    """The subcircuits of rxchain from their topology files and the sizes, and the layout of
+    every cell that the floorplan draws."""
+    from alops.block import layout, writer
 
+    parts_out = Path(layout_out) / "parts"
     try:
-        paths = writer.write_all(topology, sizes, out, "alops build rxchain")
-    except writer.BlockError as error:
+        paths = writer.write_all(topology, sizes, out, "alops build rxchain", floorplan if as_drawn else None,
+                                 parts_out)
+        if not netlists_only:
+            texts = writer.render(topology, sizes, "alops build rxchain")
+            paths += layout.draw_all(texts, floorplan, common.out_dir(layout_out), parts_out)
+    except (writer.BlockError, layout.LayoutError, ParamError) as error:
         fail(error)
+    except (kit.KitError, common.BuildError) as error:
+        fail(error, status=1)
     for path in paths:
         click.echo(str(path))
 
@@ -237,13 +271,32 @@ def build_rxchain(topology, sizes, out):
 @click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
 @click.option("--jobs", default="2", show_default=True, help="benches run at once")
 @click.option("--out", default="build/stages", show_default=True, help="folder of the table")
-def stages_command(config, jobs, out):
+@click.option("--extracted", is_flag=True, help="run the stage and loop benches on the extracted stages and "
+                                                "compare them with the schematic's table.md in --out")
+def stages_command(config, jobs, out, extracted):
     """Every stage and bias bench on the schematic at tt, ss_hot and ff_cold, as one table."""
     from alops.block import stages
 
     jobs = job_count(jobs)
     from alops.block import writer
 
+    if extracted:
+        try:
+            schematic = stages.read_table((Path(out) / "table.md").read_text())
+            results = stages.run_extracted(config, jobs=jobs)
+            rows = stages.compare(schematic, results)
+        except OSError as error:
+            fail(f"{Path(out) / 'table.md'} cannot be read ({error.strerror}); run alops stages first", status=1)
+        except stages.StagesError as error:
+            fail(error, status=1)
+        click.echo(stages.table(results), nl=False)
+        click.echo(str(stages.write(results, out, "extracted.md")))
+        text = stages.comparison_table(rows)
+        path = Path(out) / "compare.md"
+        path.write_text(text)
+        click.echo(text, nl=False)
+        click.echo(str(path))
+        return
     try:
         results = stages.run_all(config, jobs=jobs)
         sizes = writer.read_sizes("design/rxchain/sizes.toml")
@@ -290,6 +343,59 @@ def rows_command(values_path, limits_path, out, run):
         click.echo(str(rows.write(values_path, limits_path, out, run)))
     except rows.RowsError as error:
         fail(error, status=1)
+
+
+@main.command(name="picture")
+@click.argument("gds")
+@click.option("--out", default=None, help="the PNG written (default: the GDS with .png)")
+@click.option("--cell", default=None, help="the cell drawn (default: the one top cell)")
+def picture_command(gds, out, cell):
+    """A PNG of a cell: wells, activ, poly, rppd bodies, Metal1 to Metal4, MIM and TopMetal1."""
+    from alops.block import views
+
+    try:
+        click.echo(str(views.picture(gds, out or Path(gds).with_suffix(".png"), cell)))
+    except (views.ViewError, kit.KitError, OSError) as error:
+        fail(views.first_line(error), status=1)
+
+
+@main.command(name="netcap")
+@click.argument("netlist")
+@click.argument("nets", nargs=-1)
+@click.option("--ground", default="VSS", show_default=True, help="the ground net")
+@click.option("--supply", default="VDD", show_default=True, help="the supply net")
+def netcap_command(netlist, nets, ground, supply):
+    """Wiring capacitance of nets of an extracted netlist from its Cw lines (default: the
+    high-impedance nets of a stage, OUTP OUTN OTA TP TN TC TO)."""
+    from alops.block import views
+
+    try:
+        text = Path(netlist).read_text()
+        rows = views.netcap_rows(text, list(nets or views.HIGH_IMPEDANCE), ground, supply)
+    except (OSError, UnicodeDecodeError) as error:
+        fail(f"{netlist} cannot be read ({views.first_line(error)})", status=1)
+    except views.ViewError as error:
+        fail(f"{netlist}: {error}", status=1)
+    click.echo(views.netcap_table(rows, ground, supply), nl=False)
+
+
+@main.command(name="area-fit")
+@click.option("--layouts", default="build/rxchain", show_default=True, help="folder of the drawn stages")
+@click.option("--compare", default="build/stages/compare.md", show_default=True,
+              help="the table that alops stages --extracted wrote")
+@click.option("--scratch", default="build/area", show_default=True, help="folder for the cells drawn to fit")
+@click.option("--out", default="design/rxchain/area.toml", show_default=True)
+def area_fit_command(layouts, compare, scratch, out):
+    """Area of each primitive fitted from cells drawn at several sizes, the drawn stages and
+    their parts, and the gain lost to extraction."""
+    from alops.block import layout, views, writer
+
+    try:
+        path = views.area_fit(layouts=layouts, compare=compare, scratch=scratch, out=out)
+    except (views.ViewError, layout.LayoutError, writer.BlockError, ParamError, kit.KitError, common.BuildError,
+            OSError) as error:
+        fail(views.first_line(error), status=1)
+    click.echo(str(path))
 
 
 def example_names(examples):

@@ -435,3 +435,60 @@ def vt_mismatch(kind):
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"no HV device kind {kind!r}")
     return _vt_mismatch(str(Kit().models), kind)
+
+
+RESISTOR_MODELS = "resistors_mod.lib"
+WIDTH_OFFSET = re.compile(r"w\s*\+\s*([+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?)")
+NUMBER = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
+
+
+@functools.cache
+def _rppd_terms(models):
+    path = Path(models) / RESISTOR_MODELS
+    cards = block(path, ".subckt", ".ends", "rppd")
+    params, model = {}, None
+    for number, text in cards:
+        keyword = text.split()[0].lower()
+        if keyword == ".param":
+            params.update({key: (number, value) for key, value in assignments(text[len(keyword):]).items()})
+        elif keyword == ".model" and len(text.split()) > 1 and text.split()[1].lower() == "res_rppd":
+            model = number, assignments(text)
+    if "weff" not in params:
+        raise KitError(f"kit file {path}: subcircuit rppd sets no .param weff")
+    number, value = params["weff"]
+    match = WIDTH_OFFSET.fullmatch(value)
+    if not match:
+        raise KitError(f"kit file {path} line {number}: rppd weff is {value!r}, not w+OFFSET")
+    offset = float(match.group(1)) * 1e6
+    if "rzspec" not in params:
+        raise KitError(f"kit file {path}: subcircuit rppd sets no .param rzspec")
+    number, value = params["rzspec"]
+    if not NUMBER.fullmatch(value):
+        raise KitError(f"kit file {path} line {number}: rppd rzspec is {value!r}, not a number")
+    heads = float(value)
+    if model is None:
+        raise KitError(f"kit file {path}: subcircuit rppd has no .model res_rppd")
+    number, card = model
+    if not NUMBER.fullmatch(card.get("xw", "")):
+        raise KitError(f"kit file {path} line {number}: res_rppd has no number for XW")
+    return {"dw": offset + float(card["xw"]), "rzspec": heads}
+
+
+def rppd_terms():
+    """Width added to the drawn width in um (the subcircuit's weff and the model's XW) and the
+    head resistivity rzspec in ohm m of rppd."""
+    return dict(_rppd_terms(str(Kit().models)))
+
+
+def rppd_resistance(w, l, corner="typ"):
+    """Resistance in ohm of one straight rppd of w by l um: its body over the effective width
+    and a head of rzspec / w at each end."""
+    terms = rppd_terms()
+    return rppd_sheet(corner) * l / (w + terms["dw"]) + 2 * terms["rzspec"] * 1e6 / w
+
+
+def rppd_length(r, w, corner="typ"):
+    """Body length in um of one straight rppd of r ohm and w um, off the grid; zero or below
+    where the heads alone reach r."""
+    terms = rppd_terms()
+    return (r - 2 * terms["rzspec"] * 1e6 / w) * (w + terms["dw"]) / rppd_sheet(corner)

@@ -70,14 +70,14 @@ def parse_spread(bench, corner, text, wanted):
     return figures
 
 
-def run_bench(config, bench, wanted, corners, samples=0):
+def run_bench(config, bench, wanted, corners, samples=0, schematic=True):
     """One bench at each corner, one after the other, because signoff sim keeps one folder a bench."""
     tool = shutil.which("signoff")
     if tool is None:
         raise StagesError("signoff is not on PATH")
     result = {}
     for corner in corners:
-        command = [tool, "sim", str(config), bench, "--schematic", "--corner", corner]
+        command = [tool, "sim", str(config), bench, *(["--schematic"] if schematic else []), "--corner", corner]
         if samples:
             command += ["--samples", str(samples)]
         run = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -112,14 +112,72 @@ def sample_means(config, bench, corner, wanted, samples):
     return means
 
 
-def run_all(config, figures=None, spreads=None, corners=CORNERS, jobs=2):
+def run_all(config, figures=None, spreads=None, corners=CORNERS, jobs=2, schematic=True, samples=MISMATCH_SAMPLES):
     figures = FIGURES if figures is None else figures
     spreads = SAMPLES if spreads is None else spreads
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {bench: pool.submit(run_bench, config, bench, wanted, corners) for bench, wanted in figures.items()}
-        futures.update({bench: pool.submit(run_bench, config, bench, wanted, corners, MISMATCH_SAMPLES)
+        futures = {bench: pool.submit(run_bench, config, bench, wanted, corners, 0, schematic)
+                   for bench, wanted in figures.items()}
+        futures.update({bench: pool.submit(run_bench, config, bench, wanted, corners, samples, schematic)
                         for bench, wanted in spreads.items()})
         return {bench: future.result() for bench, future in futures.items()}
+
+
+# the benches of the drawn stages, run on their extracted netlists
+EXTRACTED = ("stage1", "stage2", "loop1", "loop2")
+EXTRACTED_SAMPLES = ("offset1", "offset2")
+# how far an extracted figure may lie from the schematic's: gains in dB, the rest as a ratio
+GAIN_DB = 0.5
+RATIO = 0.10
+COMPARED = {"stage1": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv"),
+            "stage2": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv"),
+            "loop1": ("fu_khz",), "loop2": ("fu_khz",)}
+
+
+# an extracted sample costs about ten of the schematic's, so the extracted offsets run ten
+# fixed-seed samples, against forty on the schematic
+EXTRACTED_MISMATCH = 10
+
+
+def run_extracted(config, corners=CORNERS, jobs=2):
+    return run_all(config, {bench: FIGURES[bench] for bench in EXTRACTED},
+                   {bench: SAMPLES[bench] for bench in EXTRACTED_SAMPLES}, corners, jobs, schematic=False,
+                   samples=EXTRACTED_MISMATCH)
+
+
+def compare(schematic, extracted, corners=CORNERS):
+    """Rows of (bench, figure, corner, schematic, extracted, difference, within) for every figure
+    of COMPARED; a gain is held within GAIN_DB and the rest within RATIO of the schematic's."""
+    rows = []
+    for bench, keys in COMPARED.items():
+        for key in keys:
+            for corner in corners:
+                try:
+                    before, after = schematic[bench][corner][key], extracted[bench][corner][key]
+                except KeyError:
+                    raise StagesError(f"{bench} {key} at {corner} is missing from a table") from None
+                if not (math.isfinite(before) and math.isfinite(after)):
+                    raise StagesError(f"{bench} {key} at {corner} is not a finite number")
+                # rounded, so that a figure exactly on a limit counts as within it either way
+                if key.startswith("gain"):
+                    difference = after - before
+                    within = round(abs(difference), 9) <= GAIN_DB
+                else:
+                    if before == 0:
+                        raise StagesError(f"{bench} {key} at {corner} is zero on the schematic")
+                    difference = after / before - 1
+                    within = round(abs(difference), 9) <= RATIO
+                rows.append((bench, key, corner, before, after, difference, within))
+    return rows
+
+
+def comparison_table(rows):
+    lines = ["| bench | figure | corner | schematic | extracted | difference | within |", "|---|---|---|---|---|---|---|"]
+    for bench, key, corner, before, after, difference, within in rows:
+        shown = f"{difference:+.3f} dB" if key.startswith("gain") else f"{100 * difference:+.2f} %"
+        lines.append(f"| {bench} | {key} | {corner} | {before:.4g} | {after:.4g} | {shown} | "
+                     f"{'yes' if within else 'no'} |")
+    return "\n".join(lines) + "\n"
 
 
 def table(results, corners=CORNERS):
@@ -131,10 +189,10 @@ def table(results, corners=CORNERS):
     return "\n".join(lines) + "\n"
 
 
-def write(results, out):
+def write(results, out, name="table.md"):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "table.md"
+    path = out / name
     path.write_text(table(results))
     return path
 
@@ -180,3 +238,37 @@ def with_predictions(results, c1, c2):
         figures.update({f"pred_{key}": predicted.get(key, math.nan) for key in
                         ("gain_db_u", "f0_khz_u", "f3db_lo_khz_u", "f3db_hi_khz_u")})
     return results
+
+
+def read_table(text, wanted=COMPARED, corners=CORNERS):
+    """{bench: {corner: {figure: value}}} of the wanted figures from a table that `alops stages`
+    wrote; every wanted figure must be there once, at every corner, as a finite number."""
+    found, columns = {}, None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[:2] == ["bench", "figure"]:
+            missing = [corner for corner in corners if corner not in cells]
+            if missing:
+                raise StagesError(f"the stage table has no {', '.join(missing)} column")
+            columns = {corner: cells.index(corner) for corner in corners}
+            continue
+        if len(cells) < 3 or set(cells[0]) <= {"-"}:
+            continue
+        if columns is None:
+            raise StagesError("the stage table has no header line before its figures")
+        bench, name = cells[0], cells[1]
+        if name not in wanted.get(bench, ()):
+            continue
+        if name in found.get(bench, {}).get(corners[0], {}):
+            raise StagesError(f"the stage table gives {bench} {name} twice")
+        for corner, column in columns.items():
+            value = cells[column] if column < len(cells) else ""
+            number = float(value) if NUMBER.fullmatch(value) else math.nan
+            if not math.isfinite(number):
+                raise StagesError(f"the stage table gives {bench} {name} at {corner} as {value!r}")
+            found.setdefault(bench, {}).setdefault(corner, {})[name] = number
+    for bench, names in wanted.items():
+        for name in names:
+            if name not in found.get(bench, {}).get(corners[0], {}):
+                raise StagesError(f"the stage table has no {bench} {name}")
+    return found

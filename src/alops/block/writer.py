@@ -210,9 +210,9 @@ def complete(text, texts):
     return text + "".join(added)
 
 
-def write_all(folder, sizes_path, out, command):
-    """Every NAME.sp of a topology folder as out/NAME.spice; nothing is written unless all are."""
-    folder, out = Path(folder), Path(out)
+def render(folder, sizes_path, command):
+    """The text of every cell of a topology folder, each device as its topology file writes it."""
+    folder = Path(folder)
     topologies = sorted(folder.glob("*.sp"))
     if not topologies:
         raise BlockError(f"{folder} holds no topology file (NAME.sp)")
@@ -225,5 +225,22 @@ def write_all(folder, sizes_path, out, command):
     for topology in topologies:
         for cell, prefix in cells_of(topology, topology.read_text().splitlines()).items():
             texts[cell] = write_text(topology, bound(sizes, cell, prefix), command, own)
+    return texts
+
+
+def write_all(folder, sizes_path, out, command, floorplan=None, parts_out="build/rxchain/parts"):
+    """Every NAME.sp of a topology folder as out/NAME.spice; nothing is written unless all are.
+    A cell that the floorplan draws is written with the fingers and segments of its layout."""
+    texts = render(folder, sizes_path, command)
+    if floorplan is not None:
+        from alops.block import layout
+
+        try:
+            plan = layout.read_floorplan(floorplan)
+            texts = {cell: layout.as_drawn(text, layout.parts(cell, text, plan, parts_out))
+                     for cell, text in texts.items()}
+        except layout.LayoutError as error:
+            raise BlockError(str(error)) from None
     texts = {cell: complete(text, texts) for cell, text in texts.items()}
+    out = Path(out)
     return [common.write_atomic(out / f"{name}.spice", text) for name, text in texts.items()]

@@ -26,6 +26,23 @@ PLANS = {
 }
 FINGERS_MAX = 50
 DUMMIES_MAX = 10
+GAP_MAX = 20.0
+
+
+def finger_width(param, value, devices):
+    """A W per finger within the PCell limits of every device it sets. The PCells cap the width
+    of a finger, so a wider device is drawn as more fingers."""
+    ranges = [kit.limits(device) for device in devices]
+    low = max(limit["minW"] for limit in ranges)
+    high = min(limit["maxW"] for limit in ranges)
+    value = common.number(param, value, f"W per finger {low:g} to {high:g} um")
+    if value > high:
+        raise ParamError(param, f"{value:g} um is outside {low:g} to {high:g} um per finger, the PCell's "
+                                f"limit, so draw a wider device with more fingers")
+    if value < low or not kit.on_grid(value):
+        raise ParamError(param, f"{value:g} um is outside {low:g} to {high:g} um "
+                                f"per finger on the {kit.grid():g} um grid")
+    return value
 
 
 @dataclass
@@ -38,6 +55,8 @@ class Pair(Drawn):
     fingers: int = 2
     centroid: str = "ABBA"
     dummies: int = 1
+    wp: float = None
+    gap: float = None
     name: str = "pair"
     out: Path = field(default=Path("build/prim"))
     drawn: bool = field(default=False, init=False, repr=False, compare=False)
@@ -46,9 +65,20 @@ class Pair(Drawn):
         self.kind = common.choice("kind", self.kind, KINDS)
         self.centroid = common.choice("centroid", self.centroid, PATTERNS)
         ranges = {device: kit.limits(device) for device in self.devices}
-        wmin = max(limit["minW"] for limit in ranges.values())
-        wmax = min(limit["maxW"] for limit in ranges.values())
-        self.w = common.number("w", self.w, f"W per finger {wmin:g} to {wmax:g} um")
+        own = self.kind == "stacked" and self.wp is not None
+        self.w = finger_width("w", self.w, ["nmos"] if own else self.devices)
+        if self.wp is not None and self.kind != "stacked":
+            raise ParamError("wp", f"kind {self.kind} takes its width from w alone, "
+                                   f"because wp sets the PMOS rows of a stacked pair")
+        self.wp = finger_width("wp", self.wp, ["pmos"]) if own else self.w
+        row_gap = kit.place("row_gap")
+        if self.gap is not None and self.kind != "stacked":
+            raise ParamError("gap", f"kind {self.kind} has no NMOS to PMOS gap, "
+                                    f"which only a stacked pair has")
+        allowed = f"{row_gap:g} to {GAP_MAX:g} um"
+        self.gap = row_gap if self.gap is None else common.number("gap", self.gap, allowed)
+        if not row_gap <= self.gap <= GAP_MAX or not kit.on_grid(self.gap):
+            raise ParamError("gap", f"{self.gap:g} um is outside {allowed} on the {kit.grid():g} um grid")
         lengths = ", ".join(f"{limit['minL']:g} to {limit['maxL']:g} um for {device}"
                             for device, limit in ranges.items())
         self.l = common.number("l", self.l, f"L {lengths}")
@@ -58,9 +88,6 @@ class Pair(Drawn):
         grid = kit.grid()
         self.out = common.out_dir(self.out)
 
-        if not wmin <= self.w <= wmax or not kit.on_grid(self.w):
-            raise ParamError("w", f"{self.w:g} um is outside {wmin:g} to {wmax:g} um "
-                                  f"per finger on the {grid:g} um grid")
         for device, limit in ranges.items():
             if not limit["minL"] <= self.l <= limit["maxL"] or not kit.on_grid(self.l):
                 raise ParamError("l", f"{self.l:g} um is outside {limit['minL']:g} to {limit['maxL']:g} um "
@@ -85,13 +112,17 @@ class Pair(Drawn):
 
     @property
     def params(self):
-        return {"kind": self.kind, "w": self.w, "l": self.l, "fingers": self.fingers,
-                "centroid": self.centroid, "dummies": self.dummies, "name": self.name}
+        return {"kind": self.kind, "w": self.w, "wp": self.wp, "l": self.l, "fingers": self.fingers,
+                "centroid": self.centroid, "dummies": self.dummies, "gap": self.gap, "name": self.name}
 
     @property
     def rows(self):
         """Rows of each device: one for ABBA, two (the second mirrored) for ABAB."""
         return 2 if self.centroid == "ABAB" else 1
+
+    def width(self, device):
+        """W per finger of one device's rows."""
+        return self.wp if device == "pmos" else self.w
 
     def nets(self, device):
         """The nets of one device's row: its gates, drains, source and rail."""
@@ -116,11 +147,15 @@ class Pair(Drawn):
         return sum(end + n * pitch for n in islands) + gaps
 
     def netlist(self):
-        lines = [f"* {self.name}: written by alops from its parameters "
-                 f"(kind {self.kind}, w {self.w:g}, l {self.l:g}, fingers {self.fingers}, "
-                 f"{self.centroid}, dummies {self.dummies})",
+        # dummies stay last, where recorded_dummies() reads them
+        if self.kind == "stacked":
+            recorded = (f"kind {self.kind}, w {self.w:g}, wp {self.wp:g}, l {self.l:g}, fingers {self.fingers}, "
+                        f"{self.centroid}, gap {self.gap:g}, dummies {self.dummies}")
+        else:
+            recorded = (f"kind {self.kind}, w {self.w:g}, l {self.l:g}, fingers {self.fingers}, "
+                        f"{self.centroid}, dummies {self.dummies}")
+        lines = [f"* {self.name}: written by alops from its parameters ({recorded})",
                  f".SUBCKT {self.name} {' '.join(self.ports)}"]
-        size = f"w={units.length_text(nm(self.w))} l={units.length_text(nm(self.l))} ng=1 m=1"
         length = self.row_length()
         taps = 0
         for device in self.devices:
@@ -128,6 +163,7 @@ class Pair(Drawn):
             letter = device[0].upper() if self.kind == "stacked" else ""
             nets = self.nets(device)
             bulk = "sub!" if device == "nmos" else "well"
+            size = f"w={units.length_text(nm(self.width(device)))} l={units.length_text(nm(self.l))} ng=1 m=1"
             for side in "AB":
                 for finger in range(1, self.fingers + 1):
                     lines.append(f"M{letter}{side}{finger} {nets['D' + side]} {nets['G' + side]} "

@@ -24,7 +24,8 @@ class Plan:
     whose gates are all one net) pairs drain ports instead, and a gate counts for the net
     of its diffusion side that is not on the source. A capacitor array (kind caparray)
     holds each top-plate port of pairs to the array's centre, and its ring of units to the
-    dummy port.
+    dummy port. A resistor array (kind resarray) gives the two ends of each string as a pair,
+    and the dummy port that both heads of every dummy segment are tied to.
     """
 
     kind: str
@@ -125,8 +126,11 @@ class Extraction:
         layout.flatten(top.cell_index(), -1, True)
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.regions = {}
-        for name in ["Activ", "GatPoly", "Cont", "NWell", "MIM", "Vmim", *METALS, *VIAS]:
+        for name in ["Activ", "GatPoly", "PolyRes", "Cont", "NWell", "MIM", "Vmim", *METALS, *VIAS]:
             self.regions[name] = self.l2n.make_polygon_layer(layout.layer(*kit.layer(name)), name)
+        # the body of an rppd is drawn on PolyRes alone and is left out of the connectivity, so
+        # that each of its GatPoly heads is a net of its own
+        self.bodies = self.regions["PolyRes"]
         activ, poly = self.regions["Activ"], self.regions["GatPoly"]
         self.gate = activ & poly
         self.diff = activ - poly
@@ -528,6 +532,122 @@ def capacitor_items(extraction, plan, nets):
     return items
 
 
+@dataclass
+class Segment:
+    box: db.Box
+    bottom: int | None
+    top: int | None
+
+    @property
+    def area(self):
+        return self.box.area()
+
+    @property
+    def centre(self):
+        return (self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2
+
+
+def string_name(pair):
+    return f"{pair[0]} to {pair[1]}"
+
+
+def trace(segments, start, end, pair):
+    """The segments of one string in series from the net start to the net end."""
+    path, net = [], start
+    while not (path and net == end):
+        ahead = [segment for segment in segments if net in (segment.bottom, segment.top)
+                 and all(segment is not taken for taken in path)]
+        if len(ahead) != 1:
+            x, y = path[-1].centre if path else (None, None)
+            place = f" after the segment at {where(x, y)}" if path else ""
+            what = "is open" if not ahead else f"branches into {len(ahead)} segments"
+            return None, Item("strings", False, len(path), f"string {string_name(pair)} {what}{place}, "
+                                                           f"{len(path)} segments from {pair[0]}")
+        segment, = ahead
+        if segment.bottom == segment.top:
+            return None, Item("strings", False, len(path), f"string {string_name(pair)} has the segment at "
+                                                           f"{where(*segment.centre)} shorted head to head")
+        path.append(segment)
+        net = segment.top if net == segment.bottom else segment.bottom
+    return path, None
+
+
+def resistor_items(extraction, plan, nets, requested):
+    """Each string traced from its P port to its N port, all of equal segments, on one
+    centroid, and the requested dummies at both row ends with both heads on the dummy port."""
+    segments = []
+    for polygon in extraction.bodies.merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise InputError(f"the resistor body at {where(box.center().x, box.center().y)} is not a rectangle")
+        x = box.center().x
+        segments.append(Segment(box, extraction.net("GatPoly", x, box.bottom - 1),
+                                extraction.net("GatPoly", x, box.top + 1)))
+    if not segments:
+        raise InputError(f"the top cell {extraction.top.name} has no resistor body (PolyRes)")
+    segments.sort(key=lambda segment: (segment.box.left, segment.box.bottom))
+
+    dummy = nets[plan.dummy]
+    tied = [segment.bottom == dummy and segment.top == dummy for segment in segments]
+    items = []
+    for end, order in (("left", tied), ("right", tied[::-1])):
+        count = 0
+        while count < len(order) and order[count]:
+            count += 1
+        if count != requested:
+            what = "dummy missing" if count < requested else "dummy segments"
+            return [Item("dummies", False, count, f"{what} at the {end} end of the row: {count} tied to "
+                                                  f"{plan.dummy}, {requested} requested")]
+    items.append(Item("dummies", True, 2 * requested))
+
+    strings = []
+    active = [segment for segment, dummy_segment in zip(segments, tied) if not dummy_segment]
+    for pair in plan.pairs:
+        path, failure = trace(active, nets[pair[0]], nets[pair[1]], pair)
+        if failure:
+            return items + [failure]
+        strings.append((pair, path))
+    stray = [segment for segment in active if all(segment is not taken for _, path in strings for taken in path)]
+    if stray:
+        return items + [Item("strings", False, len(strings), f"the segment at {where(*stray[0].centre)} belongs "
+                                                             f"to no string and is no dummy")]
+    items.append(Item("strings", True, len(strings)))
+
+    # strings of unequal count or size: the longest against the shortest
+    def total(entry):
+        return sum(segment.box.height() for segment in entry[1]), len(entry[1])
+
+    def text(entry):
+        widths = sorted({segment.box.width() for segment in entry[1]})
+        lengths = sorted({segment.box.height() for segment in entry[1]})
+        return (f"{string_name(entry[0])} {len(entry[1])} segments of {'/'.join(map(um, widths))} by "
+                f"{'/'.join(map(um, lengths))} um")
+
+    sizes = {(segment.box.width(), segment.box.height()) for _, path in strings for segment in path}
+    if len(sizes) > 1 or len({len(path) for _, path in strings}) > 1:
+        longest, shortest = max(strings, key=total), min(strings, key=total)
+        against = f" against {text(shortest)}" if longest is not shortest else ""
+        return items + [Item("segments", False, None, f"strings unequal: {text(longest)}{against}")]
+    items.append(Item("segments", True, len(strings[0][1])))
+
+    if len(strings) > 1:
+        worst = None
+        for index, (pair, path) in enumerate(strings):
+            for other, other_path in strings[index + 1:]:
+                (xa, ya), (xb, yb) = centroid(path), centroid(other_path)
+                dx, dy = abs(xa - xb), abs(ya - yb)
+                if worst is None or max(dx, dy) > worst[0]:
+                    worst = (max(dx, dy), pair, other, dx, dy)
+        offset, pair, other, dx, dy = worst
+        if offset <= CENTROID_NM:
+            items.append(Item("centroid", True, offset))
+        else:
+            items.append(Item("centroid", False, offset,
+                              f"centroid off by {nm_text(offset)} nm ({string_name(pair)} against "
+                              f"{string_name(other)}: x {nm_text(dx)} nm, y {nm_text(dy)} nm, at most {CENTROID_NM} nm)"))
+    return items
+
+
 def check(path, plans, dummies, ring=None):
     """Judge the GDS at path against the first plan whose ports are all labelled; ring True
     asks for a guard ring, False for none, None judges one where it is found."""
@@ -547,6 +667,12 @@ def check(path, plans, dummies, ring=None):
         plan = chosen[0]
         if plan.kind == "caparray":
             report.items = capacitor_items(extraction, plan, ports(extraction, plan))
+            return report
+        if plan.kind == "resarray":
+            report.items = resistor_items(extraction, plan, ports(extraction, plan), dummies)
+            if ring:
+                bodies = [Segment(polygon.bbox(), None, None) for polygon in extraction.bodies.merged().each()]
+                report.items.append(ring_item(extraction, bodies))
             return report
         gates = extraction.gates()
         if not gates:

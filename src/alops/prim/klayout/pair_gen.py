@@ -23,6 +23,7 @@ def build(params, out):
     rows = []
     y = 0
     for device in devices:
+        width = params["wp"] if device == "pmos" else params["w"]
         if kind == "stacked":
             letter = device[0].upper()
             nets = {"GA": f"G{letter}A", "GB": f"G{letter}B", "DA": "DA", "DB": "DB", "S": f"S{letter}",
@@ -34,11 +35,13 @@ def build(params, out):
         for sequence in pattern(params["centroid"], params["fingers"]):
             flipped = len(rows) % 2 == 1
             sequence = ["X"] * params["dummies"] + sequence + ["X"] * params["dummies"]
-            # place the row so that its lowest shape sits one row gap above the last
-            low, _ = Row(canvas, device, wiring, islands(sequence, wiring.units), params["w"], params["l"],
+            # place the row so that its lowest shape sits one row gap above the last, or the
+            # pair's own gap where the PMOS rows begin
+            low, _ = Row(canvas, device, wiring, islands(sequence, wiring.units), width, params["l"],
                          0, flipped).extent()
-            start = y - low if not rows else y + nm(place("row_gap")) - low
-            row = Row(canvas, device, wiring, islands(sequence, wiring.units), params["w"], params["l"],
+            space = params["gap"] if rows and rows[-1].device != device else place("row_gap")
+            start = y - low if not rows else y + nm(space) - low
+            row = Row(canvas, device, wiring, islands(sequence, wiring.units), width, params["l"],
                       start, flipped)
             row.draw()
             rows.append(row)

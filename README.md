@@ -17,9 +17,10 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes.toml` from `spec/rx.toml` |
-| `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes |
-| `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md` |
+| `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes, and draws the stages `build/rxchain/dpamp1.gds` and `dpamp2.gds` from `design/rxchain/floorplan.toml` |
+| `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md`, then the stage and loop benches on the extracted stages into `build/stages/extracted.md`, and sets the two side by side in `build/stages/compare.md` |
 | `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `build/stages/table.md` and a Pelgrom estimate, into `build/chain/checks.md` |
+| `make area` | fits the area of the stacked pair, the rppd array, the MIM plate and the rings from cells drawn in `build/area`, measures the drawn stages and their parts, and writes them with the gain lost to extraction (from `make stages`) into `design/rxchain/area.toml` |
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
@@ -44,6 +45,17 @@ writes `build/prim/pair.gds` and `build/prim/pair.spice` (or under `--out DIR`).
 | `--fingers` | fingers per device, even, 2 to 50 |
 | `--centroid` | `ABBA` (one row) or `ABAB` (two rows, the second mirrored) |
 | `--dummies` | dummy fingers at each row end, 0 to 10 |
+| `--wp` | stacked only, W per finger of the PMOS rows, 0.30 to 10 um on the 0.005 um grid (default `--w`) |
+| `--gap` | stacked only, space in um between the NMOS and PMOS rows, 1.5 to 20 um on the 0.005 um grid (default 1.5) |
+
+The PCells take at most 10 um a finger, so a wider transistor is drawn as more fingers
+(a W of 30.2 um is `--w 3.775 --fingers 8`). A stacked pair places its NMOS rows below its
+PMOS rows, 1.5 um apart unless `--gap` asks for more (room for an nwell guard ring, for
+example). The gap is measured between the row outlines. An outline takes in the activ, poly
+and metal of its row and, for a PMOS row, the well margin of 0.8 um, so the NMOS rows stay at
+least the gap away from the PMOS well. Only the Metal3 joins at the right end cross the gap.
+`--wp` and `--gap` are refused for kinds nmos and pmos, even at their defaults. With `--wp`,
+the `--w` of a stacked pair sets its NMOS rows alone.
 
 | kind | ports |
 |---|---|
@@ -70,6 +82,66 @@ the reference and every output share one centroid (1:4 gives O O R O O, and 1:4:
 | `--dummies` | dummy units at each row end, 0 to 10 (default 1) |
 
 Its ports are REF OUT1 ... OUTn S B.
+
+### ResArray
+
+```
+alops prim resarray --r 1.05M --count 2 --w 0.5 --segment 45 --dummies 1
+```
+
+draws `--count` equal rppd resistors in one row, `ResArray(r="1.05M", count=2, w=0.5,
+segment=45, dummies=1)` from Python. Each resistor is a string of equal straight segments of
+the kit's rppd PCell without bends, one device a segment, joined head to head in Metal1. A
+string takes the fewest segments whose body is at most `--segment` long, and always an even
+number, so that every string starts and ends at the bottom heads (a single string too). The
+body length is then set on the 0.005 um grid so that the segments add up to `--r` by the
+kit's model at typ:
+
+R = Rsh l / (w + dw) + 2 rzspec / w
+
+with Rsh 260 ohm per square from cornerRES.lib, and dw 0.012 um (the subcircuit's weff
+offset and the model's XW) and rzspec 35e-6 ohm m from resistors_mod.lib. Each head is
+rzspec / w, 70 ohm at 0.5 um. `kit.rppd_resistance(w, l)` gives the formula, and
+`resarray.string_segments(r, w, segment, count)` the segment count and length, which the
+block writer uses for the schematic. The example is 46 segments of 44.675 um a string on a
+0.68 um pitch (the PCell's own 0.18 um between stripes), 64.8 by 51.4 um in all.
+
+One string is a plain serpentine. Two or more strings are interleaved in the mirrored order
+A B B A A B B A (A B C C B A A B C C B A for three), so all of them share the row's centroid.
+The joins of each string then alternate between top and bottom and nest, and they are drawn
+at levels above and below the heads, the inner join nearest. A plain A B A B row would
+neither share a centroid nor let its joins pass each other in Metal1, and the build stops
+with one line where joins would cross. Both heads of the `--dummies` segments at each end are
+tied to SUB by a Metal1 rail down to the tap, and every body lies on the substrate.
+
+| parameter | allowed |
+|---|---|
+| `--r` | resistance of each string (`1.05M`, `1.05meg`, `50k`, `50000`, where M is mega), at least two segments of the PCell's shortest 0.5 um body, at most 400 segments in the row |
+| `--count` | strings, 1 to 8 (default 2) |
+| `--w` | body width in um, 0.5 to 10 um on the 0.005 um grid (default 0.5) |
+| `--segment` | longest segment body in um, 0.5 to 200 um (default 45) |
+| `--dummies` | dummy segments at each row end, 0 to 10 (default 1) |
+
+| port | drawn as |
+|---|---|
+| Pk | the bottom head of the leftmost segment of string k, on a Metal2 track below the row to the cell's right edge, labelled on Metal2 |
+| Nk | the bottom head of the rightmost segment of string k, on a track of its own like Pk |
+| SUB | a ptap1 strip below the tracks across the whole width, its Metal1 reaching the right edge, labelled on Metal1 |
+
+The ports are in the order P1 N1 ... Pk Nk SUB, and the tracks run in that order from the
+top. The cell uses Metal1 and Metal2 only, so a block can route over it, and no other Metal2
+lies to the right of a track's end. The netlist writes every segment as its own device,
+`R1_1 P1 S1_1 sub! rppd w=0.5u l=44.675u`, with the substrate as its third terminal, the
+dummies as `RX1 SUB SUB sub! rppd ...` and the tap as `RT SUB sub! ptap1 A= P=`. Signoff's
+LVS and the kit's LVS deck read that form, and `signoff sim` runs it, where 18 segments of
+1.91 um come within 0.01 % of the formula (test_string_against_the_simulator in
+tests/test_resarray.py).
+
+The self-check traces each string from Pk to Nk through the heads, because the bodies on
+PolyRes conduct nothing in its extraction. It fails a string that is open or branches, strings
+of unequal segment count or size (naming the longest and the shortest), string centroids of
+the body areas more than 5 nm apart, and row ends without the requested dummies tied to SUB.
+A psub Ring can enclose the array, and it takes over SUB.
 
 ### Ring
 
@@ -139,6 +211,23 @@ tables cannot reach stops with one line and exit status 2.
 double pair at equal current and equal input devices, at 0.25, 1 and 4 uA and the three
 corners, beside the ratio of its equations (4.5) and (4.8); the result is in doc/study.rst
 and gates nothing.
+
+## Stage layout
+
+`alops build rxchain` writes the netlists of design/rxchain and draws every cell that
+design/rxchain/floorplan.toml lists (today `dpamp1` and `dpamp2`) into build/rxchain. The
+floorplan names the parts of a cell from the bottom up, each a primitive (`pair`, `mirror`,
+`resarray`, or `row` for a one-finger pair) with the topology file's devices that it draws, the
+Metal3 track of every net, the nets labelled besides the ports, and the cmim drawn as the plate
+over the parts. The parts are drawn into build/rxchain/parts under names made from their
+parameters, such as `pair_stacked_w3p775_wp7p91_l4_f8_abba_d1_g5`. A device wider than 10 um
+becomes the fewest fingers (an even count in a pair or a mirror) on the 0.005 um grid, and an
+rppd becomes a ResArray string of the same resistance. `--as-drawn` writes the netlists with
+those fingers and segments, `--netlists-only` draws nothing, and a floorplan that names a device
+the cell does not hold, or leaves one undrawn, stops with one line and exit status 2.
+
+`alops picture GDS --out PNG` draws a cell's layers to a PNG, and `alops netcap NETLIST NET...`
+prints the wiring capacitance of named nets from an extracted netlist.
 
 ## Self-check
 
