@@ -595,7 +595,7 @@ Stage layout
 topology file and sizes as their schematic, with the placement and tracks of
 design/rxchain/floorplan.toml. The parts are primitives, stacked from the bottom: the load
 ResArray (two interleaved strings of 42 segments of 48.9 um for stage 1 and 34 segments of
-48.1 um for stage 2, one dummy segment at each end), the input-resistor ResArray of stage 1
+47.8 um for stage 2, one dummy segment at each end), the input-resistor ResArray of stage 1
 (two segments a string) mirrored beside it, the loop OTA's NMOS pair, its NMOS mirror, the
 stacked input pair, the two PMOS mirrors and the correction pair. A device wider than 10 um
 is drawn in fingers (stage 1: eight NMOS fingers of 3.775 um and eight PMOS fingers of
