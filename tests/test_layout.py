@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -377,3 +380,12 @@ def test_extracted_capacitor_misses():
     assert layout.cmim_order_misses(topology, "X0 C B cap_cmim\nX1 A D cap_cmim\n", extracted=True) == [
         "X1 joins A and D, which no cap_cmim of the topology joins",
         "no cap_cmim has its top on A and its bottom on B as in the topology"]
+
+
+def test_stages_draw_without_crossings(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--out", str(tmp_path / "netlists"),
+                          "--layout", str(tmp_path / "layout")], cwd=ROOT, capture_output=True, text=True,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert run.returncode == 0, run.stderr
+    assert "warning:" not in run.stderr, run.stderr
+    assert {path.name for path in (tmp_path / "layout").glob("*.gds")} == {"dpamp1.gds", "dpamp2.gds"}

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -112,6 +113,9 @@ def run_generator(script, params, outputs, out):
         if run.returncode != 0 or missing or "ERROR" in run.stdout + run.stderr:
             log = (run.stdout + run.stderr).strip().splitlines()[-15:]
             raise BuildError(f"{script} failed (exit {run.returncode}):\n" + "\n".join(log))
+        for line in run.stdout.splitlines():
+            if line.startswith("warning:"):
+                print(f"{script}: {line}", file=sys.stderr)
         written = []
         for name in outputs:
             target = out / name

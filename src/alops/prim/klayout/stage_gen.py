@@ -211,8 +211,9 @@ def build(params, out):
         wire = db.Box(start, y - half, track[net] + half, y + half)
         own = metal2.interacting(db.Region(piece)) if metal == "Metal2" else db.Region()
         others = (metal2 - own) + db.Region([box for box, other in drawn if other != net])
+        # drawn all the same, so that LVS judges the short, but said on the build's output
         if not others.interacting(db.Region(wire.enlarged(spacing, spacing))).is_empty():
-            stop(f"the metal2 of {port} ({net}) from part at y {y / 1000:g} um crosses another net's metal2")
+            print(f"warning: the metal2 of {port} ({net}) at y {y / 1000:g} um crosses another net's metal2")
         canvas.box("Metal2", wire.left, wire.bottom, wire.right, wire.top)
         canvas.via("Metal2", "Metal3", track[net], y)
         drawn.append((wire, net))
