@@ -696,8 +696,11 @@ where the extracted bench settled through ngspice's fallback on a false operatin
 The upper edges lie 27 to 30 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
 the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
 the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in
-dpamp2 besides, spread along 1 MOhm. The edges stay well above the band-pass, but they shave
-band_hi and the gain at 150 kHz once the whole block is extracted.
+dpamp2 besides, spread along 1 MOhm. In dpamp1 about 350 fF of it lies between the heads
+and joins of neighbouring segments, 0.68 um apart, and about 310 fF to VSS; neighbours of the
+two strings swing in opposite senses, so their coupling counts twice. The edges stay well
+above the band-pass, but they shave band_hi and the gain at 150 kHz once the whole block is
+extracted.
 
 .. list-table::
    :header-rows: 1
