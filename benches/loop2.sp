@@ -9,6 +9,8 @@ esp inp vcm src 0 0.5
 esn inn vcm src 0 -0.5
 xdut vdd 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2
 .control
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+optran 1 1 1 1u 5m 0
 op
 let residual_mv = (v(outp) - v(outn)) * 1e3
 echo "residual_mv = $&residual_mv"

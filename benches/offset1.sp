@@ -6,6 +6,8 @@ esp inp vcm 0 0 0
 esn inn vcm 0 0 0
 xdut vdd 0 inp inn outp outn vcm tp1 tn1 tc1 to1 dpamp1
 .control
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+optran 1 1 1 1u 5m 0
 op
 let residual_mv = (v(outp) - v(outn)) * 1e3
 echo "residual_mv = $&residual_mv"

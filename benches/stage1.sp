@@ -16,6 +16,8 @@ cin sn inn 200p
 xdut vdd1 0 inp inn outp outn vcm tp1 tn1b tc1 to1 dpamp1
 xload vdd 0 outp outn o2p o2n vcm tp2 tn2 tc2 to2 dpamp2
 .control
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+optran 1 1 1 1u 5m 0
 op
 let idd = (i(vtp) + i(vtc) - i(vdds)) * 1e6
 echo "idd_ua = $&idd"

@@ -15,6 +15,8 @@ xdut vdd2 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2
 xload vdd 0 outp outn s bpload
 iload s 0 dc 0.32u
 .control
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+optran 1 1 1 1u 5m 0
 op
 let idd = (i(vtp) + i(vtc) - i(vdds)) * 1e6
 echo "idd_ua = $&idd"

@@ -624,8 +624,9 @@ optimiser and the gain lost to extraction.
 
 The committed schematic writes each device as its topology file does. Written as drawn
 (``alops build rxchain --as-drawn``), with every finger and rppd segment its own device, the
-chain lost its operating point in ngspice at ss_hot and ff_cold, so that form is not
-committed (``alops:miss:schematic_as_drawn`` in signoff/pending). Signoff's LVS merges the
+chain's supply bench found no operating point by Newton's iterations at ss_hot and ff_cold.
+At ss_hot the transient fallback settled on the live state, and at ff_cold it failed, so that
+form is not committed (``alops:miss:schematic_as_drawn`` in signoff/pending). Signoff's LVS merges the
 fingers and series segments, and the stages match their schematic.
 
 The stage and loop benches run on the extracted stages beside the schematic's bias bank
@@ -641,19 +642,19 @@ this section:
      - ff_cold
    * - stage 1 gain (dB)
      - 25.42 / 25.20
-     - 25.54 / 24.34 (false operating point)
+     - 25.54 / 25.28
      - 25.22 / 25.05
    * - stage 1 lower edge (kHz)
      - 14.53 / 14.18
-     - 13.10 / 13.08
+     - 13.10 / 12.80
      - 16.25 / 15.84
    * - stage 1 upper edge (kHz)
      - 648.1 / 460.5
-     - 583.8 / 408.7
+     - 583.8 / 415.2
      - 722.5 / 513.4
    * - stage 1 noise (nV/rtHz)
      - 38.27 / 38.29
-     - 43.82 / 46.72 (false operating point)
+     - 43.82 / 43.84
      - 32.23 / 32.23
    * - stage 2 gain (dB)
      - 20.39 / 20.40
@@ -690,10 +691,12 @@ this section:
 
 The offsets are 40 fixed-seed samples on the schematic and 10 on the extracted stages, so
 their 3 sigma are not comparable to better than about a factor of 1.5. Gain, lower edge,
-noise and loop f_u lie within 0.5 dB and 10 % of the schematic's, but for stage 1 at ss_hot,
-where the extracted bench settled through ngspice's fallback on a false operating point
-(36.07 uA in the stage, 8.45 mV at its output; ``alops:miss:extracted_stage1_op_ss_hot``).
-The upper edges lie 27 to 30 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
+noise and loop f_u lie within 0.5 dB and 10 % of the schematic's at every corner. The stage-1
+bench on the extracted stages at ss_hot reaches its operating point only through the 5 ms
+transient fallback that the stage benches share with the chain's, so its supply current there
+(4.13 uA) is no DC figure (``alops:miss:extracted_stage1_fallback_ss_hot``); with ngspice's own
+shorter fallback the offset loop had not settled and the gain came out 1.2 dB low. The upper
+edges lie 27 to 29 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
 the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
 the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in
 dpamp2 besides, spread along 1 MOhm. In dpamp1 about 350 fF of it lies between the heads
