@@ -694,8 +694,8 @@ their 3 sigma are not comparable to better than about a factor of 1.5. Gain, low
 noise and loop f_u lie within 0.5 dB and 10 % of the schematic's at every corner. The stage-1
 bench on the extracted stages at ss_hot reaches its operating point only through the 5 ms
 transient fallback that the stage benches share with the chain's, so its supply current there
-(4.13 uA) is no DC figure (``alops:miss:extracted_stage1_fallback_ss_hot``); with ngspice's own
-shorter fallback the offset loop had not settled and the gain came out 1.2 dB low. The upper
+(4.13 uA) is no DC figure (``alops:miss:extracted_stage1_fallback_ss_hot``); ngspice's own
+fallback, before the benches set theirs, left the output 8.45 mV off and the gain 1.2 dB low. The upper
 edges lie 27 to 29 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
 the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
 the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in
