@@ -141,13 +141,13 @@ def test_read_table_garbled_number(value):
     text = stages.table(results())
     line = "| stage2 | vn_nv | 43 | 43 | 43 |"
     assert line in text
-    with pytest.raises(stages.StagesError, match="gives stage2 vn_nv at ss_hot as"):
+    with pytest.raises(stages.StagesError, match="gives stage2 vn_nv as .* at ss_hot"):
         stages.read_table(text.replace(line, f"| stage2 | vn_nv | 43 | {value} | 43 |"))
 
 
 def test_read_table_short_row():
     text = stages.table(results())
-    with pytest.raises(stages.StagesError, match="gives stage2 vn_nv at ff_cold as ''"):
+    with pytest.raises(stages.StagesError, match="gives stage2 vn_nv as '' at ff_cold"):
         stages.read_table(text.replace("| stage2 | vn_nv | 43 | 43 | 43 |", "| stage2 | vn_nv | 43 | 43 |"))
 
 

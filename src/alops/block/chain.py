@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from alops import kit
-from alops.block.stages import NUMBER, StagesError
+from alops.block.stages import NUMBER, StagesError, read_table
 
 LOADS = ("0", "0.1p")
 # the chain benches' figures, each printed once under each load
@@ -56,35 +56,8 @@ def by_load(text, wanted, what):
 def stage_table(text):
     """{bench: {figure: value at tt}} from the table that `alops stages` writes, its tt column
     found by the header."""
-    figures, column = {}, None
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if cells[:2] == ["bench", "figure"]:
-            if "tt" not in cells:
-                raise StagesError("the stage table has no tt column")
-            column = cells.index("tt")
-            continue
-        if len(cells) < 3 or set(cells[0]) <= {"-"}:
-            continue
-        if column is None:
-            raise StagesError("the stage table has no header line before its figures")
-        bench, name = cells[0], cells[1]
-        if bench in STAGE_FIGURES and name in STAGE_FIGURES[bench]:
-            value = cells[column] if column < len(cells) else ""
-            try:
-                number = float(value)
-            except ValueError:
-                number = math.nan
-            if not math.isfinite(number):
-                raise StagesError(f"the stage table gives {bench} {name} as {value!r}")
-            if name in figures.get(bench, {}):
-                raise StagesError(f"the stage table gives {bench} {name} twice")
-            figures.setdefault(bench, {})[name] = number
-    for bench, names in STAGE_FIGURES.items():
-        for name in names:
-            if name not in figures.get(bench, {}):
-                raise StagesError(f"the stage table has no {bench} {name} at tt")
-    return figures
+    found = read_table(text, STAGE_FIGURES, ("tt",))
+    return {bench: by_corner["tt"] for bench, by_corner in found.items()}
 
 
 def pelgrom_sigma_mv(sizes, loop="stage2.loop"):

@@ -265,7 +265,7 @@ def read_table(text, wanted=COMPARED, corners=CORNERS):
             value = cells[column] if column < len(cells) else ""
             number = float(value) if NUMBER.fullmatch(value) else math.nan
             if not math.isfinite(number):
-                raise StagesError(f"the stage table gives {bench} {name} at {corner} as {value!r}")
+                raise StagesError(f"the stage table gives {bench} {name} as {value!r} at {corner}")
             found.setdefault(bench, {}).setdefault(corner, {})[name] = number
     for bench, names in wanted.items():
         for name in names:
