@@ -6,14 +6,14 @@ PRIMS ?= build/prim
 KITLVS_JOBS ?= 2
 GMID ?= build/gmid
 
-.PHONY: area build chain check-prims gmid kitlvs rxchain signoff sizes stages test venv
+.PHONY: area bench-size build chain check-prims gmid kitlvs optimise rxchain signoff sizes stages test venv
 
 venv: $(VENV)/.done
 
 # the venv holds the dependencies only; alops itself always runs from src/
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -m venv $(VENV)
-	@$(VENV)/bin/pip install --quiet --disable-pip-version-check click klayout matplotlib numpy pytest spicelib
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check click klayout matplotlib numpy optuna pytest spicelib tqdm
 	@touch $@
 
 # every primitive example and the rxchain netlists, from src and the topology files
@@ -51,9 +51,19 @@ chain: rxchain
 area: build
 	@$(ALOPS) area-fit
 
-# the hand table, and design/rxchain/sizes.toml from it
+# the hand table, and design/rxchain/sizes_hand.toml from it
 sizes: gmid
 	@$(ALOPS) size rxchain --spec spec/rx.toml --hand --tables $(GMID)
+
+# the Optuna study after the hand step, and design/rxchain/sizes.toml from its best trial
+# (not run by CI)
+optimise: gmid
+	@$(ALOPS) size rxchain --spec spec/rx.toml --trials 150 --seed 3 --tables $(GMID)
+
+# 24 trials through one batched ngspice a corner against a fresh ngspice a trial, timed (not in
+# CI); it reads the gm/ID tables of make gmid
+bench-size: venv
+	@$(ALOPS) size bench
 
 signoff: build
 	signoff run signoff/rxchain.toml

@@ -294,8 +294,14 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Each trial carries a Pelgrom estimate of the gain's sigma, and nominal gain less 2.5 sigma
        must reach 60 dB plus the extraction loss of the drawn stages. The best trial's ac bench
        runs 40 samples at ff_cold before its sizes are committed.
-     - Not built yet (issue 21, ``alops:size:optuna`` in signoff/pending). Until then the
-       gain_mc and gain_mc_extremes rows hold the committed sizes over 40 samples.
+     - Built in the study (doc/sizing.rst, section Optuna study): each trial carries the Pelgrom
+       sigma of src/alops/size/estimate.py and the compression of the band-pass input, and the
+       constraint adds the extraction loss of design/rxchain/area.toml; tests/test_optimise.py
+       holds a figure just past and just inside that margin. At the hand sizing the estimate is
+       1.008 dB at ff_cold against 1.165 dB over 40 samples of the ac bench. The study finds no
+       feasible trial, so no optimised sizes were committed and the 40-sample run of a best trial
+       was not made (``alops:miss:optuna_no_feasible_trial``); the gain_mc and
+       gain_mc_extremes rows hold the committed hand sizes over 40 samples.
    * - DR25
      - high
      - Every bench but the start-up settles a failed operating point in 50 ms of 1 us steps, paid
@@ -321,5 +327,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        design/rxchain/area.toml with the area per finger of the stacked pair, per um of rppd of a
        ResArray, per pF of a single plate with its enclosure and per um of ring perimeter, each
        checked against a second drawing in tests/test_views.py, and the gain lost from the
-       schematic to the extracted stage at each corner. The optimiser that reads them is not
-       built yet (issue 21, ``alops:size:optuna`` in signoff/pending).
+       schematic to the extracted stage at each corner, and the density of the drawn
+       cap_bandpass CapArray. src/alops/size/estimate.py builds the estimate from them, and
+       tests/test_estimate.py holds it within 20 % of the drawn dpamp1 and dpamp2 (+7.5 % and
+       -8.8 %). At the hand sizing it is 72,830 um2, set by the devices; no trial of the study
+       came under 55,000 um2 with its other figures met (``alops:miss:optuna_no_feasible_trial``).

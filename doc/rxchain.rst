@@ -5,8 +5,8 @@ rxchain is the 134.2 kHz receiver of the ear tag: two double-pair stages with th
 loops, a gm-C band-pass and the bias bank that feeds them, on a 3.0 V supply (the thesis "Low-
 frequency RFID active devices for applications in the agribusiness industry", chapter 4). Its
 subcircuits are written by ``alops build rxchain`` from the topology files in
-design/rxchain/topology and the sizes of design/rxchain/sizes.toml (``make sizes``, see
-doc/sizing.rst), so that every size is given once. This page covers the two stages with their offset loops, the band-pass, the bias bank and
+design/rxchain/topology and the sizes of design/rxchain/sizes.toml (today the hand sizing of
+``make sizes``, because the Optuna study found no feasible trial, see doc/sizing.rst), so that every size is given once. This page covers the two stages with their offset loops, the band-pass, the bias bank and
 the block ``rxchain`` that joins them. The block's layout is not drawn yet.
 
 Double-pair stage

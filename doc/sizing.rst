@@ -6,7 +6,7 @@ applications in the agribusiness industry", chapter 4, evaluated on gm/ID tables
 the kit's HV models. The text of that thesis lost most equation symbols in extraction, so
 each equation used here was derived again from the surrounding text and figures, and is
 written out below with its symbols. `alops size rxchain --spec spec/rx.toml --hand` evaluates
-them and writes design/rxchain/sizes.toml.
+them and writes design/rxchain/sizes_hand.toml, which is trial 0 of the Optuna study below.
 
 Symbols
 -------
@@ -228,8 +228,8 @@ poles. The band of the whole chain is left to the benches of the block.
 At this first step the current is 3.4 uA at tt and 3.7 uA at ss_hot, over the 3.0 uA
 sought but under the 4.0 uA limit, because the band-pass takes 1.4 uA of its 1.0 uA budget at
 :math:`Q = 0.5`. Stage 1 reaches 45.6 nV/rtHz at ss_hot against the 40 nV/rtHz sought, because
-it is sized for noise at tt. These misses are for the optimiser, which closes the targets at
-every corner. The stage gains of spec/rx.toml are 0.3 dB above the Budgets table's 25 and 20
+it is sized for noise at tt. These misses were left to the optimiser, which finds no trial that
+meets every target together (section Optuna study). The stage gains of spec/rx.toml are 0.3 dB above the Budgets table's 25 and 20
 dB, and the stage-2 correction tail is 0.25 uA against its 0.2 uA, because at those values
 the simulated stages fell 0.04 to 0.08 dB short at ff_cold and the stage-2 loop ran out of
 correction current at ff_cold for 12 mV of input offset (``make stages``, doc/rxchain.rst).
@@ -270,3 +270,330 @@ the gain difference was not isolated by a further run. Two known differences are
 the tables were swept at :math:`V_{SB} = 0`, while the stage's NMOS sources sit about 1 V
 above their bulk, and the hand figures leave out the rppd capacitance. The noise uses the
 interpolated :math:`\gamma` of the section above, which the simulation does not share.
+
+Optuna study
+------------
+
+``alops size rxchain --spec spec/rx.toml --trials 150 --seed 3`` runs the hand step and then
+an Optuna study of the whole chain. Trial 0 is the hand sizing (Optuna's ``enqueue_trial``),
+and every later trial is asked of a TPE sampler seeded from ``--seed`` and the number of trials
+already finished, so that a study resumed at a batch boundary asks what an unbroken one would
+have asked. The study is kept in the journal file build/size/study.log (Optuna's
+``JournalFileBackend``), and the same command with the same seed resumes it.
+
+How a trial runs
+~~~~~~~~~~~~~~~~
+
+The block writer writes the chain once with every size of the search as a ``.param``
+(build/size/rxchain_param.spice): a searched W or L becomes ``w={stage1_nmos_w*1e-6}``,
+because ngspice drops a unit letter written after a brace, and a tail of whole units becomes
+one unit with ``m={bias_units_tb1}`` on the kit device (a stage-1 row keeps its shorted dummy
+at each end). A batch of trials (``--batch``, 8) is one ngspice run a corner, started and
+read through spicelib in its own folder with one thread, at most ``--jobs`` at once. The run
+loads cornerMOShv.lib and the resistor and capacitor corners once, and its ``.control``
+section then takes each trial in turn: ``alterparam`` of every size, ``reset``, the operating
+point with the supply current and gm, gds and ID of 27 devices, and for VOUT unloaded and with
+0.1 pF the AC run of benches/ac.sp (gain at 134.2 kHz, both -3 dB edges relative to the peak)
+and ``.noise`` at 134.2 kHz. The sources and load are read from benches/ac.sp itself. Trials are
+told in trial order, so that the same seed and trial count give the same sizes whatever
+``--jobs`` is (tests/test_optimise.py runs four trials with ``--jobs`` 1 and 3 and compares
+every size and figure).
+
+Each run starts from nodesets: the node voltages of the written chain at the hand sizes, solved
+once a corner at the start of the study. Without them the ``.param`` chain at the hand sizes,
+whose units are multiplied devices rather than repeated ones, went through gmin stepping to an
+operating point that drew 16.4 uA at tt instead of 3.40 uA, and each operating point took about
+2,300 iterations against 13 with them. With the nodesets, trial 0 gives the figures of the
+written chain at every corner to the last digit printed (3.40169 uA, 64.8406 dB, 38.3777
+nV/rtHz at tt), and the test holds the ``.param`` chain within 0.1 dB and 1 % of the written
+one.
+
+A trial that reaches its operating point only through ngspice's transient fallback, prints a
+garbled number, lacks a figure or has sizes that the bias bank cannot be built from has no
+figures. The study records its reason and goes on. An output whose trials are printed twice or
+out of order is not read at all, and each of its trials gets that reason.
+
+Search space
+~~~~~~~~~~~~
+
+Each range lies about a factor of two around the hand sizing, within the kit's ranges. Widths,
+lengths and rppd lengths are counted in steps of the 5 nm grid (log-uniform), tails in units of
+the bias bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 20 18
+
+   * - Dimension
+     - Sizes it sets
+     - Range
+     - Hand sizing
+   * - stage1_wn, stage1_wp
+     - stage1.nmos.w, stage1.pmos.w
+     - 15 to 60, 30 to 130 um
+     - 30.18, 63.285 um
+   * - stage1_l
+     - stage1 nmos and pmos L
+     - 2 to 8 um
+     - 4 um
+   * - stage1_load
+     - stage1.load.l (rppd, 0.5 um wide)
+     - 1,000 to 4,000 um
+     - 2,064 um
+   * - stage1_tail
+     - bias.units.tp1 and tn1, rows of 8 (DR8)
+     - 16 or 24 units
+     - 16
+   * - stage2_wn, stage2_wp, stage2_l
+     - stage2 devices
+     - 2.5 to 10, 2.5 to 10, 0.5 to 2 um
+     - 5, 5, 1 um
+   * - stage2_load
+     - stage2.load.l
+     - 800 to 3,300 um
+     - 1,635 um
+   * - stage2_tail
+     - bias.units.tp2 and tn2
+     - 6 to 16 units
+     - 12
+   * - stage1_correction, stage2_correction
+     - bias.units.tc1, tc2
+     - 1 to 4, 3 to 8 units
+     - 2, 5
+   * - stage1_loop_tail, stage2_loop_tail
+     - bias.units.to1, to2 (5 nA units)
+     - 1 to 2 units
+     - 1, 1
+   * - bandpass_w, bandpass_l
+     - input and feedback pairs, and L of both OTAs' inputs
+     - 6 to 25, 2 to 8 um
+     - 12.325, 4 um
+   * - bandpass_tail
+     - bias.units.tb1 and tb2, equal (DR11, DR19)
+     - 3 to 9 units
+     - 7
+   * - integrator_w, integrator_tail
+     - ota_int input W, bias.units.tb3
+     - 0.5 to 2 um, 3 to 9 units
+     - 0.975 um, 5
+   * - load_w, load_tail
+     - ota_load input W, bias.units.tb4
+     - 0.75 to 3 um, 4 to 13 units
+     - 1.55 um, 8
+   * - mirror_nw, mirror_nl, mirror_pw, mirror_pl
+     - the band-pass OTAs' mirrors
+     - 0.3 to 1 um, 2 to 8 um
+     - 0.5, 4 um
+   * - bias_l
+     - L of the bias bank's units
+     - 1.5 to 4 um
+     - 4 um
+
+C1 and C2 stay 5 pF and 0.25 pF, and the loop and bias-line capacitors, the loop OTAs and the
+start-up stay as the hand sizing has them. The currents of the tails, the core resistor of the
+bias bank and the VCM level device follow from the searched sizes through src/alops/size/bias.py,
+as in the hand step, and are written as ``.param`` too. The unit length is in the space because
+without it no trial came under the area budget (attempts below).
+
+Figures and constraints
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The objective is the worst corner's supply current. Every other figure is a constraint, met when
+``(value - bound) / bound`` is zero or below for an upper bound (and the other way for a lower
+one), on the worse of the two loads at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Bound
+     - From
+   * - supply current
+     - at most 4.0 uA
+     - the current row
+   * - gain at 134.2 kHz
+     - at least 63 dB
+     - spec/rx.toml
+   * - gain less 2.5 sigma and the compression
+     - at least 60 dB plus the extraction loss (0.21, 0.30 and 0.17 dB)
+     - the gain row, DR24, design/rxchain/area.toml
+   * - lower -3 dB edge
+     - at most 93 kHz at tt, 120 kHz elsewhere
+     - spec/rx.toml, the band_lo row
+   * - upper -3 dB edge
+     - at least 246 kHz at tt, 150 kHz elsewhere
+     - spec/rx.toml, the band_hi row
+   * - input noise at 134.2 kHz
+     - at most 40 nV/rtHz
+     - spec/rx.toml
+   * - offset-loop f_u, each loop
+     - at most 5 kHz
+     - spec/rx.toml
+   * - stage-1 and stage-2 residual offset, 3 sigma
+     - at most 8 and 10 mV
+     - spec/rx.toml, DR11
+   * - correction tail over the tail needed, each loop
+     - at least 1
+     - DR17
+   * - area estimate
+     - at most 55,000 um2
+     - DR26
+
+The limits are read from signoff/rxchain.limits.toml and the extraction loss, each stage's
+schematic gain less its extracted gain with a gain counted as none, from area.toml. The loop's
+f_u is :math:`G_{m,ota} g_{m4} (R \parallel r_{on} \parallel r_{op}) / (2 \pi C_R)` at the
+corner's rppd and MIM, with gm and gds of the operating point.
+
+Estimates
+~~~~~~~~~
+
+src/alops/size/estimate.py gives the figures that the runs do not. Offsets and the spread of
+the gain follow Pelgrom's law with the kit's threshold coefficients (``alops.kit.vt_mismatch``),
+:math:`\sigma_{\Delta VT} = \sqrt{2} A_{VT} / \sqrt{W L}` for a matched pair.
+
+Each stage's input offset weights its NMOS and PMOS pairs by their gm,
+:math:`\sigma_{in} = \sqrt{(g_{mn} \sigma_{\Delta VT,n})^2 + (g_{mp} \sigma_{\Delta VT,p})^2} / (g_{mn} + g_{mp})`.
+The loop OTA of Fig. 25 adds its two PMOS mirrors and its NMOS mirror, each referred to the
+input by its gm over the input pair's. The loop holds the OTA's input at the OTA's own offset,
+so a stage's output offset at 3 sigma is :math:`3 \sigma_{ota}`. A correction tail must carry
+:math:`1.3 (g_{mn} + g_{mp})` times 3 sigma of what it cancels (DR17): stage 1 its own input
+offset, stage 2 its own and stage 1's residual, added as a root sum of squares.
+
+The gain is :math:`A_1 A_2 H_0` with :math:`H_0 = g_{m1}/G_2`, so the relative sigmas of its
+factors add as a root sum of squares. A group of :math:`u` tail units moves its current by
+:math:`(g_m/I_D) A_{VT} / \sqrt{W L u}`, and each stage's gain carries its two tails weighted
+by gm. The double-input OTA passes :math:`(k_{p2} + k_n k_{p1}) g_{m1} v / 2` to its output,
+so its mirrors add :math:`\sqrt{2 \sigma_{kp}^2 + \sigma_{kn}^2} / 2` with each ratio's sigma
+:math:`(g_m/I_D) \sigma_{\Delta VT}`. :math:`g_{m1}` carries that and the TB1 units,
+:math:`G_2` the same of ota_load and the TB4 units. The stage-2 residual also holds the
+band-pass input pair off balance, which costs :math:`40 \log_{10} \cosh(V_{os} (g_m/I_D)/2)`
+dB; it is taken at 2.5 sigma of that residual and subtracted beside the 2.5 sigma of the
+gain (DR24).
+
+The area estimate is the larger of the MIM footprint and the devices' footprint times the wiring
+allowance (DR26). Every single plate (both loop capacitors, both bias-line capacitors, the
+band-pass low-pass and the kick capacitor) takes its side plus the drawn cmim margin of 0.6 um
+on each side, 3,467 um2 for 5 pF, and C1 and C2 take the density of the drawn cap_bandpass
+CapArray, 2,061.9 um2/pF (the ``[array]`` section of area.toml). A transistor row of :math:`n`
+gates, dummies included, of width :math:`w` takes :math:`(n p(L) + e)(w + h)`, with the gate
+pitch :math:`p(L) = L + 0.38` um of the pair generator and :math:`e` = 5.70 um and
+:math:`h` = 7.30 um fitted to the drawn parts of dpamp1 and dpamp2 (within 10.7 % of each).
+Resistors take the ResArray fit, rings their band around the enclosed area. The bias bank and
+the band-pass are not drawn yet, so their rows are those the fit gives for the rows they are
+expected to have. The allowance, 1.81, is the drawn area of dpamp1 and dpamp2 over the same
+footprint of their parts, so the check against those two stages below tests the row and ring
+models and not the allowance.
+
+Result
+~~~~~~
+
+The run of the command above on this tree (8 cores, load average 0.85 at its start) took
+133 s for the 150 trials, and all 150 were simulated at every corner. No trial met every
+constraint. The hand sizing misses the noise target at ss_hot and the area budget. The trial
+that misses least, 127, misses the area budget by 8.7 % and the gain less 2.5 sigma at ff_cold
+by 0.04 dB (build/size/report.md):
+
+::
+
+   figure                 corner   unit         hand (0) least off (127)
+   current                tt       uA              3.402        3.598
+   current                ss_hot   uA              3.737        3.935
+   current                ff_cold  uA              2.924        3.112
+   gain                   tt       dB              64.84        63.51
+   gain                   ss_hot   dB              65.00        63.22
+   gain                   ff_cold  dB              64.14        63.64
+   gain less 2.5 sigma    ff_cold  dB              61.56        60.12
+   gain sigma             ff_cold  dB              1.008        1.380
+   band_lo                tt       kHz              65.7         51.1
+   band_hi                tt       kHz             254.2        261.1
+   band_hi                ss_hot   kHz             219.2        230.6
+   noise                  ss_hot   nV/rtHz         43.93        36.31
+   stage-2 offset         ff_cold  mV               5.97         5.99
+   loop 2 reach           ff_cold  x                1.03         1.32
+   area estimate                   um2             72830        59764
+
+Before sizes are written, the chosen trial's written chain is run as the benches run it, from
+no nodesets, at every corner, and the next candidate is taken when it reaches its operating
+point only through the transient fallback (at most ten). All ten least-off trials of this study
+reached it only through the fallback at two or three corners, trial 127 at all three: its
+``signoff sim signoff/rxchain.toml supply --schematic --corner tt`` gave 1.28 and 5.91 uA for
+the two loads, which is no DC figure (DR25), where the study's nodesets gave 3.598 uA. Each of
+trial 127's 26 sizes moved alone from the hand sizing converges at tt, so it is their
+combination. The command therefore writes no sizes, design/rxchain/sizes.toml stays the hand
+sizing, and the miss is listed in signoff/pending (``alops:size:optuna``,
+``alops:miss:optuna_no_feasible_trial`` and ``alops:miss:optuna_nodesets_hide_fallback``).
+
+Attempts, each a study of 150 trials with seed 3 unless said:
+
+#. Ranges up to a factor of 30 around the hand sizing, no unit length: no feasible trial, nine
+   trials without figures (transient fallback), and the hand sizing the least off.
+#. A factor of three, no unit length: no feasible trial. No trial with its gains near the
+   target came under 65,693 um2, because the bias bank's rows of 11.815 by 4 um and 5.42 by
+   4 um units took 11,764 um2 before the allowance.
+#. A factor of three with the unit length: one feasible trial, at 6.68 uA at ss_hot, because
+   the current's own 4.0 uA limit was not yet a constraint.
+#. A factor of two with the unit length and the current limit: no feasible trial; the least off
+   misses the area by 2.6 % and the gain less 2.5 sigma at ff_cold by 0.1 dB. Batches of 4
+   instead of 8, and 64 candidates a TPE step instead of 24 (kept), found none either.
+#. The kept space continued to 600 trials (524 s): no feasible trial; the least off, trial 585,
+   misses the area by 1.5 % at 3.96 uA at ss_hot, at the current limit.
+
+So the noise target, the area budget and the gain over mismatch are met together, if at all,
+only near the 4.0 uA limit in this space, against the 3.0 uA that spec/rx.toml seeks.
+
+Cross-checks
+~~~~~~~~~~~~
+
+* The ``.param`` chain at the hand sizes against the written chain, both in the study's deck:
+  equal to the printed digits at every corner (test_param_chain_against_the_written_chain holds
+  0.1 dB and 1 % at tt). Trial 0 against the signed-off rows of doc/rxchain_rows.rst: 3.402,
+  3.737 and 2.924 uA, 64.84 dB, 254.2 kHz, 43.93 nV/rtHz, the same figures.
+* Trial 127 against ``signoff sim ... ac|noise --schematic --corner tt`` on its written
+  netlist (a scratch tree with its sizes): gain 63.535 against 63.51 dB predicted, edges 51.17
+  and 260.87 against 51.1 and 261.1 kHz, noise 31.655 against 31.66 nV/rtHz, within 0.03 dB and
+  0.1 %. Its supply current has no DC figure there (above).
+* The gain sigma against the 40 samples of ``signoff sim ... ac --schematic --corner ff_cold``
+  at the hand sizing: 1.008 dB estimated against 1.165 dB unloaded and 1.223 dB with 0.1 pF, a
+  ratio of 1.16 to 1.21. On trial 127 ten of the 40 samples found no operating point, so it
+  gave no second point.
+* The area estimate of dpamp1 and dpamp2 alone against their drawn bounding boxes: 19,724
+  against 18,341 um2 (+7.5 %) and 13,389 against 14,683 um2 (-8.8 %), which
+  tests/test_estimate.py holds within 20 %.
+* The loop f_u against the loop1 bench of ``make stages`` at the hand sizing: 0.676, 0.562
+  and 0.819 kHz against 0.664, 0.564 and 0.780 kHz. The loop2 bench applies 12 mV of input
+  offset, which moves the correction pair off balance, and gives 0.682 kHz at tt against the
+  study's 0.838 kHz at balance, so it is no check of the same point.
+
+Batched runs
+~~~~~~~~~~~~
+
+``make bench-size`` (``alops size bench``, not run in CI) runs the same 24 trials (trial 0 the
+hand sizing, 23 asked of the study's sampler with seed 3) at the three corners two ways: one
+batched ngspice a corner as the study runs them, and a fresh ngspice a trial and corner whose
+deck sets the trial's sizes as ``.param`` lines and runs the same analyses from the same
+nodesets, one run at a time and one thread a run. Its run on this tree (8 cores, load average
+3.1 at its start from other work on the machine) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - ngspice runs
+     - Wall time (s)
+     - Per trial, three corners (s)
+   * - batched
+     - 3
+     - 23.08
+     - 0.961
+   * - fresh
+     - 72
+     - 27.81
+     - 1.159
+
+All 24 trials converged both ways with equal figures. The batch is 1.20 times faster, not the
+5 times sought (``alops:miss:bench_size_ratio``). ngspice's own timings (``rusage everything``
+in copies of the tt decks) show why: ``reset`` keeps nothing of the expanded circuit and repeats
+the subcircuit and parameter expansion (0.15 s) and the parse (0.11 s), while a fresh process
+reaches its control section in 0.25 s. The batch saves only the process start and the reading of
+the model files, so even with analyses that took no time the ratio could not pass about 1.5.

@@ -228,6 +228,39 @@ def test_plate_margin_refuses(tmp_path, sides, count):
         views.plate_margin(plate_cell(tmp_path / "plate.gds", sides, count))
 
 
+def array_example(folder, text='[cap_bandpass]\nprimitive = "caparray"\nc = "5p"\nc2 = "0.25p"\nunit = "0.25p"\n'):
+    examples = folder / "examples.toml"
+    examples.write_text(text)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    box(layout, layout.create_cell("cap_bandpass"), "MIM", 0, 0, 100000, 52500)
+    layout.write(str(folder / "cap_bandpass.gds"))
+    return examples
+
+
+def test_array_density_by_hand(tmp_path):
+    found = views.fit_array(array_example(tmp_path), tmp_path)
+    assert found["c_pf"] == pytest.approx([5.0, 0.25])
+    assert found["bbox_um2"] == pytest.approx(5250.0)
+    assert found["per_pf_um2"] == pytest.approx(1000.0)
+    fits = {"pair": {}, "resarray": {}, "plate": {"bbox_um2": 3466.85}, "array": found, "ring": {}, "stage": {},
+            "extraction": views.gain_loss(COMPARE.read_text()), "compare": "build/stages/compare.md"}
+    assert tomllib.loads(views.area_text("alops area-fit", fits))["array"]["per_pf_um2"] == pytest.approx(1000.0)
+
+
+@pytest.mark.parametrize("case", ["no gds", "not an array", "garbled"])
+def test_array_density_refuses(tmp_path, case):
+    examples = array_example(tmp_path)
+    if case == "no gds":
+        (tmp_path / "cap_bandpass.gds").unlink()
+    elif case == "not an array":
+        examples.write_text('[cap_bandpass]\nprimitive = "pair"\n')
+    else:
+        examples.write_text('[cap_bandpass\nprimitive = "caparray"\n')
+    with pytest.raises(ViewError):
+        views.fit_array(examples, tmp_path)
+
+
 def test_ring_bands_by_hand():
     assert views.ring_band("psub") == pytest.approx(1.0 + 0.78 + 0.03)
     assert views.ring_band("nwell") == pytest.approx(1.0 + 0.78 + 0.8)

@@ -1,3 +1,4 @@
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -462,22 +463,55 @@ def size_gmid(lengths, corners, out, jobs, plots):
         click.echo(str(path))
 
 
+def whole_numbers(*options):
+    """{option: value} of (option, text, least) triples; the first that is no whole number from its
+    least stops the command."""
+    counts = {}
+    for option, text, low in options:
+        try:
+            counts[option] = common.integer(option, text, f"a whole number from {low}")
+            if counts[option] < low:
+                raise ParamError(option, f"{counts[option]} is below {low}")
+        except ParamError as error:
+            fail(f"--{error}")
+    return counts
+
+
 @size.command(name="rxchain")
 @click.option("--spec", "spec_path", default="spec/rx.toml", show_default=True, help="the sizing targets")
-@click.option("--hand", is_flag=True, help="size by the thesis's equations on the gm/ID tables")
+@click.option("--hand", is_flag=True, help="size by the thesis's equations on the gm/ID tables only")
+@click.option("--trials", default="150", show_default=True, help="trials of the study, the hand sizes the first")
+@click.option("--seed", default="3", show_default=True, help="seed of the sampler")
+@click.option("--jobs", default=None, help="ngspice runs at once (default: the cores)")
+@click.option("--batch", default="8", show_default=True, help="trials asked and run together")
+@click.option("--study", "study_name", default=None, help="name of the study in the journal (default: rxchain-seedSEED)")
+@click.option("--folder", default="build/size", show_default=True, help="the journal, netlists and runs")
 @click.option("--tables", default="build/gmid", show_default=True, help="folder of the gm/ID tables")
-@click.option("--out", default="design/rxchain/sizes.toml", show_default=True, help="the sizes written")
-def size_rxchain(spec_path, hand, tables, out):
-    """Size the chain for the targets of a spec file and write its sizes."""
+@click.option("--limits", "limits_path", default="signoff/rxchain.limits.toml", show_default=True,
+              help="the specification's limits")
+@click.option("--fits", default="design/rxchain/area.toml", show_default=True,
+              help="area fits and extraction loss of the drawn stages")
+@click.option("--out", default=None, help="the sizes written (default: design/rxchain/sizes_hand.toml with "
+                                          "--hand, design/rxchain/sizes.toml without)")
+def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder, tables, limits_path, fits, out):
+    """Size the chain for the targets of a spec file: the hand sizing, then an Optuna study."""
     from alops.size import gmid
     from alops.size import hand as hand_sizing
 
-    if not hand:
-        fail("--hand: only the hand sizing is built yet; give --hand")
     try:
         spec = hand_sizing.read_spec(spec_path)
     except hand_sizing.SpecError as error:
         fail(f"--spec: {error}")
+    if not hand:
+        counts = whole_numbers(("trials", trials, 1), ("seed", seed, 0), ("batch", batch, 1))
+        jobs = job_count(jobs) if jobs is not None else len(os.sched_getaffinity(0))
+        # a clean tree has no tables yet; the study sweeps them as make gmid would
+        if not all((Path(tables) / f"{model}_{process}.csv").is_file() for model in gmid.DEVICES
+                   for process in gmid.CORNERS):
+            try:
+                gmid.sweep(out=tables, jobs=min(jobs, len(gmid.CORNERS)))
+            except (gmid.GmidError, kit.KitError, OSError) as error:
+                fail(error, status=1)
     try:
         result = hand_sizing.hand(spec, *hand_sizing.inputs(spec, tables))
     except hand_sizing.SpecError as error:
@@ -486,14 +520,100 @@ def size_rxchain(spec_path, hand, tables, out):
         fail(f"--spec: a target lies off the gm/ID tables ({error})")
     except (gmid.GmidError, kit.KitError) as error:
         fail(error, status=1)
-    click.echo(hand_sizing.report(result, spec))
     command = f"alops size rxchain --spec {spec_path} --hand"
     try:
-        text = hand_sizing.sizes_toml(result, command, tables)
+        hand_text = hand_sizing.sizes_toml(result, command, tables)
     except ValueError as error:
         fail(f"--spec: the bias bank cannot be sized ({error})")
-    common.write_atomic(Path(out), text)
+    if hand:
+        click.echo(hand_sizing.report(result, spec))
+        out = Path(out or "design/rxchain/sizes_hand.toml")
+        common.write_atomic(out, hand_text)
+        click.echo(str(out))
+        return
+
+    from alops.block import writer
+    from alops.size import optimise
+
+    command = f"alops size rxchain --spec {spec_path} --trials {counts['trials']} --seed {counts['seed']}"
+    name = study_name or f"rxchain-seed{counts['seed']}"
+    try:
+        sizes = writer.flatten(tomllib.loads(hand_text))
+        area = tomllib.loads(Path(fits).read_text())
+        aims = optimise.targets(spec, optimise.read_limits(limits_path), area)
+        setup = optimise.prepare(spec, sizes, "design/rxchain/topology", "benches/ac.sp", folder, command, jobs)
+        storage = optimise.storage_at(Path(folder) / "study.log")
+        study = optimise.run_study(setup, sizes, aims, area, counts["trials"], counts["seed"], jobs,
+                                   counts["batch"], storage, name, tables, progress=True)
+        report, _ = optimise.report(study, setup)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"--fits: {fits} cannot be read ({error})", status=1)
+    except (optimise.SizingError, writer.BlockError) as error:
+        fail(error, status=1)
+    except (gmid.GmidError, kit.KitError) as error:
+        fail(error, status=1)
+    try:
+        chosen, chosen_sizes, feasible, refused = optimise.choose(study, setup, sizes, folder, command, tables, jobs)
+    except (optimise.SizingError, writer.BlockError) as error:
+        fail(error, status=1)
+    report += optimise.choice_text(chosen, feasible, refused)
+    click.echo(report, nl=False)
+    (Path(folder) / "report.md").write_text(report)
+    if chosen is None:
+        fail("no trial is written; the sizes are left as they were", status=1)
+    try:
+        if not feasible:
+            # the closest trial is kept for a look, never as the design's sizes
+            path = Path(folder) / "least_off_sizes.toml"
+            text = optimise.sizes_text(hand_text, chosen_sizes, f"{command} (trial {chosen.number}, which misses "
+                                                                "a constraint)", tables)
+            common.write_atomic(path, text)
+            fail(f"no trial met every constraint; the sizes are left as they were, and trial {chosen.number}, "
+                 f"which misses the least, is in {path}", status=1)
+        text = optimise.sizes_text(hand_text, chosen_sizes, command, tables)
+    except (optimise.SizingError, ValueError) as error:
+        fail(error, status=1)
+    out = Path(out or "design/rxchain/sizes.toml")
+    common.write_atomic(out, text)
     click.echo(str(out))
+
+
+@size.command(name="bench")
+@click.option("--spec", "spec_path", default="spec/rx.toml", show_default=True, help="the corners")
+@click.option("--sizes", "sizes_path", default="design/rxchain/sizes_hand.toml", show_default=True,
+              help="the hand sizes, trial 0")
+@click.option("--seed", default="3", show_default=True, help="seed of the sampler")
+@click.option("--trials", default="24", show_default=True, help="trials run both ways")
+@click.option("--jobs", default="1", show_default=True, help="ngspice runs at once, the same both ways")
+@click.option("--folder", default="build/size/bench", show_default=True, help="the netlists and runs")
+@click.option("--tables", default="build/gmid", show_default=True, help="folder of the gm/ID tables")
+def size_bench(spec_path, sizes_path, seed, trials, jobs, folder, tables):
+    """Time the trials through one batched ngspice a corner against a fresh ngspice a trial."""
+    from alops.block import writer
+    from alops.size import benchsize, gmid, optimise
+    from alops.size import hand as hand_sizing
+
+    counts = whole_numbers(("seed", seed, 0), ("trials", trials, 1))
+    jobs = job_count(jobs)
+    try:
+        spec = hand_sizing.read_spec(spec_path)
+    except hand_sizing.SpecError as error:
+        fail(f"--spec: {error}")
+    try:
+        sizes = writer.flatten(tomllib.loads(Path(sizes_path).read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"--sizes: {sizes_path} cannot be read ({error})")
+    command = f"alops size bench --seed {counts['seed']} --trials {counts['trials']} --jobs {jobs}"
+    try:
+        report, passed = benchsize.bench(spec, sizes, counts["seed"], jobs, folder, command, tables=tables,
+                                         count=counts["trials"], echo=click.echo)
+    except (benchsize.BenchError, optimise.SizingError, writer.BlockError) as error:
+        fail(error, status=1)
+    except (gmid.GmidError, kit.KitError) as error:
+        fail(error, status=1)
+    click.echo(report, nl=False)
+    if not passed:
+        sys.exit(1)
 
 
 @main.group()

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -70,13 +69,7 @@ def nearest(value):
 
 
 def read_floorplan(path=FLOORPLAN):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LayoutError(f"{path} cannot be read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LayoutError(f"{path} is not TOML ({error})") from None
+    return common.read_toml(path, LayoutError)
 
 
 def floorplan_of(floorplan, cell):

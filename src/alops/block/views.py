@@ -2,6 +2,7 @@ import io
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from alops import kit
@@ -253,6 +254,9 @@ FINGERS = (2, 4, 8)
 RESISTANCE_SCALES = (0.5, 1.0, 2.0)
 PLATE_PF = 5.0
 AREA = Path("design/rxchain/area.toml")
+EXAMPLES = Path("design/prim/examples.toml")
+# the band-pass's C1 and C2 on one centroid, as the block will draw them
+ARRAY = "cap_bandpass"
 COMPARE = Path("build/stages/compare.md")
 COMPARE_HEADER = ["bench", "figure", "corner", "schematic", "extracted", "difference", "within"]
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
@@ -373,6 +377,28 @@ def fit_plate(gds, spacing, c_pf=PLATE_PF):
             "asked_pf": c_pf, **sized, "margin_um": margin, "spacing_um": spacing,
             "per_pf_um2": sized["bbox_um2"] / sized["c_pf"], "spaced_per_pf_um2": sized["spaced_um2"] / sized["c_pf"],
             "drawn_side_um": [width, height], "drawn_pf": drawn_pf}
+
+
+def fit_array(examples, prims, name=ARRAY):
+    """um2 per pF of the CapArray example name as drawn into prims, its capacitors without the
+    dummies counted."""
+    from alops.prim.caparray import capacitance
+
+    try:
+        table = tomllib.loads(Path(examples).read_text()).get(name)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ViewError(f"{examples} cannot be read ({first_line(error)})") from None
+    if not isinstance(table, dict) or table.get("primitive") != "caparray":
+        raise ViewError(f"{examples} has no caparray example [{name}]")
+    capacitors = [float(capacitance(key, table[key])) * 1e12 for key in ("c", "c2") if table.get(key) is not None]
+    gds = Path(prims) / f"{name}.gds"
+    if not gds.is_file():
+        raise ViewError(f"{gds} is missing; run make build")
+    box = cell_box(gds, name)
+    return {"model": "area = per_pf * c, c the capacitors of the drawn example without its dummies",
+            "example": name, "c_pf": capacitors, "unit_pf": float(capacitance("unit", table["unit"])) * 1e12,
+            "width_um": box[2] - box[0], "height_um": box[3] - box[1], "bbox_um2": box_area(box),
+            "per_pf_um2": box_area(box) / sum(capacitors)}
 
 
 def ring_band(kind):
@@ -529,6 +555,8 @@ def area_text(command, fits):
         for key, table in fits[section].items():
             lines += toml_table(f"{section}.{key}", table) + [""]
     lines += toml_table("plate", fits["plate"]) + [""]
+    if "array" in fits:
+        lines += toml_table("array", fits["array"]) + [""]
     for kind, table in fits["ring"].items():
         lines += toml_table(f"ring.{kind}", table) + [""]
     for cell, table in fits["stage"].items():
@@ -553,7 +581,7 @@ def tag(value):
 
 def area_fit(floorplan="design/rxchain/floorplan.toml", topology="design/rxchain/topology",
              sizes="design/rxchain/sizes.toml", layouts="build/rxchain", compare=COMPARE,
-             scratch="build/area", out=AREA, command="alops area-fit"):
+             scratch="build/area", out=AREA, command="alops area-fit", examples=EXAMPLES, prims="build/prim"):
     """Fit the area of each primitive from cells drawn into scratch, measure the drawn stages and
     write them with the gain lost to extraction into out."""
     from alops.block import layout, writer
@@ -591,6 +619,7 @@ def area_fit(floorplan="design/rxchain/floorplan.toml", topology="design/rxchain
 
     first = next(iter(stages))
     fits["plate"] = fit_plate(Path(layouts) / f"{first}.gds", stages[first][0].get("clearance", 3.0))
+    fits["array"] = fit_array(examples, prims)
 
     from alops.prim.mirror import Mirror
 

@@ -5,6 +5,7 @@ from pathlib import Path
 from alops.prim import common
 
 FIELD = re.compile(r"\{([A-Za-z_][\w.]*)\}")
+SIZED = re.compile(r"\{([A-Za-z_][\w.]*)\}(u(?![\w.]))?")
 REPEAT = re.compile(r"^\*\s*repeat\s+(\S+)\s*$", re.IGNORECASE)
 CELLS = re.compile(r"^\*\s*cells\s+(.+)$", re.IGNORECASE)
 ROW = re.compile(r"^\*\s*row\s+(\S+)\s+dummies\s+(\S+)\s*$", re.IGNORECASE)
@@ -15,6 +16,14 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 
 class BlockError(ValueError):
     """A topology that cannot be written: one line naming the file and its line."""
+
+
+class Param(str):
+    """A size written as a .param of the netlist, by its name, rather than as its value."""
+
+
+def param_name(key):
+    return re.sub(r"\W", "_", key)
 
 
 def flatten(table, prefix=""):
@@ -48,18 +57,23 @@ def text_of(value):
 
 def expand(line, sizes, where, extra=None):
     def value(match):
-        key = match.group(1)
+        key, micro = match.group(1), match.group(2) or ""
         if extra and key in extra:
-            return text_of(extra[key])
+            return text_of(extra[key]) + micro
         if key not in sizes:
             raise BlockError(f"{where}: sizes have no {key}")
-        return text_of(sizes[key])
+        if isinstance(sizes[key], Param):
+            # ngspice drops a unit letter after {expression}, so the scale goes inside it
+            return f"{{{sizes[key]}*1e-6}}" if micro else f"{{{sizes[key]}}}"
+        return text_of(sizes[key]) + micro
 
-    return FIELD.sub(value, line)
+    return SIZED.sub(value, line)
 
 
 def count_of(token, sizes, where):
     value = sizes.get(token, token)
+    if isinstance(value, Param):
+        return value
     try:
         count = int(value) if not isinstance(value, float) or value.is_integer() else None
     except (TypeError, ValueError):
@@ -74,6 +88,12 @@ def row_copies(line, row, sizes, where):
     connected ones between them, numbered {n} from 1 along the row. A dummy is the same kit
     transistor with drain, gate and source on its bulk, so that it carries no current."""
     key, count, dummies = row
+    if isinstance(count, Param):
+        # a count that a trial sets: the connected units as one multiplied device between the dummies
+        copies = row_copies(line, (key, 0, dummies), sizes, where)
+        live = multiplied(expand(line, sizes, where, {"n": dummies + 1}), count, where)
+        return copies[:dummies] + [live] + [rename(copy, dummies + 1 + index) for index, copy in
+                                            enumerate(copies[dummies:], 1)]
     fields = line.split()
     if len(fields) < 6 or fields[0][0].upper() != "X" or fields[5].lower() not in ("sg13_hv_nmos", "sg13_hv_pmos"):
         raise BlockError(f"{where}: row {key} holds kit transistors (X D G S B sg13_hv_nmos|sg13_hv_pmos ...)")
@@ -87,6 +107,17 @@ def row_copies(line, row, sizes, where):
             copy = " ".join([name, bulk, bulk, bulk, bulk, *rest])
         copies.append(copy)
     return copies
+
+
+def multiplied(line, count, where):
+    if any(field.lower().startswith("m=") for field in line.split()):
+        raise BlockError(f"{where}: a repeated line that a trial sizes carries its own m=")
+    return f"{line} m={{{count}}}"
+
+
+def rename(line, index):
+    name, *rest = line.split()
+    return " ".join([re.sub(r"\d+$", str(index), name), *rest])
 
 
 def subcircuits(lines):
@@ -144,6 +175,8 @@ def write_text(topology, sizes, command, own=frozenset()):
             continue
         if row is not None:
             copies = row_copies(line, row, sizes, where)
+        elif isinstance(repeat, Param):
+            copies = [multiplied(expand(line, sizes, where, {"n": 1}), repeat, where)]
         elif repeat is not None:
             copies = [expand(line, sizes, where, {"n": n}) for n in range(1, repeat + 1)]
         else:
@@ -211,12 +244,14 @@ def complete(text, texts):
 
 
 def render(folder, sizes_path, command):
-    """The text of every cell of a topology folder, each device as its topology file writes it."""
+    """The text of every cell of a topology folder, each device as its topology file writes it.
+    sizes_path may also be the flat sizes themselves, where a Param value writes its size as a
+    .param of that name."""
     folder = Path(folder)
     topologies = sorted(folder.glob("*.sp"))
     if not topologies:
         raise BlockError(f"{folder} holds no topology file (NAME.sp)")
-    sizes = read_sizes(sizes_path)
+    sizes = dict(sizes_path) if isinstance(sizes_path, dict) else read_sizes(sizes_path)
     own = set()
     for topology in topologies:
         lines = topology.read_text().splitlines()

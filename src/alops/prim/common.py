@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 from alops import kit
@@ -131,3 +132,14 @@ def write_atomic(path, text):
     scratch.write_text(text)
     os.replace(scratch, path)
     return path
+
+
+def read_toml(path, error):
+    """The table of a TOML file; a file that cannot be read or parsed raises error with one line."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{path} cannot be read ({failure.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{path} is not TOML ({failure})") from None

@@ -128,9 +128,10 @@ def tail_currents(sizes):
     return values
 
 
-def toml_lines(result, sizes, folder="build/gmid"):
+def toml_lines(result, sizes, folder="build/gmid", choices=None):
     """The [bias] tables of sizes.toml. result (hand.hand()) is not read; sizes holds the other
-    tables, nested as tomllib reads them or with dotted keys."""
+    tables, nested as tomllib reads them or with dotted keys; choices replaces some of CHOICES."""
+    CHOICES = {**globals()["CHOICES"], **(choices or {})}
     sizes = flat(sizes) if any(isinstance(value, dict) for value in sizes.values()) else dict(sizes)
     tails = tail_currents(sizes)
     n_tt, p_tt = (Table.load(MODELS[kind], "tt", folder) for kind in ("nmos", "pmos"))

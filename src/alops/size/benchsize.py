@@ -1,0 +1,219 @@
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from alops.size import optimise
+
+TRIALS = 24
+SPEEDUP = 5.0
+TOLERANCE = 1e-6
+
+
+class BenchError(ValueError):
+    """A benchmark that cannot run or be judged: one line."""
+
+
+def draw(hand, seed, count=TRIALS, tables="build/gmid"):
+    """count trials as (number, .param values), trial 0 the hand sizes and the rest asked of an
+    in-memory study, and how many asked trials had no sizes."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=optimise.sampler_for(seed, 0))
+    study.enqueue_trial(optimise.hand_values(hand))
+    trials, refused = [], 0
+    while len(trials) < count:
+        trial = study.ask()
+        try:
+            sizes = optimise.trial_sizes(optimise.suggest(trial), hand, tables)
+        except ValueError as error:
+            if trial.number == 0:
+                raise BenchError(f"the hand sizes give no trial ({error})") from None
+            refused += 1
+            if refused > count:
+                raise BenchError(f"{refused} asked trials in a row had no sizes (the last: {error})") from None
+            study.tell(trial, state=optuna.trial.TrialState.FAIL)
+            continue
+        trials.append((trial.number, optimise.param_values(sizes)))
+    return trials, refused
+
+
+def fresh_deck(corner, vdd, netlist, bench, number, values, nodesets=()):
+    """One trial alone at one corner: its sizes as .param lines and the analyses of a batched
+    trial, without alterparam or reset."""
+    lines = [f"* rxchain sizing at {corner['name']}, trial {number} alone",
+             *optimise.corner_header(corner, vdd),
+             *(f".param {name}={optimise.number_text(value)}" for name, value in values.items()),
+             f".include {Path(netlist).resolve()}",
+             *optimise.bench_lines(bench),
+             *nodesets,
+             ".control",
+             *(line for line in optimise.trial_lines(number, {}) if line.strip().lower() != "reset"),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_fresh(setup, trials, jobs=1):
+    """Each trial's Outcome at every corner, {number: {corner: Outcome}}, one ngspice run a trial
+    and corner, at most jobs at once."""
+
+    def one(item):
+        corner, (number, values) = item
+        text = fresh_deck(corner, setup.vdd, setup.netlist, setup.bench, number, values,
+                          setup.nodesets.get(corner["name"], ()))
+        status, output = optimise.run_deck(text, setup.folder / "runs" / f"fresh_{corner['name']}_{number:02d}")
+        try:
+            outcome = optimise.parse(output, [number])[0]
+        except optimise.TrialParseError as error:
+            outcome = optimise.Outcome(number, reason=f"the run's output cannot be read ({error})")
+        if status != 0 and outcome.feasible:
+            outcome.reason = f"ngspice exited {status}"
+        return corner["name"], outcome
+
+    work = [(corner, trial) for corner in setup.corners for trial in trials]
+    result = {number: {} for number, _ in trials}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for name, outcome in pool.map(one, work):
+            result[outcome.number][name] = outcome
+    return result
+
+
+def relative_difference(first, second):
+    if first == second:
+        return 0.0
+    return abs(first - second) / max(abs(first), abs(second))
+
+
+@dataclass
+class Comparison:
+    """The trials that converged both ways at every corner, those that converged neither way,
+    and every disagreement between the ways."""
+
+    converged: list = field(default_factory=list)
+    failed: dict = field(default_factory=dict)
+    disagreements: list = field(default_factory=list)
+    largest: float = 0.0
+
+    @property
+    def agree(self):
+        return not self.disagreements
+
+
+def compare(batched, fresh, numbers, corners, tolerance=TOLERANCE):
+    """Hold the figures of both ways to each other, trial by trial and corner by corner."""
+    comparison = Comparison()
+    for number in numbers:
+        reasons, agreed = [], True
+        for corner in corners:
+            first = batched.get(number, {}).get(corner)
+            second = fresh.get(number, {}).get(corner)
+            if first is None or second is None:
+                comparison.disagreements.append(f"trial {number} at {corner}: "
+                                                f"no outcome {'batched' if first is None else 'fresh'}")
+                agreed = False
+                continue
+            if first.feasible != second.feasible:
+                lone, other = ("batched", second) if first.feasible else ("fresh", first)
+                comparison.disagreements.append(f"trial {number} at {corner}: converged {lone} only "
+                                                f"(the other way: {other.reason})")
+                agreed = False
+                continue
+            if not first.feasible:
+                reasons.append(f"{corner}: {first.reason}")
+                continue
+            if set(first.figures) != set(second.figures):
+                comparison.disagreements.append(f"trial {number} at {corner}: the ways give different figures")
+                agreed = False
+                continue
+            for key, value in first.figures.items():
+                difference = relative_difference(value, second.figures[key])
+                comparison.largest = max(comparison.largest, difference)
+                if difference > tolerance:
+                    comparison.disagreements.append(f"trial {number} at {corner}: {key} is {value:.7g} batched "
+                                                    f"and {second.figures[key]:.7g} fresh")
+                    agreed = False
+        if not agreed:
+            continue
+        if reasons:
+            comparison.failed[number] = "; ".join(reasons)
+        else:
+            comparison.converged.append(number)
+    return comparison
+
+
+def timing(batched, fresh, trials):
+    """The timing table and the ratio of fresh to batched wall time."""
+    for name, value in (("batched", batched), ("fresh", fresh)):
+        if value is None:
+            raise BenchError(f"the {name} runs have no time")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"the {name} time {value!r} is not a number of seconds")
+        if value <= 0:
+            raise BenchError(f"the {name} time is {value:g} s; a run takes some time")
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise BenchError(f"{trials!r} trials cannot be timed")
+    ratio = fresh / batched
+    # cut, not rounded, so that a ratio just under the limit never reads as the limit
+    shown = f"{math.floor(ratio * 100) / 100:.2f}"
+    lines = [f"{'way':8s} {'wall s':>9s} {'per trial s':>12s}",
+             f"{'batched':8s} {batched:9.2f} {batched / trials:12.3f}",
+             f"{'fresh':8s} {fresh:9.2f} {fresh / trials:12.3f}",
+             f"ratio {shown}"]
+    if ratio >= SPEEDUP:
+        lines.append(f"the batch is {shown} times faster than a fresh ngspice a trial, "
+                     f"at least the {SPEEDUP:g} required")
+    else:
+        lines.append(f"the batch is only {shown} times faster than a fresh ngspice a trial, "
+                     f"under the {SPEEDUP:g} required")
+    return "\n".join(lines), ratio
+
+
+def machine():
+    cores = len(os.sched_getaffinity(0))
+    load = " ".join(f"{value:.2f}" for value in os.getloadavg())
+    return f"{cores} cores, load average {load}"
+
+
+def bench(spec, hand, seed, jobs, folder, command, topology="design/rxchain/topology", bench_path="benches/ac.sp",
+          tables="build/gmid", count=TRIALS, echo=print):
+    """Draw the trials, run them both ways, compare and time them: the report and whether the
+    ways agree and the batch is fast enough."""
+    trials, refused = draw(hand, seed, count, tables)
+    numbers = [number for number, _ in trials]
+    echo(f"{len(trials)} trials, numbers {numbers[0]} to {numbers[-1]}"
+         + (f" ({refused} asked trials had no sizes and were asked again)" if refused else ""))
+
+    setup = optimise.prepare(spec, hand, topology, bench_path, folder, command, jobs)
+    corners = [corner["name"] for corner in setup.corners]
+    host = machine()
+    echo(f"corners {', '.join(corners)}, {jobs} run{'s' if jobs > 1 else ''} at once, {host}")
+
+    start = time.perf_counter()
+    batched = optimise.run_batch(setup, trials, "batched", jobs)
+    batched_time = time.perf_counter() - start
+    echo(f"batched: {len(corners)} runs in {batched_time:.2f} s")
+
+    start = time.perf_counter()
+    fresh = run_fresh(setup, trials, jobs)
+    fresh_time = time.perf_counter() - start
+    echo(f"fresh: {len(corners) * len(trials)} runs in {fresh_time:.2f} s")
+
+    comparison = compare(batched, fresh, numbers, corners)
+    lines = [f"converged at every corner both ways: {len(comparison.converged)} of {len(trials)} trials, "
+             f"largest relative difference {comparison.largest:.2e} (allowed {TOLERANCE:g})",
+             f"without figures both ways: {len(comparison.failed)} trials"]
+    lines += [f"  trial {number}: {reason}" for number, reason in comparison.failed.items()]
+    if not comparison.converged:
+        lines.append("no trial converged both ways, so no figures could be compared")
+    if comparison.disagreements:
+        lines.append(f"the ways disagree in {len(comparison.disagreements)} places:")
+        lines += [f"  {line}" for line in comparison.disagreements]
+    else:
+        lines.append("the ways agree on every trial")
+    table, ratio = timing(batched_time, fresh_time, len(trials))
+    text = "\n".join(lines) + "\n\n" + table + "\n"
+    (Path(folder) / "report.txt").write_text(f"{command}\n{host}\n\n{text}")
+    return text, bool(comparison.converged) and comparison.agree and ratio >= SPEEDUP

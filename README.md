@@ -16,7 +16,9 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make check-prims` | redraws every example cell from source and self-checks it, one line a cell |
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
-| `make sizes` | prints the hand table and writes `design/rxchain/sizes.toml` from `spec/rx.toml` |
+| `make sizes` | prints the hand table and writes `design/rxchain/sizes_hand.toml` from `spec/rx.toml` |
+| `make optimise` | runs the Optuna study of 150 trials after the hand step and writes `design/rxchain/sizes.toml` from its best trial (not run by CI) |
+| `make bench-size` | times the same 24 trials through one batched ngspice a corner against a fresh ngspice a trial (not run by CI) |
 | `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes, and draws the stages `build/rxchain/dpamp1.gds` and `dpamp2.gds` from `design/rxchain/floorplan.toml` |
 | `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md`, then the stage and loop benches on the extracted stages into `build/stages/extracted.md`, and sets the two side by side in `build/stages/compare.md` |
 | `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `build/stages/table.md` and a Pelgrom estimate, into `build/chain/checks.md` |
@@ -203,9 +205,32 @@ encloses.
 the inversion coefficient, with the slope factor n and UT of the same run (`--plot` adds
 PNG plots of gm/ID against ID/W). `alops size rxchain --spec spec/rx.toml --hand` evaluates
 the thesis's equations on those tables, prints the sizes and figures of every stage at every
-corner and writes `design/rxchain/sizes.toml`. The equations, their derivation and the hand
-table are in doc/sizing.rst. A spec file that cannot be read, an unknown key or a target the
-tables cannot reach stops with one line and exit status 2.
+corner and writes `design/rxchain/sizes_hand.toml`. The equations, their derivation and the
+hand table are in doc/sizing.rst. A spec file that cannot be read, an unknown key or a target
+the tables cannot reach stops with one line and exit status 2.
+
+```
+alops size rxchain --spec spec/rx.toml --trials 150 --seed 3
+```
+
+runs the hand step and then an Optuna study whose trial 0 is the hand sizing. The block
+writer writes the chain with every size of the search as a `.param`
+(`build/size/rxchain_param.spice`); each batch of trials (`--batch`, 8) is one ngspice run a
+corner through spicelib, which loads the corner's models once and applies each trial by
+`alterparam` and `reset`, at most `--jobs` runs at once (default: the cores). Every trial is
+judged at tt, ss_hot and ff_cold with VOUT unloaded and with 0.1 pF. The objective is the
+worst corner's supply current and every other figure is a constraint at the margins of
+`spec/rx.toml`, the specification's limits and the estimates of doc/sizing.rst. The study is
+kept in the Optuna journal `build/size/study.log`, and the same command with the same seed
+resumes it. The study's summary goes to `build/size/report.md`. Before sizes are written,
+the chosen trial's chain is run as the benches run it, without the study's nodesets, and a
+trial that reaches its operating point only through ngspice's transient fallback is passed
+over for the next (at most ten). The best feasible trial that passes is written to
+`design/rxchain/sizes.toml`, the file that `make rxchain` reads. A trial that does not
+converge or prints a garbled figure has no figures, with its reason in the study. When no
+trial is feasible, the sizes are left as they were, the least-off trial that passes goes to
+`build/size/least_off_sizes.toml` for a look, and the command exits 1; that is the outcome
+today (doc/sizing.rst, section Optuna study), so the committed sizes are the hand step's.
 
 `alops study noise-ratio` compares the input noise of the thesis's classic pair with the
 double pair at equal current and equal input devices, at 0.25, 1 and 4 uA and the three
