@@ -416,7 +416,7 @@ one), on the worse of the two loads at each corner:
      - at least 63 dB
      - spec/rx.toml
    * - gain less 2.5 sigma and the compression
-     - at least 60 dB plus the extraction loss (0.21, 0.30 and 0.17 dB)
+     - at least 60 dB plus the extraction loss (0.22, 0.30 and 0.17 dB)
      - the gain row, DR24, design/rxchain/area.toml
    * - lower -3 dB edge
      - at most 93 kHz at tt, 120 kHz elsewhere
@@ -489,7 +489,9 @@ Result
 ~~~~~~
 
 The run of the command above on this tree (8 cores, load average 0.85 at its start) took
-133 s for the 150 trials, and all 150 were simulated at every corner. No trial met every
+133 s for the 150 trials, and all 150 were simulated at every corner. Typed as it stands on a
+clean clone, with the gm/ID sweep, the hand step, the study and the check of ten trials below,
+it took 376 s on six cores of this machine and chose the same trials. No trial met every
 constraint. The hand sizing misses the noise target at ss_hot and the area budget. The trial
 that misses least, 127, misses the area budget by 8.7 % and the gain less 2.5 sigma at ff_cold
 by 0.04 dB (build/size/report.md):
