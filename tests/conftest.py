@@ -37,6 +37,18 @@ def alops_bare():
     return run
 
 
+@pytest.fixture(scope="session")
+def drawn_stages(tmp_path_factory):
+    """`alops build rxchain` of this tree into a folder of its own, drawn once for the session:
+    the finished run and the folder of the layouts."""
+    folder = tmp_path_factory.mktemp("rxchain")
+    root = SRC.parent
+    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--out", str(folder / "netlists"),
+                          "--layout", str(folder / "layout")], cwd=root, capture_output=True, text=True,
+                         env=dict(os.environ, PYTHONPATH=str(SRC)))
+    return run, folder / "layout"
+
+
 def drawn_taps(path):
     """Area in nm2 and perimeter in nm of the activ of every ptap1 and ntap1 placed in the
     top cell, read back from the GDS."""

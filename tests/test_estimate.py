@@ -249,10 +249,13 @@ def test_resistor_width_without_a_fit(fits):
 
 
 @pytest.mark.parametrize("cell", estimate.DRAWN)
-def test_drawn_stage_against_its_estimate(fits, cell):
+def test_drawn_stage_against_its_estimate(fits, cell, drawn_stages):
     """The estimate of a drawn stage alone (its rows, resistors, rings and loop plate) within 20 %
-    of its drawn bounding box. The wiring allowance is fitted on these same two stages, so this
-    holds the row and ring models and the spread between the stages, not the allowance itself."""
-    drawn = views.box_area(views.cell_box(f"build/rxchain/{cell}.gds", cell))
+    of its bounding box as this tree draws it. The wiring allowance is fitted on these same two
+    stages, so this holds the row and ring models and the spread between the stages, not the
+    allowance itself."""
+    run, folder = drawn_stages
+    assert run.returncode == 0, run.stderr
+    drawn = views.box_area(views.cell_box(folder / f"{cell}.gds", cell))
     found = estimate.area(SIZES, fits)["cells"][cell]["estimate_um2"]
     assert found == pytest.approx(drawn, rel=0.2)

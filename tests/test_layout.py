@@ -1,7 +1,4 @@
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -382,10 +379,8 @@ def test_extracted_capacitor_misses():
         "no cap_cmim has its top on A and its bottom on B as in the topology"]
 
 
-def test_stages_draw_without_crossings(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--out", str(tmp_path / "netlists"),
-                          "--layout", str(tmp_path / "layout")], cwd=ROOT, capture_output=True, text=True,
-                         env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+def test_stages_draw_without_crossings(drawn_stages):
+    run, folder = drawn_stages
     assert run.returncode == 0, run.stderr
     assert "warning:" not in run.stderr, run.stderr
-    assert {path.name for path in (tmp_path / "layout").glob("*.gds")} == {"dpamp1.gds", "dpamp2.gds"}
+    assert {path.name for path in folder.glob("*.gds")} == {"dpamp1.gds", "dpamp2.gds"}
