@@ -538,16 +538,17 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
     command = f"alops size rxchain --spec {spec_path} --trials {counts['trials']} --seed {counts['seed']}"
     name = study_name or f"rxchain-seed{counts['seed']}"
     try:
+        area = common.read_toml(fits, optimise.SizingError)
+    except optimise.SizingError as error:
+        fail(f"--fits: {error}", status=1)
+    try:
         sizes = writer.flatten(tomllib.loads(hand_text))
-        area = tomllib.loads(Path(fits).read_text())
         aims = optimise.targets(spec, optimise.read_limits(limits_path), area)
         setup = optimise.prepare(spec, sizes, "design/rxchain/topology", "benches/ac.sp", folder, command, jobs)
         storage = optimise.storage_at(Path(folder) / "study.log")
         study = optimise.run_study(setup, sizes, aims, area, counts["trials"], counts["seed"], jobs,
                                    counts["batch"], storage, name, tables, progress=True)
-        report, _ = optimise.report(study, setup)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"--fits: {fits} cannot be read ({error})", status=1)
+        report = optimise.report(study, setup)
     except (optimise.SizingError, writer.BlockError) as error:
         fail(error, status=1)
     except (gmid.GmidError, kit.KitError) as error:
@@ -600,9 +601,9 @@ def size_bench(spec_path, sizes_path, seed, trials, jobs, folder, tables):
     except hand_sizing.SpecError as error:
         fail(f"--spec: {error}")
     try:
-        sizes = writer.flatten(tomllib.loads(Path(sizes_path).read_text()))
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"--sizes: {sizes_path} cannot be read ({error})")
+        sizes = writer.read_sizes(sizes_path)
+    except writer.BlockError as error:
+        fail(f"--sizes: {error}")
     command = f"alops size bench --seed {counts['seed']} --trials {counts['trials']} --jobs {jobs}"
     try:
         report, passed = benchsize.bench(spec, sizes, counts["seed"], jobs, folder, command, tables=tables,

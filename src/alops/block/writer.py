@@ -4,7 +4,6 @@ from pathlib import Path
 
 from alops.prim import common
 
-FIELD = re.compile(r"\{([A-Za-z_][\w.]*)\}")
 SIZED = re.compile(r"\{([A-Za-z_][\w.]*)\}(u(?![\w.]))?")
 REPEAT = re.compile(r"^\*\s*repeat\s+(\S+)\s*$", re.IGNORECASE)
 CELLS = re.compile(r"^\*\s*cells\s+(.+)$", re.IGNORECASE)

@@ -131,21 +131,21 @@ def tail_currents(sizes):
 def toml_lines(result, sizes, folder="build/gmid", choices=None):
     """The [bias] tables of sizes.toml. result (hand.hand()) is not read; sizes holds the other
     tables, nested as tomllib reads them or with dotted keys; choices replaces some of CHOICES."""
-    CHOICES = {**globals()["CHOICES"], **(choices or {})}
+    chosen = {**CHOICES, **(choices or {})}
     sizes = flat(sizes) if any(isinstance(value, dict) for value in sizes.values()) else dict(sizes)
     tails = tail_currents(sizes)
     n_tt, p_tt = (Table.load(MODELS[kind], "tt", folder) for kind in ("nmos", "pmos"))
     p_ss = Table.load(MODELS["pmos"], "ss", folder)
-    k = CHOICES["k"]
+    k = chosen["k"]
 
     # the reference current: the stage-1 tail as rows of eight units
-    rows = max(1, round(tails["tp1"] * 1e3 / (8 * CHOICES["iref_na"])))
+    rows = max(1, round(tails["tp1"] * 1e3 / (8 * chosen["iref_na"])))
     iref = tails["tp1"] * 1e-6 / (8 * rows)
 
     # units
-    nmos_l, pmos_l = CHOICES["nmos_l"], CHOICES["pmos_l"]
-    nmos_w = on_grid(iref / n_tt.at(nmos_l, CHOICES["nmos_inversion"] * n_tt.peak_gm_id(nmos_l))["id_per_w"])
-    pmos_w = on_grid(iref / p_tt.at(pmos_l, CHOICES["pmos_inversion"] * p_tt.peak_gm_id(pmos_l))["id_per_w"])
+    nmos_l, pmos_l = chosen["nmos_l"], chosen["pmos_l"]
+    nmos_w = on_grid(iref / n_tt.at(nmos_l, chosen["nmos_inversion"] * n_tt.peak_gm_id(nmos_l))["id_per_w"])
+    pmos_w = on_grid(iref / p_tt.at(pmos_l, chosen["pmos_inversion"] * p_tt.peak_gm_id(pmos_l))["id_per_w"])
 
     # the pair: dVGS between one unit at I_ref and k units sharing it, across the rppd
     single = n_tt.along(nmos_l, "id_per_w", iref / nmos_w)
@@ -157,13 +157,13 @@ def toml_lines(result, sizes, folder="build/gmid", choices=None):
     shared_vgs = shared["vgs"] + (VDS - (SUPPLY - vsg)) / shared["gm_gds"]
     resistance = (single_vgs - shared_vgs) / iref
     rsh = kit.rppd_sheet("typ")
-    length, bends, drawn = rppd_shape(resistance, CHOICES["rppd_w"], rsh)
+    length, bends, drawn = rppd_shape(resistance, chosen["rppd_w"], rsh)
     formula = n_tt.n * n_tt.ut * math.log(k) / drawn
 
     # fine units: nmos on the pair's shared gate, where a unit carries I_ref / k, and a long pmos
-    fine = CHOICES["fine_na"] * 1e-9
+    fine = chosen["fine_na"] * 1e-9
     nmos_fine_w = on_grid(nmos_w * k * fine / iref)
-    fine_l = CHOICES["fine_pmos_l"]
+    fine_l = chosen["fine_pmos_l"]
     pmos_fine_w = on_grid(fine / density_at(p_tt, fine_l, vsg))
     fine_p = pmos_fine_w * density_at(p_tt, fine_l, vsg)
 
@@ -179,19 +179,19 @@ def toml_lines(result, sizes, folder="build/gmid", choices=None):
     # The loops' correction tails come back into VCM through the stage loads, so the follower
     # carries them as well as its own bias, and VCM is set for that current.
     returned = (built["tc1"] + built["tc2"]) * 1e-6
-    follower = p_tt.along(pmos_l, "id_per_w", (CHOICES["vcm_units"] * iref + returned)
-                          / (CHOICES["follower_units"] * pmos_w))
-    level_vsg = CHOICES["vcm_v"] - follower["vgs"]
-    level_w = CHOICES["level_w"]
+    follower = p_tt.along(pmos_l, "id_per_w", (chosen["vcm_units"] * iref + returned)
+                          / (chosen["follower_units"] * pmos_w))
+    level_vsg = chosen["vcm_v"] - follower["vgs"]
+    level_w = chosen["level_w"]
     level_l = level_length(p_tt, level_w, fine_p, level_vsg)
     vcm = follower["vgs"] + level_vsg
 
     # start-up chain, with the supply across it at the hot corner
-    chain_w, chain_l = CHOICES["chain_w"], CHOICES["chain_l"]
+    chain_w, chain_l = chosen["chain_w"], chosen["chain_l"]
     leak = chain_w * density_at(p_ss, chain_l, SUPPLY / CHAIN)
-    if leak > CHOICES["leak_share"] * iref:
+    if leak > chosen["leak_share"] * iref:
         raise BiasError(f"the start-up chain of {CHAIN} carries {leak * 1e12:.0f} pA at ss, over "
-                        f"{CHOICES['leak_share'] * 100:g} % of I_ref")
+                        f"{chosen['leak_share'] * 100:g} % of I_ref")
 
     def device(title, kind, w, l, current):
         return [f"[{title}]", f"model = \"{MODELS[kind]}\"", f"w = {w:.3f}", f"l = {l:.3f}",
@@ -203,16 +203,16 @@ def toml_lines(result, sizes, folder="build/gmid", choices=None):
     lines += device("bias.nmos_fine", "nmos", nmos_fine_w, nmos_l, fine)
     lines += device("bias.pmos", "pmos", pmos_w, pmos_l, iref)
     lines += device("bias.pmos_fine", "pmos", pmos_fine_w, fine_l, fine_p)
-    lines += ["[bias.resistor]", "model = \"rppd\"", f"w = {CHOICES['rppd_w']:.3f}", f"l = {length:.3f}",
+    lines += ["[bias.resistor]", "model = \"rppd\"", f"w = {chosen['rppd_w']:.3f}", f"l = {length:.3f}",
               f"b = {bends}", f"r_mohm = {drawn / 1e6:.5f}", f"formula_na = {formula * 1e9:.4f}", ""]
     lines += ["[bias.units]", *(f"{name} = {count}" for name, count in units.items()),
-              f"vcm = {CHOICES['vcm_units']}", f"follower = {CHOICES['follower_units']}", ""]
+              f"vcm = {chosen['vcm_units']}", f"follower = {chosen['follower_units']}", ""]
     lines += ["[bias.outputs]", *(f"{name}_ua = {current:.5f}" for name, current in built.items()), ""]
     lines += ["[bias.vcm]", f"v = {vcm:.3f}", f"level_w = {level_w:.3f}", f"level_l = {level_l:.3f}", ""]
     lines += ["[bias.startup]", f"chain = {CHAIN}", f"chain_w = {chain_w:.3f}",
-              f"chain_l = {chain_l:.3f}", f"start_w = {CHOICES['start_w']:.3f}",
-              f"start_l = {CHOICES['start_l']:.3f}", f"kick_w = {CHOICES['kick_um']:.3f}",
-              f"kick_l = {CHOICES['kick_um']:.3f}", f"leak_pa = {leak * 1e12:.2f}", ""]
+              f"chain_l = {chain_l:.3f}", f"start_w = {chosen['start_w']:.3f}",
+              f"start_l = {chosen['start_l']:.3f}", f"kick_w = {chosen['kick_um']:.3f}",
+              f"kick_l = {chosen['kick_um']:.3f}", f"leak_pa = {leak * 1e12:.2f}", ""]
     # the two bias lines held to their rails at the carrier: the same MIM square as a loop capacitor
     loop = "stage1.loop.capacitor"
     lines += ["[bias.decouple]", "model = \"cap_cmim\"", f"c_pf = {sizes[f'{loop}.c_pf']:g}",
