@@ -3,32 +3,32 @@
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 * the unloaded chain: its own bias bank, stage 2 and the band-pass
-xbu vdd 0 vcmu vbnu tp1u tn1u tp2u tn2u tc1u tc2u to1u to2u tb1u tb2u tb3u tb4u bias_bank
+xbu vdd 0 vcm1u vcm2u vbnu tp1u tn1u tp2u tn2u tc1u tc2u to1u to2u tb1u tb2u tb3u tb4u bias_bank
 vpu tp1u 0 2.0
 vnu tn1u 0 1.0
 vcu tc1u 0 2.4
 vou to1u 0 1.0
-espu inpu vcmu src 0 0.5
-esnu innu vcmu src 0 -0.5
-xsu vdd 0 inpu innu o2pu o2nu vcmu tp2u tn2u tc2u to2u dpamp2
+espu inpu vcm1u src 0 0.5
+esnu innu vcm1u src 0 -0.5
+xsu vdd 0 inpu innu o2pu o2nu vcm2u tp2u tn2u tc2u to2u dpamp2
 vbpu vdd vddbpu 0
-xbp vddbpu 0 o2pu o2nu voutu vcmu tb1u tb2u tb3u tb4u bandpass
+xbp vddbpu 0 o2pu o2nu voutu vcm2u tb1u tb2u tb3u tb4u bandpass
 * the loaded chain, the same with 0.1 pF on VOUT
-xbl vdd 0 vcml vbnl tp1l tn1l tp2l tn2l tc1l tc2l to1l to2l tb1l tb2l tb3l tb4l bias_bank
+xbl vdd 0 vcm1l vcm2l vbnl tp1l tn1l tp2l tn2l tc1l tc2l to1l to2l tb1l tb2l tb3l tb4l bias_bank
 vpl tp1l 0 2.0
 vnl tn1l 0 1.0
 vcl tc1l 0 2.4
 vol to1l 0 1.0
-espl inpl vcml src 0 0.5
-esnl innl vcml src 0 -0.5
-xsl vdd 0 inpl innl o2pl o2nl vcml tp2l tn2l tc2l to2l dpamp2
-xbpl vdd 0 o2pl o2nl voutl vcml tb1l tb2l tb3l tb4l bandpass
+espl inpl vcm1l src 0 0.5
+esnl innl vcm1l src 0 -0.5
+xsl vdd 0 inpl innl o2pl o2nl vcm2l tp2l tn2l tc2l to2l dpamp2
+xbpl vdd 0 o2pl o2nl voutl vcm2l tb1l tb2l tb3l tb4l bandpass
 cload voutl 0 0.1p
 .control
 op
 let idd_ua = i(vbpu) * 1e6
 echo "idd_ua = $&idd_ua"
-let vout_dc_mv = (v(voutu) - v(vcmu)) * 1e3
+let vout_dc_mv = (v(voutu) - v(vcm2u)) * 1e3
 echo "vout_dc_mv = $&vout_dc_mv"
 * each OTA's Gm is the gm of one device of its input pair
 let gm_in_us = @n.xbp.xa2.nsg13_hv_nmos[gm] * 1e6

@@ -1,4 +1,4 @@
-bias bank (schematic only: probes devices): mirror outputs, supply current, reference and VCM
+bias bank (schematic only: probes devices): mirror outputs, supply current, reference, VCM1 and VCM2
 vdd vdd 0 {vdd}
 
 * outputs at the stage nodes they feed
@@ -15,8 +15,10 @@ vtb1 tb1 0 1.0
 vtb2 tb2 0 1.0
 vtb3 tb3 0 1.0
 vtb4 tb4 0 1.0
-icm 0 vcm dc 0
-xdut vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb1 tb2 tb3 tb4 bias_bank
+* each stage's correction tail as it comes back through the loads
+icm1 0 vcm1 dc 0
+icm2 0 vcm2 dc 0
+xdut vdd 0 vcm1 vcm2 vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb1 tb2 tb3 tb4 bias_bank
 
 .control
 op
@@ -61,25 +63,42 @@ let ibank_ua = idd_ua - 1e-3 * (tp1_na + tp2_na + tc1_na + tc2_na)
 echo "idd_ua = $&idd_ua"
 echo "ibank_ua = $&ibank_ua"
 
-* VCM, and its shift for 5 nA either way
-let vcm_v = v(vcm)
-echo "vcm_v = $&vcm_v"
-set vcm_op = $&vcm_v
-let tails = 1e-9 * (tc1_na + tc2_na)
-set tails = $&tails
-alter icm dc=5n
+* each reference with its stage's correction tail returned, as in the chain, and its shift
+* for 5 nA more and less
+let tails1 = 1e-9 * tc1_na
+let tails2 = 1e-9 * tc2_na
+let more1 = tails1 + 5e-9
+let more2 = tails2 + 5e-9
+let less1 = tails1 - 5e-9
+let less2 = tails2 - 5e-9
+set tails1 = $&tails1
+set tails2 = $&tails2
+set more1 = $&more1
+set more2 = $&more2
+set less1 = $&less1
+set less2 = $&less2
+alter icm1 dc=$tails1
+alter icm2 dc=$tails2
 op
-let vcm_in_mv = 1e3 * (v(vcm) - $vcm_op)
-echo "vcm_in_mv = $&vcm_in_mv"
-alter icm dc=-5n
+let vcm1_v = v(vcm1)
+let vcm2_v = v(vcm2)
+echo "vcm1_v = $&vcm1_v"
+echo "vcm2_v = $&vcm2_v"
+set vcm1_op = $&vcm1_v
+set vcm2_op = $&vcm2_v
+alter icm1 dc=$more1
+alter icm2 dc=$more2
 op
-let vcm_out_mv = 1e3 * (v(vcm) - $vcm_op)
-echo "vcm_out_mv = $&vcm_out_mv"
-
-* VCM with both loops' correction tails returned through the stage loads
-alter icm dc=$tails
+let vcm1_in_mv = 1e3 * (v(vcm1) - $vcm1_op)
+let vcm2_in_mv = 1e3 * (v(vcm2) - $vcm2_op)
+echo "vcm1_in_mv = $&vcm1_in_mv"
+echo "vcm2_in_mv = $&vcm2_in_mv"
+alter icm1 dc=$less1
+alter icm2 dc=$less2
 op
-let vcm_tails_mv = 1e3 * (v(vcm) - $vcm_op)
-echo "vcm_tails_mv = $&vcm_tails_mv"
+let vcm1_out_mv = 1e3 * (v(vcm1) - $vcm1_op)
+let vcm2_out_mv = 1e3 * (v(vcm2) - $vcm2_op)
+echo "vcm1_out_mv = $&vcm1_out_mv"
+echo "vcm2_out_mv = $&vcm2_out_mv"
 .endc
 .end

@@ -11,10 +11,11 @@ xdut vdd 0 vinp vinn vout rxchain
 cload vout 0 0.1p
 .save v(vout)
 .control
-* When Newton's iterations, gmin and source stepping all fail, as on 2.5 V and under the stage-1
-* bias fault, ngspice settles the circuit in a 5 ms transient of 1 us steps. That gave the gain,
-* edges and noise of a 50 ms settle, where 2 us or 10 us steps failed (doc/rxchain.rst). The
-* supply current it leaves is not a DC figure. Nothing changes where the iterations converge.
+* When Newton's iterations, gmin and source stepping all fail, ngspice settles the circuit in a
+* 5 ms transient of 1 us steps. That gave the gain, edges and noise of a 50 ms settle, where 2 us
+* or 10 us steps failed, and Gear integration leaves no capacitor current in the supply current
+* after it (doc/rxchain.rst). Nothing changes where the iterations converge.
+option method=gear
 optran 1 1 1 1u 5m 0
 op
 let vout_op = v(vout)
@@ -24,6 +25,8 @@ set vout_op = $&vout_op
 let period = 1 / 134.2k
 let step = period / 20
 set step = $&step
+* the burst itself with the trapezoidal rule, as before the fallback took Gear
+option method=trap
 tran $step 50m 0 $step
 let vpk_mv = 1e3 * vecmax(abs(v(vout) - $vout_op))
 * the peak of the last 10 ms, once the start of the burst has died away

@@ -8,6 +8,9 @@ from alops import kit
 from alops.size import stagecheck
 
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$", re.MULTILINE)
+# lines that name the case of the figures after them
+LABELS = ("load",)
+FALLBACK = "Note: Transient op started"
 
 
 def deck(bench, cells, process, res, cap, temp, vdd):
@@ -20,24 +23,38 @@ def deck(bench, cells, process, res, cap, temp, vdd):
     return "\n".join([lines[0], *inserted, *lines[1:]]) + "\n"
 
 
+def figures_of(text, bench):
+    """Each figure printed as 'name = number', named NAME[load=X] after a line 'load = X'."""
+    figures, label = {}, ""
+    for name, value in FIGURE.findall(text):
+        if name in LABELS:
+            label = f"[{name}={value}]"
+            continue
+        key = name + label
+        if key in figures:
+            raise RuntimeError(f"{bench}: {key} is printed twice")
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            figures[key] = math.nan
+        if not math.isfinite(figures[key]):
+            raise RuntimeError(f"{bench}: {key} is {value!r}, not a number")
+    if not figures:
+        raise RuntimeError(f"{bench}: ngspice printed no figure")
+    return figures
+
+
 def run(bench, cells, process, res, cap, temp, vdd, folder):
-    """The figures that one batch ngspice run of the bench prints; any error or a figure that is no
+    """The figures that one batch ngspice run of the bench prints, and fallback = 1 where an
+    operating point came only from the transient fallback; any error or a figure that is no
     number fails."""
     returncode, stdout, stderr = stagecheck.batch(deck(bench, cells, process, res, cap, temp, vdd), folder, "bench")
     text = stdout + stderr
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if returncode != 0 or errors:
         raise RuntimeError(f"{bench}: ngspice failed (exit {returncode}): {(errors or ['no error line'])[0]}")
-    figures = {}
-    for name, value in FIGURE.findall(stdout):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            figures[name] = math.nan
-        if not math.isfinite(figures[name]):
-            raise RuntimeError(f"{bench}: {name} is {value!r}, not a number")
-    if not figures:
-        raise RuntimeError(f"{bench}: ngspice printed no figure")
+    figures = figures_of(stdout, bench)
+    figures["fallback"] = float(FALLBACK in text)
     return figures
 
 
@@ -52,7 +69,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=3.0)
     parser.add_argument("--out", default="build/crossing")
     args = parser.parse_args()
-    name = f"{args.process}_{args.res}_{args.temp:g}"
+    name = f"{args.process}_{args.res}_{args.temp:g}_{args.vdd:g}v"
     try:
         figures = run(args.bench, args.cell, args.process, args.res, args.cap or args.res, args.temp, args.vdd,
                       Path(args.out) / f"{Path(args.bench).stem}_{name}")

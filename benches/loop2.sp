@@ -1,15 +1,17 @@
 * stage 2 offset loop: residual output offset for a DC input offset, and the loop's corner frequency
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
+xbias vdd 0 vcm1 vcm2 vbn tp1 tn1 tp2 tn2 tc1 tc2 to1 to2 tb tb tb tb bias_bank
 vtb tb 0 1.0
 * the input offset: 3 sigma of what the stage-2 loop cancels, its own offset and stage 1's residual, about 4 mV sigma (design review DR17)
 .param vos_mv = 12
 vsrc src 0 dc {vos_mv * 1e-3} ac 1
-esp inp vcm src 0 0.5
-esn inn vcm src 0 -0.5
-xdut vdd 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2
+esp inp vcm1 src 0 0.5
+esn inn vcm1 src 0 -0.5
+xdut vdd 0 inp inn outp outn vcm2 tp2 tn2 tc2 to2 dpamp2
 .control
-* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms,
+* integrated with Gear as there
+option method=gear
 optran 1 1 1 1u 5m 0
 op
 let residual_mv = (v(outp) - v(outn)) * 1e3

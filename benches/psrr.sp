@@ -10,10 +10,11 @@ cin sn vinn 200p
 xdut vdd 0 vinp vinn vout rxchain
 cload vout 0 0.1p
 .control
-* When Newton's iterations, gmin and source stepping all fail, as on 2.5 V and under the stage-1
-* bias fault, ngspice settles the circuit in a 5 ms transient of 1 us steps. That gave the gain,
-* edges and noise of a 50 ms settle, where 2 us or 10 us steps failed (doc/rxchain.rst). The
-* supply current it leaves is not a DC figure. Nothing changes where the iterations converge.
+* When Newton's iterations, gmin and source stepping all fail, ngspice settles the circuit in a
+* 5 ms transient of 1 us steps. That gave the gain, edges and noise of a 50 ms settle, where 2 us
+* or 10 us steps failed, and Gear integration leaves no capacitor current in the supply current
+* after it (doc/rxchain.rst). Nothing changes where the iterations converge.
+option method=gear
 optran 1 1 1 1u 5m 0
 foreach load 0 0.1p
   alter cload $load

@@ -1,6 +1,6 @@
 * stage 1 at 134.2 kHz: gain, both -3 dB edges, input noise and current, loaded by stage 2
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1b tn1b tp2 tn2 tc1b tc2 to1b to2 tb tb tb tb bias_bank
+xbias vdd 0 vcm1 vcm2 vbn tp1b tn1b tp2 tn2 tc1b tc2 to1b to2 tb tb tb tb bias_bank
 vtb tb 0 1.0
 * the stage's tails through zero sources, so that its current can be read
 vtp tp1b tp1 0
@@ -13,10 +13,12 @@ esp sp 0 src 0 0.5
 esn sn 0 src 0 -0.5
 cip sp inp 200p
 cin sn inn 200p
-xdut vdd1 0 inp inn outp outn vcm tp1 tn1b tc1 to1 dpamp1
-xload vdd 0 outp outn o2p o2n vcm tp2 tn2 tc2 to2 dpamp2
+xdut vdd1 0 inp inn outp outn vcm1 tp1 tn1b tc1 to1 dpamp1
+xload vdd 0 outp outn o2p o2n vcm2 tp2 tn2 tc2 to2 dpamp2
 .control
-* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms,
+* integrated with Gear as there
+option method=gear
 optran 1 1 1 1u 5m 0
 op
 let idd = (i(vtp) + i(vtc) - i(vdds)) * 1e6

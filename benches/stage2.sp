@@ -1,21 +1,23 @@
 * stage 2 at 134.2 kHz: gain, both -3 dB edges, input noise and current, loaded by the band-pass input pair
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm vbn tp1 tn1 tp2b tn2 tc1 tc2b to1 to2b tb tb tb tb bias_bank
+xbias vdd 0 vcm1 vcm2 vbn tp1 tn1 tp2b tn2 tc1 tc2b to1 to2b tb tb tb tb bias_bank
 vtb tb 0 1.0
 vtp tp2b tp2 0
 vtc tc2b tc2 0
 vto to2 to2b 0
 vdds vdd vdd2 0
-* DC-coupled, as from stage 1's outputs about VCM
+* DC-coupled, as from stage 1's outputs about VCM1
 vsrc src 0 dc 0 ac 1
-esp inp vcm src 0 0.5
-esn inn vcm src 0 -0.5
-xdut vdd2 0 inp inn outp outn vcm tp2 tn2 tc2 to2 dpamp2
+esp inp vcm1 src 0 0.5
+esn inn vcm1 src 0 -0.5
+xdut vdd2 0 inp inn outp outn vcm2 tp2 tn2 tc2 to2 dpamp2
 * the band-pass input pair with its tail, as stage 2 sees it
 xload vdd 0 outp outn s bpload
 iload s 0 dc 0.32u
 .control
-* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms
+* ngspice's own fallback settles too briefly for the offset loops, so it takes the chain's 5 ms,
+* integrated with Gear as there
+option method=gear
 optran 1 1 1 1u 5m 0
 op
 let idd = (i(vtp) + i(vtc) - i(vdds)) * 1e6

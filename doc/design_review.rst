@@ -7,7 +7,9 @@ reading) and the Later findings of the Design review of the plan (DR15 to DR26).
 and DR16 were found by simulation probes on the kit's models with ideal tail currents in the probe
 deck, DR17 to DR21 by a second review of the block, by reading and short runs, and DR22 to DR26
 by a review of the plan for the Optuna sizing and the block's layout, by reading the plan, the
-schematic, the benches and a clean run's logs, with short calculations. The figures
+schematic, the benches and a clean run's logs, with short calculations. DR27 and DR28 come from
+the same review and a probe of the chain's operating point, and DR29 to DR33 from a fresh
+review of the plan as DR27 and DR28 changed it, by reading and short calculations. The figures
 quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. DR12 and
 DR13 are covered by the block's benches on the schematic; nothing was simulated for DR14,
 because ``make crossings`` is not built yet. A finding whose
@@ -36,8 +38,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        lands near 58 to 59.7 dB and the band-pass centre falls to about 0.76 of its tt value.
      - An on-chip constant-gm reference makes stage gains ratios of resistors or transconductances,
        the budget asks for 63 dB at every corner, and the tt band is about 80 to 220 kHz.
-     - The bias bank is a constant-gm reference. On the schematic of the block the gain is 64.1 to
-       65.1 dB over the three corners and both loads (65.0 dB at ss_hot against 64.8 dB at tt),
+     - The bias bank is a constant-gm reference. On the schematic of the block the gain is 64.3 to
+       65.1 dB over the three corners and both loads (65.1 dB at ss_hot against 64.9 dB at tt),
        and the gain, band_lo and band_hi rows pass at all three; their layout items stay open.
    * - DR3
      - high
@@ -70,7 +72,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - benches/supply.sp prints ``idd_ua = -1e6 * i(vdd)`` under each load, and
        test_supply_bench_on_three_megohm in tests/test_benches.py runs it through ``signoff sim``
        on a 3 MOhm stand-in for the block and reads 1.0 twice. The current row passes on the
-       schematic at the three corners (3.74 uA at worst, ss_hot); the layout item stays open.
+       schematic at the three corners (3.741 uA at worst, ss_hot); the layout item stays open.
    * - DR6
      - high
      - Three 50 ms bursts at three corners on the extracted block need about 2.4 M time points,
@@ -111,7 +113,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        at all three corners.
      - The lock adds offset_extremes, the same limit on 40 samples at ss_hot and ff_cold.
      - The offset bench prints vos2_mv under each load; offset (tt) and offset_extremes (ss_hot,
-       ff_cold) pass on the schematic over 40 samples each, 6.6 mV at worst (mean plus or minus 3
+       ff_cold) pass on the schematic over 40 samples each, 7.1 mV at worst (mean plus or minus 3
        sigma) against 30 mV.
    * - DR10
      - high
@@ -121,8 +123,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        f_u at every corner.
      - Partly built. hand.py sizes each loop OTA at a 5 nA tail on 5 pF and prints f_u at every
        corner, 0.77 kHz (stage 1) and 0.99 kHz (stage 2) at ff_cold in the hand table of
-       doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.56 to 0.78 kHz
-       (doc/rxchain.rst). The band_lo row passes on the schematic of the block (78.2 kHz at
+       doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.57 to 0.78 kHz
+       (doc/rxchain.rst). The band_lo row passes on the schematic of the block (74.0 kHz at
        most, ff_cold); the area row waits for the layout.
    * - DR11
      - high
@@ -131,9 +133,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - The plan sets offset budgets of 8 mV after stage 1 and 10 mV after stage 2, a band-pass
        feedback tail of at least half its input tail, and 60 dB on each of 40 mismatch samples.
      - Partly built. The band-pass feedback pair carries its input pair's tail (350 nA each at
-       tt), and the offset benches of ``make stages`` give 7.1 mV and 5.7 mV at the stage-1 and
+       tt), and the offset benches of ``make stages`` give 6.2 mV and 6.5 mV at the stage-1 and
        stage-2 outputs (mean plus 3 sigma, doc/rxchain.rst). On the block, gain_mc and gain_mc_extremes pass on the
-       schematic: 62.7 dB at worst at tt and 61.6 dB at ff_cold over 40 samples each.
+       schematic: 63.0 dB at worst at tt and 62.1 dB at ff_cold over 40 samples each.
    * - DR12
      - high
      - If start-up fails at ss_hot the bias stays at zero and the startup bench times the dead
@@ -144,7 +146,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        operating point, and gives the whole run as t_ready_ms unless the reference current ends
        within 1 % of that point's. tests/test_benches.py runs it on stand-ins: VOUT on a 2 ms RC
        gives 2 ms ln(150) = 10.0 ms, and a reference whose gate never charges gives 30 ms. The
-       startup row passes on the schematic, 1.94 ms at worst (ss_hot). The bench found that the
+       startup row passes on the schematic, 2.22 ms at worst (ss_hot). The bench found that the
        chain's own start-up was slow (6 ms at tt on the chain's picoamperes) and could latch with
        the start-up device on; the bias bank gained a supply-step kick and a sense on VBN
        (doc/rxchain.rst, section Bias bank).
@@ -157,7 +159,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        row holds in both.
      - Every bench but the bursts runs unloaded and with 0.1 pF on VOUT, by ``alter`` of one
        capacitor, and prints each figure under both; the bursts run loaded. C2 was not changed:
-       band_hi is 219 kHz at worst (ss_hot, loaded) on the schematic.
+       band_hi is 215 kHz at worst (ss_hot, loaded) on the schematic.
    * - DR14
      - medium
      - ``make crossings`` runs only the supply bench, whose maximum is met more easily by a chain
@@ -176,7 +178,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Partly built. Stage 2 has 5/1 input devices, and the stage1 bench of ``make stages``
        (doc/rxchain.rst), loaded by stage 2, puts stage 1's upper edge at 584 to 723 kHz over the
        three corners. Issue 13 (the gm-C band-pass) sizes its input pair. The band_hi row at all
-       three corners passes on the schematic of the block, 219 kHz at worst.
+       three corners passes on the schematic of the block, 215 kHz at worst.
    * - DR16
      - medium
      - A constant-gm reference makes every current proportional to absolute temperature, about 19 %
@@ -186,8 +188,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        the total at every corner and crossing.
      - Partly built. The bias bench of ``make stages`` prints every tail and the bank's own
        current at the three corners (doc/rxchain.rst), and ``benches/crossing.py`` at 85 C with
-       bcs resistors, where the bank draws 205 nA against its 200 nA budget. The current row
-       passes on the schematic of the block, 3.74 uA at ss_hot; ``make crossings``
+       bcs resistors (tt MOS), where the bank draws 212 nA against its 200 nA budget. The current row
+       passes on the schematic of the block, 3.74 uA at ss_hot, and misses at the crossings of
+       DR30; ``make crossings``
        (``alops:crossings:rxchain`` in signoff/pending) is not built yet.
    * - DR17
      - high
@@ -200,7 +203,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Partly built. The stage-2 correction tail is 0.25 uA, and the loop2 bench of ``make
        stages`` holds the stage-2 output at 0.4 mV for 12 mV of input offset at every corner,
        where 0.2 uA ran out of correction current at ff_cold. On the block, the offset and
-       offset_extremes rows pass on the schematic, 6.6 mV at worst over 40 samples.
+       offset_extremes rows pass on the schematic, 7.1 mV at worst over 40 samples.
    * - DR18
      - high
      - The 0.1 pF VOUT load adds 40 % to C2, and a tt band of 80 to 220 kHz then has its upper edge
@@ -211,7 +214,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        stages`` runs the band-pass unloaded and with 0.1 pF at every corner: its upper edge is at
        least 255 kHz (ss_hot, loaded) and its lower edge at most 81.9 kHz (doc/rxchain.rst).
        Every bench of the block runs both loads, and band_lo and band_hi pass on the schematic:
-       78.2 kHz at most and 219 kHz at least.
+       74.0 kHz at most and 215 kHz at least.
    * - DR19
      - high
      - The gain_mc row ran at tt only, but 2 n UT falls from 67 mV at 27 C to 52 mV at -40 C, and
@@ -220,8 +223,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        feedback tail is about equal to its input tail, and the offset budgets are set against
        52 mV.
      - The band-pass is built with its feedback tail equal to its input tail. gain_mc and
-       gain_mc_extremes pass on the schematic of the block: 62.7 dB at worst at tt, 63.3 dB at
-       ss_hot and 61.6 dB at ff_cold, each over 40 samples; their layout items stay open.
+       gain_mc_extremes pass on the schematic of the block: 63.0 dB at worst at tt, 63.3 dB at
+       ss_hot and 62.1 dB at ff_cold, each over 40 samples; their layout items stay open.
    * - DR20
      - medium
      - A weak-inversion beta multiplier with no start-up device still starts in simulation from
@@ -262,8 +265,8 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        probes stay in figures run with --schematic only.
      - Built. benches/startup.sp reads ``i(vdd)``, ``v(vout)`` and ``v(xdut.vbn)`` only, and
        requires at the end of its run the supply current within 1 % of the operating point's and
-       VBN within 1 mV of it. On the schematic the startup row passes at the three corners, 1.89 to
-       1.94 ms. tests/test_benches.py holds the bench on stand-ins whose VBN or supply current is
+       VBN within 1 mV of it. On the schematic the startup row passes at the three corners, 0.35 to
+       2.22 ms over the supply step and the held VBN of DR27. tests/test_benches.py holds the bench on stand-ins whose VBN or supply current is
        dead, and on the chain with tests/faults/bias_no_startup.patch applied to a copy. The
        bias, bias_startup and bandpass benches name themselves schematic-only in their title
        line. VBN is not labelled in a layout yet, because the top cell is not drawn (issue 23).
@@ -313,9 +316,11 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        and on the stage-1 bias fault, the gain, edges and noise lie within 0.0053 dB and 0.047 %
        of the 50 ms settle, and the 2.5 V ac run at tt took 28.9 s of CPU against 177.5 s
        (doc/rxchain.rst, section Operating-point fallback). Steps of 2 us and 10 us failed.
-       test_chain_operating_point_needs_no_fallback in tests/test_benches.py fails if the supply
-       bench needs the fallback at 3.0 V at any corner, and sees it on 2.5 V. The supply current
-       after a fallback is not a DC figure (``alops:miss:supply_after_fallback``).
+       Since each stage has its own reference (DR27) no bench needs the fallback on 3.0 V or
+       2.5 V. The fallback integrates with Gear, so that the supply current after it is a DC
+       figure: test_forced_fallback_keeps_the_supply_current in tests/test_benches.py forces it
+       on a copy of the supply deck at tt and holds the current within 0.5 % of Newton's
+       (3.40544 uA both ways), where the trapezoidal rule gives 3.372 and 3.520 uA.
    * - DR26
      - medium
      - The optimiser's area estimate counts the MIM beside the devices from arrays with dummies,
@@ -332,3 +337,78 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        tests/test_estimate.py holds it within 20 % of the drawn dpamp1 and dpamp2 (+7.5 % and
        -8.8 %). At the hand sizing it is 72,830 um2, set by the devices; no trial of the study
        came under 55,000 um2 with its other figures met (``alops:miss:optuna_no_feasible_trial``).
+   * - DR27
+     - high
+     - Both stages' loads and stage 1's Ri return to one follower, and the loop from it through Ri,
+       stage 1's output common mode, stage 2's input and NMOS tail and stage 2's loads back into
+       it has positive gain on part of ngspice's gmin and source-stepping path. The chain written
+       as drawn finds no operating point at ss_hot and ff_cold, 2.5 V and the extracted stage 1
+       at ss_hot need the transient fallback, and a trapezoidal fallback leaves no DC supply
+       current.
+     - Each stage's loads return to a reference of its own in the bias bank, every bench's
+       operating point converges without the fallback at 3.0 V and 2.5 V on the schematic, as
+       drawn and extracted, and the fallback stays as a guard that integrates with Gear.
+     - Built. VCM1 (stage 1, fed one whole unit) and VCM2 (stage 2 and the band-pass reference,
+       fed one fine unit besides the correction tail it carries) are followers on one level diode
+       (doc/rxchain.rst, section Common-mode references, with the three splits tried). The supply,
+       ac and noise benches converge by gmin stepping on 3.0 V and 2.5 V at the three corners on
+       the schematic and written as drawn, and so do the stage and loop benches on the extracted
+       stages and the stage-1 bias fault. tests/test_benches.py holds the supply bench on both
+       supplies and as drawn (test_chain_operating_point_needs_no_fallback,
+       test_chain_as_drawn_needs_no_fallback) and the Gear settle
+       (test_forced_fallback_keeps_the_supply_current), and test_each_stage_has_a_reference_of_its_own
+       in tests/test_block.py the netlist. The start-up bench holds VBN at 0.35 V and releases it:
+       0.49 ms at worst (ff_cold), tests/test_startup.py. The chain draws 3.405 uA at tt, 3.7 nA
+       more than with one reference.
+   * - DR28
+     - high
+     - The Optuna study's targets have no feasible point, so the study sizes nothing and the
+       committed sizes stay the hand step's.
+     - Two objectives (current and area) under the specification's limits with the project's
+       margins, an ``alter`` batch, and the written trial the feasible one of least current with
+       an area estimate of at most 64,000 um2.
+     - Not built yet (the repair of the Optuna study). Listed as
+       ``alops:miss:optuna_no_feasible_trial``.
+   * - DR29
+     - high
+     - The schematic's CI run already costs 85 CPU-minutes of the 120 that two cores give in an
+       hour, and the extracted block costs two or three times as much a time point.
+     - Each bench's CPU time is measured on the schematic and the extracted stages and projected
+       before the top cell is extracted, the characterisation leaves .ci/run, faults rebuild only
+       what they touch, and the ac bench takes as few points as its edges need.
+     - Not built yet (the block's layout). .ci/run prints each step's wall time.
+   * - DR30
+     - high
+     - A constant-gm bias scales every tail as T/R, so the chain at ss, 85 C with bcs resistors and
+       capacitors draws about 4.6 uA against the 4.0 uA limit, and about 4.5 uA at ff, 85 C on
+       2.5 V; the study judges only the three locked corners.
+     - The study judges the current at those two crossings too, which asks about 3.27 uA at
+       ss_hot; a crossing that no sizing meets is listed with its best figure.
+     - Partly built. tests/test_crossings.py runs the supply bench at the crossings with
+       benches/crossing.py: 4.594 uA at ss, 85 C, bcs, 4.548 uA at ff, 85 C, bcs on 3.0 V and
+       4.516 uA on 2.5 V (doc/rxchain.rst, section Current at the crossings), each listed as an
+       ``alops:miss:current_crossing_*`` row. The study does not judge them yet.
+   * - DR31
+     - medium
+     - The area estimate lets every plate lie over any device, though C1, C2 and the band-pass
+       low-pass may lie only over the band-pass, whose VOUT swings rail to rail.
+     - The estimate is summed over the sub-blocks, each the larger of its devices times the
+       allowance and the plates allowed over it, plus a packing term from floorplan.toml.
+     - Not built yet (the repair of the Optuna study).
+   * - DR32
+     - medium
+     - Taking the extracted stages' 27 to 29 % edge loss off the chain's edge rules out good sizes,
+       where the extracted poles move the chain's edge by about 6 %.
+     - The study's deck carries the drawn stages' wiring capacitance, scaled with the load length,
+       and one trial is checked against the extracted stages.
+     - Not built yet (the repair of the Optuna study). The loss stays listed as
+       ``alops:miss:extracted_stage_bandwidth``.
+   * - DR33
+     - medium
+     - Nodesets let the study's batched runs through operating points that the benches reach only
+       through the fallback, and an ``alter`` batch saves the parse but not a cold start.
+     - Each trial starts from the previous trial's solution or cold, ``alter`` carries every
+       derived instance parameter, held by a test against the same sizes written afresh, and
+       the benchmark prints the analysis time a trial.
+     - Not built yet (the repair of the Optuna study). Listed as
+       ``alops:miss:optuna_nodesets_hide_fallback`` and ``alops:miss:bench_size_ratio``.

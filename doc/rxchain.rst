@@ -15,9 +15,9 @@ Double-pair stage
 Each stage (``dpamp1``, ``dpamp2``) is the circuit of Figs. 23 and 24 of the thesis. An NMOS
 pair and a PMOS pair share the same input and one current: the bias bank sources the PMOS
 tail into TP and sinks the NMOS tail from TN, so the pairs' signal currents add at the
-outputs. Each output has an rppd load to the common-mode reference VCM. Stage 1 sets its input
-DC with rppd resistors Ri from INP and INN to VCM, and stage 2 is DC-coupled to the outputs of
-stage 1.
+outputs. Each output has an rppd load to the stage's common-mode reference, VCM1 for stage 1
+and VCM2 for stage 2 (port VCM of the stage). Stage 1 sets its input DC with rppd resistors Ri
+from INP and INN to VCM1, and stage 2 is DC-coupled to the outputs of stage 1.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ stage 1.
    * - OUTP, OUTN
      - outputs, about VCM
    * - VCM
-     - common-mode reference from the bias bank
+     - the stage's own common-mode reference from the bias bank (VCM1 or VCM2)
    * - TP, TC
      - tail currents sourced by the bias bank: input PMOS pair, correction pair
    * - TN, TO
@@ -101,8 +101,9 @@ capacitor). Without them the band-pass's tails coupled its output into VBN: on a
 124.2 kHz VBN moved 30 mV peak to peak, every tail followed, and the stage outputs swung 250 mV
 peak to peak in common mode; with them VBN moved 2.7 mV (tt runs of the burst124 deck). Every tail of the stages and
 loops is a whole number of the core's unit devices: the stage-1 tail is 16 units, two rows of
-eight (design review DR8). VCM comes from a PMOS follower on a diode and a level shifter fed
-from the reference.
+eight (design review DR8). Each stage has a common-mode reference of its own, VCM1 and VCM2,
+each a PMOS follower on one shared level diode fed from the reference (section Common-mode
+references).
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +112,9 @@ from the reference.
      - Function
    * - VDD, VSS
      - supply and ground
-   * - VCM
-     - common-mode reference of the stages, about 1.3 V alone and 1.4 V with the stages
+   * - VCM1, VCM2
+     - common-mode references of stage 1 and stage 2, 1.37 and 1.36 V at tt with each stage's
+       correction tail returned
    * - VBN
      - the core's NMOS gate, a port so that a bench can hold the core at zero current
    * - TP1, TP2, TC1, TC2
@@ -120,14 +122,85 @@ from the reference.
    * - TN1, TN2, TO1, TO2
      - NMOS outputs: the stage tails and the loop OTAs' tails
 
+Common-mode references
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each stage's loads return to a reference of its own. VCM1 (stage 1's loads and Ri) and VCM2
+(stage 2's loads, and the band-pass reference through its low-pass) are PMOS followers whose
+gates share one level diode, a long 0.3 um PMOS fed 5 nA from the reference. Each follower sinks
+its stage's correction tail, which comes back through the loads, besides its own feed. Stage 1's
+follower is fed one whole unit (49 nA at tt), because what stage 1's loads return is the
+difference of two 0.8 uA tails and its correction tail, about 80 nA with a sigma of 25 nA over
+mismatch. Stage 2's returns its 0.25 uA correction tail, so one fine unit of 5 nA keeps its
+follower on, and two follower units put VCM2 within 10 mV of VCM1. bias.py sets the level
+device for 1.40 V on stage 1's follower by the gm/ID tables, and the bias bench reads 1.37 V and
+1.36 V at tt with each stage's correction tail returned.
+
+With one reference for both stages the chain written as drawn found no operating point at ss_hot
+and ff_cold, and on 2.5 V the chain needed the transient fallback at every corner (design review
+DR27). The loop from the shared reference through Ri, stage 1's output common mode, stage 2's
+input and NMOS tail and stage 2's loads back into the reference has positive gain on part of
+ngspice's gmin and source-stepping path. Three ways of splitting it were tried, each with the
+supply bench at the three corners on 3.0 V and 2.5 V and on the chain written as drawn (``signoff
+sim signoff/rxchain.toml supply --schematic``, and ``alops build rxchain --as-drawn`` into a
+scratch copy), and each converged by gmin stepping in every case.
+
+.. list-table:: Supply current on 3.0 V (uA), tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Trial
+     - Current
+     - Stage 1's follower over 40 samples at tt
+   * - one reference for both stages (the earlier chain)
+     - 3.4017 / 3.7366 / 2.9241
+     -
+   * - a second follower on a whole unit for stage 2
+     - 3.4505 / 3.7904 / 2.9660
+     - 77 to 181 nA, sigma 24.6 nA
+   * - both followers fed one fine unit of 5 nA
+     - 3.3626 / 3.6938 / 2.8904
+     - 35 to 138 nA, sigma 24.5 nA
+   * - stage 1 fed a whole unit, stage 2 a fine unit (built)
+     - 3.4054 / 3.7408 / 2.9272
+     - 77 to 180 nA, sigma 24.6 nA
+
+The follower currents are from a copy of the offset bench that also printed each follower's
+drain current, 40 fixed-seed samples at tt. With both followers on a fine unit, stage 1's
+follower would carry about 86 nA on average, 3.5 sigma from turning off, and a follower that
+turns off leaves its stage without a reference, so that saving of 43 nA was not taken. In the
+built chain stage 1's follower carries 133 nA on average, 5.4 sigma from turning off, and each of
+stage 2's two follower units 102 to 141 nA over the same samples. The built references cost
+3.7 nA at tt over the single one. In the signoff run of the rows table (section Rows at each
+corner) the worst PSRR fell from 72.9 to 68.9 dB (ff_cold), against the 40 dB stretch row, and
+the start-up after the supply step takes 0.35, 2.22 and 0.36 ms at tt, ss_hot and ff_cold,
+against 1.90, 1.94 and 1.90 ms with one reference; neither change was traced further. Every supply, ac and noise bench on 3.0 V and on
+2.5 V and the supply bench on the chain written as drawn converge without the fallback at the
+three corners, which test_chain_operating_point_needs_no_fallback and
+test_chain_as_drawn_needs_no_fallback in tests/test_benches.py hold for the supply bench, and so
+do the stage and loop benches on the extracted stages (section Stage layout).
+test_each_stage_has_a_reference_of_its_own in tests/test_block.py fails if the stages' VCM ports
+share a net or a follower.
+
+A probe of the chain with one reference saw it, started from the opposite common-mode state at
+ff_cold, sit with VBN near 0.35 V for about 3 ms, where the start-up's sense device already holds
+the start node low. The start-up bench now holds VBN at 0.35 V by a bench switch, releases it
+20 us into the run with the supply on, and times VOUT's last entry into its band from the
+release, with the same end-state checks as the supply step (0.1 pF on VOUT, one run a corner).
+It prints t_ready_ms as a third value of the startup row: 0.135, 0.113 and 0.489 ms at tt,
+ss_hot and ff_cold on the schematic, against 20 ms. tests/test_startup.py holds the case on
+stand-ins. With the start-up device removed (tests/faults/bias_no_startup.patch) this case still
+recovers, because 0.35 V on VBN already carries the core out of its zero state, and the
+supply-step cases catch that patch.
+
 Figures
 -------
 
 Every figure below was printed by ``make stages`` (``signoff sim signoff/rxchain.toml BENCH
 --schematic --corner C`` for each bench and corner, with 40 fixed-seed mismatch samples for
-the offset benches), run on the tree of the commit that adds the block rxchain to this page. It took 59 s on this
-machine, beside other ngspice runs. The stage benches feed every tail and VCM from the bias
-bank, drive stage 1 through 200 pF coupling capacitors, and load stage 1 with stage 2 and
+the offset benches), run on the tree of the commit that gives each stage its own common-mode
+reference (make stages took 6 min 20 s with its extracted half on this machine, beside other
+ngspice runs). The stage benches feed every tail and both references from the bias bank, drive
+stage 2's inputs about VCM1, drive stage 1 through 200 pF coupling capacitors, and load stage 1 with stage 2 and
 stage 2 with the band-pass input pair of sizes.toml (``bpload``). The loop benches apply 3
 sigma of the offset each loop cancels (1.5 mV for stage 1, 12 mV for stage 2) and take the
 loop's corner from the direct-driven response, and the offset benches apply none and read the
@@ -156,69 +229,70 @@ in mV at the stage output.
    | bias | tb2_na | 350.5 | 384.2 | 302.6 |
    | bias | tb3_na | 24.04 | 26.57 | 20.41 |
    | bias | tb4_na | 38.46 | 42.52 | 32.66 |
-   | bias | ibank_ua | 0.1526 | 0.1677 | 0.1312 |
-   | bias | vcm_v | 1.282 | 1.24 | 1.319 |
-   | bias_startup | held_pct | 2700 | 955.1 | 3249 |
-   | bias_startup | running_pct | 0.03414 | 0.1101 | 0.005958 |
-   | bias_startup | t_ready_us | 38.76 | 43.99 | 31.15 |
-   | bias_startup | iref_end_pct | 3.746e-05 | -7.243e-06 | -4.083e-05 |
+   | bias | ibank_ua | 0.158 | 0.1735 | 0.1358 |
+   | bias | vcm1_v | 1.368 | 1.343 | 1.385 |
+   | bias | vcm2_v | 1.357 | 1.33 | 1.377 |
+   | bias_startup | held_pct | 2699 | 955.1 | 3228 |
+   | bias_startup | running_pct | 0.03414 | 0.1205 | 0.005958 |
+   | bias_startup | t_ready_us | 35.62 | 43.95 | 30.45 |
+   | bias_startup | iref_end_pct | -1.186e-05 | -5.203e-06 | -1.206e-05 |
    | bias_startup | startup_ok | 1 | 1 | 1 |
-   | stage1 | gain_db | 25.42 | 25.54 | 25.22 |
-   | stage1 | f3db_lo_khz | 14.53 | 13.1 | 16.25 |
-   | stage1 | f3db_hi_khz | 648.1 | 583.8 | 722.5 |
-   | stage1 | vn_nv | 38.27 | 43.82 | 32.23 |
-   | stage1 | idd_ua | 0.8717 | 0.9575 | 0.7492 |
-   | stage1 | vout_dc_mv | 0.2811 | 0.3003 | 0.2723 |
-   | stage2 | gain_db | 20.39 | 20.52 | 20.2 |
-   | stage2 | f3db_lo_khz | 0.8696 | 0.7285 | 1.048 |
-   | stage2 | f3db_hi_khz | 894.2 | 828 | 949.7 |
-   | stage2 | vn_nv | 55.51 | 63.73 | 46.6 |
-   | stage2 | idd_ua | 0.8223 | 0.9031 | 0.7069 |
-   | stage2 | vout_dc_mv | 0.2747 | 0.2922 | 0.2675 |
-   | bandpass | gain_db_u | 18.79 | 18.95 | 18.34 |
-   | bandpass | f0_khz_u | 164.9 | 137.4 | 199.4 |
-   | bandpass | f3db_lo_khz_u | 67.73 | 56.45 | 81.91 |
-   | bandpass | f3db_hi_khz_u | 401.4 | 334.4 | 485.2 |
-   | bandpass | gain_db_l | 18.99 | 18.87 | 18.77 |
-   | bandpass | f0_khz_l | 137.7 | 116.6 | 163.4 |
-   | bandpass | f3db_lo_khz_l | 63.44 | 53.27 | 76.02 |
-   | bandpass | f3db_hi_khz_l | 299 | 255.1 | 351.5 |
-   | bandpass | idd_ua | 1.516 | 1.665 | 1.304 |
-   | bandpass | gm_in_us | 4.38 | 4.026 | 4.75 |
-   | bandpass | gm_fb_us | 4.435 | 4.054 | 4.844 |
-   | bandpass | gm_int_us | 0.3145 | 0.2883 | 0.3427 |
-   | bandpass | gm_load_us | 0.4798 | 0.4436 | 0.5145 |
-   | bandpass | pred_gain_db_u | 19.21 | nan | nan |
-   | bandpass | pred_f0_khz_u | 168.1 | nan | nan |
-   | bandpass | pred_f3db_lo_khz_u | 74.41 | nan | nan |
-   | bandpass | pred_f3db_hi_khz_u | 379.9 | nan | nan |
-   | loop1 | residual_mv | 0.2891 | 0.3048 | 0.2845 |
-   | loop1 | fu_khz | 0.664 | 0.564 | 0.7795 |
-   | loop2 | residual_mv | 0.3774 | 0.3982 | 0.3749 |
-   | loop2 | fu_khz | 0.6818 | 0.6221 | 0.6135 |
-   | offset1 | residual_mv_least | -3.06 | -2.995 | -3.116 |
-   | offset1 | residual_mv_greatest | 4.668 | 4.644 | 4.704 |
-   | offset1 | residual_mv_3sigma | 6.75 | 6.69 | 6.78 |
-   | offset1 | residual_mv_mean | 0.3384 | 0.3527 | 0.3342 |
-   | offset2 | residual_mv_least | -4.206 | -4.159 | -4.243 |
-   | offset2 | residual_mv_greatest | 3.379 | 3.409 | 3.381 |
-   | offset2 | residual_mv_3sigma | 5.67 | 5.61 | 5.73 |
-   | offset2 | residual_mv_mean | 0.01024 | 0.02977 | 0.001162 |
+   | stage1 | gain_db | 25.41 | 25.54 | 25.21 |
+   | stage1 | f3db_lo_khz | 14.54 | 13.1 | 16.25 |
+   | stage1 | f3db_hi_khz | 647.6 | 583.2 | 722.1 |
+   | stage1 | vn_nv | 38.28 | 43.84 | 32.24 |
+   | stage1 | idd_ua | 0.8719 | 0.9577 | 0.7494 |
+   | stage1 | vout_dc_mv | 0.2679 | 0.2838 | 0.2623 |
+   | stage2 | gain_db | 20.38 | 20.51 | 20.19 |
+   | stage2 | f3db_lo_khz | 0.868 | 0.7272 | 1.046 |
+   | stage2 | f3db_hi_khz | 892 | 825.4 | 948 |
+   | stage2 | vn_nv | 57.62 | 66.47 | 48.19 |
+   | stage2 | idd_ua | 0.8225 | 0.9034 | 0.707 |
+   | stage2 | vout_dc_mv | 0.2653 | 0.2804 | 0.2605 |
+   | bandpass | gain_db_u | 18.81 | 18.95 | 18.4 |
+   | bandpass | f0_khz_u | 164 | 136.7 | 198.1 |
+   | bandpass | f3db_lo_khz_u | 66.98 | 55.99 | 80.65 |
+   | bandpass | f3db_hi_khz_u | 401.5 | 334 | 486.6 |
+   | bandpass | gain_db_l | 19 | 18.85 | 18.82 |
+   | bandpass | f0_khz_l | 137.1 | 116 | 162.6 |
+   | bandpass | f3db_lo_khz_l | 63.04 | 53.02 | 75.32 |
+   | bandpass | f3db_hi_khz_l | 298 | 253.8 | 350.9 |
+   | bandpass | idd_ua | 1.515 | 1.664 | 1.303 |
+   | bandpass | gm_in_us | 4.371 | 4.016 | 4.743 |
+   | bandpass | gm_fb_us | 4.422 | 4.039 | 4.832 |
+   | bandpass | gm_int_us | 0.3137 | 0.2874 | 0.342 |
+   | bandpass | gm_load_us | 0.4792 | 0.4429 | 0.5141 |
+   | bandpass | pred_gain_db_u | 19.2 | nan | nan |
+   | bandpass | pred_f0_khz_u | 167.7 | nan | nan |
+   | bandpass | pred_f3db_lo_khz_u | 74.12 | nan | nan |
+   | bandpass | pred_f3db_hi_khz_u | 379.2 | nan | nan |
+   | loop1 | residual_mv | 0.2953 | 0.3124 | 0.2893 |
+   | loop1 | fu_khz | 0.6651 | 0.565 | 0.7808 |
+   | loop2 | residual_mv | 0.3675 | 0.3855 | 0.3673 |
+   | loop2 | fu_khz | 0.6819 | 0.6237 | 0.6153 |
+   | offset1 | residual_mv_least | -3.196 | -3.143 | -3.24 |
+   | offset1 | residual_mv_greatest | 4.275 | 4.265 | 4.296 |
+   | offset1 | residual_mv_3sigma | 5.88 | 5.85 | 5.91 |
+   | offset1 | residual_mv_mean | 0.2915 | 0.3114 | 0.2816 |
+   | offset2 | residual_mv_least | -3.015 | -2.976 | -3.043 |
+   | offset2 | residual_mv_greatest | 4.821 | 4.873 | 4.776 |
+   | offset2 | residual_mv_3sigma | 5.61 | 5.58 | 5.64 |
+   | offset2 | residual_mv_mean | 0.8241 | 0.8292 | 0.8294 |
 
 Against the budgets
 -------------------
 
-Each stage meets its gain of the Budgets table at every corner, 25.22 dB at least for stage 1
-and 20.20 dB for stage 2 (both at ff_cold). The residual offsets over mismatch, as the mean
-plus 3 sigma, are 7.1 mV at the stage-1 output (budget 8 mV) and 5.7 mV at the stage-2 output
-(budget 10 mV), at the worst corner (ff_cold for both). Each loop's corner lies between 0.56 and 0.78 kHz, under
-the 5 kHz allowed. The stage-1 upper edge with stage 2 as its load is 584 to 723 kHz, so the
+Each stage meets its gain of the Budgets table at every corner, 25.21 dB at least for stage 1
+and 20.19 dB for stage 2 (both at ff_cold). The residual offsets over mismatch, as the mean
+plus 3 sigma, are 6.2 mV at the stage-1 output (budget 8 mV) and 6.5 mV at the stage-2 output
+(budget 10 mV), at the worst corner (ff_cold for both). Each loop's corner lies between 0.57 and 0.78 kHz, under
+the 5 kHz allowed. The stage-1 upper edge with stage 2 as its load is 583 to 722 kHz, so the
 small stage-2 devices keep it far above the band (design review DR15). The bias bank draws
-153 nA at tt and 168 nA at ss_hot, and every current rises with temperature as a
+158 nA at tt and 174 nA at ss_hot, and every current rises with temperature as a
 constant-gm reference makes it (design review DR16): the stage-1 tail is 785 nA at tt and
 862 nA at ss_hot. Its own figures at 85 C with bcs resistors, which signoff sim cannot set,
-come from ``benches/crossing.py``. The start-up leg injects 955 % to 3249 % of the reference
-current with the core held at zero, and 0.006 % to 0.11 % once it runs (design review DR20).
+come from ``benches/crossing.py``. The start-up leg injects 955 % to 3228 % of the reference
+current with the core held at zero, and 0.006 % to 0.12 % once it runs (design review DR20).
 
 Cross-checks at tt
 ------------------
@@ -231,16 +305,16 @@ Cross-checks at tt
      - Simulated (make stages)
    * - stage 1 gain (dB)
      - 25.30
-     - 25.42
+     - 25.41
    * - stage 1 input noise (nV/rtHz)
      - 39.2
      - 38.3
    * - stage 2 gain (dB)
      - 20.30
-     - 20.39
+     - 20.38
    * - stage 2 input noise (nV/rtHz)
      - 47.4
-     - 55.5
+     - 57.6
    * - stage-1 tail (nA)
      - 784
      - 785
@@ -248,15 +322,17 @@ Cross-checks at tt
      - 47.3
      - 49.2
 
-The stage-2 noise lies 17 % above the hand figure, within the 25 % sought. Before the bias
-lines were decoupled (section Bias bank) it lay 31 % above, at 62.2 nV/rtHz. The noise
+The stage-2 noise lies 22 % above the hand figure, within the 25 % sought. With one reference
+for both stages it lay 17 % above (55.5 nV/rtHz), and before the bias lines were decoupled
+(section Bias bank) 31 % above, at 62.2 nV/rtHz. The noise
 contributions of one tt run of that earlier bank (``noise ... 1`` in a copy of the stage-2
 bench) named the cause: after the input devices, the largest sources were the bias bank's
 reference resistor and the devices that feed VCM (its feed and level devices and the reference
 mirror). Their noise reaches VCM, and VCM drives one gate of the stage-2 correction pair, whose
 other gate is the filtered OTA output, so it comes out as a differential current. The 5 pF on
 VBN and on the PMOS gate line filter the reference's noise before it reaches the tails and VCM.
-The contributions were not listed again for the decoupled bank.
+The contributions were not listed again for the decoupled bank, nor for the rise with the
+second reference, whose VCM2 drives that gate now.
 
 Band-pass
 ---------
@@ -271,9 +347,9 @@ feedback pair, so that :math:`H_0 = g_{m1}/G_2`, :math:`\omega_0^2 = g_{m2} G_1/
 pair carries the input pair's tail (design reviews DR11 and DR19). The input pair is 12.32/4 um,
 sized for little gate capacitance on stage 2's loads (design review DR15).
 
-The reference gates of OTA1, OTA2 and the feedback pair see VCM through a low-pass of 1 MOhm of
-rppd and 5 pF of MIM, about 32 kHz. Without it, the signal that those pairs' tails couple into
-their reference gates moved VCM, which the stages' loads share, by 22 dB over the input at
+The reference gates of OTA1, OTA2 and the feedback pair see VCM2 through a low-pass of 1 MOhm of
+rppd and 5 pF of MIM, about 32 kHz. Without it, and with one reference for both stages, the
+signal that those pairs' tails couple into their reference gates moved VCM by 22 dB over the input at
 134.2 kHz behind stage 2 in a tt run. VCM then carried stage 2's outputs in common mode, the
 band-pass read 23.3 dB at 134.2 kHz against its 18 dB design, and its band narrowed to 105 to
 192 kHz. A trial with 20 pF on VCM in the bench brought the gain back to 18.2 dB, which named
@@ -286,10 +362,10 @@ holds three of the four figures within it.
 Against its budget and the band
 --------------------------------
 
-The band-pass gives 18.3 to 19.0 dB at 134.2 kHz at every corner, loaded or not (budget 18 dB).
+The band-pass gives 18.4 to 19.0 dB at 134.2 kHz at every corner, loaded or not (budget 18 dB).
 Its band contains 120 to 150 kHz with more than 10 kHz to spare at each edge at every corner:
-the lower edge is at most 81.9 kHz (ff_cold) and the upper edge at least 255 kHz (ss_hot with
-0.1 pF). It draws 1.30 to 1.67 uA over the corners, over its 1.0 uA budget, as the hand
+the lower edge is at most 80.7 kHz (ff_cold) and the upper edge at least 254 kHz (ss_hot with
+0.1 pF). It draws 1.30 to 1.66 uA over the corners, over its 1.0 uA budget, as the hand
 sizing gave it (1.4 uA at tt): each pair's tail is copied once more by its mirror, so the
 supply carries twice the tails. The optimiser is what would close that, for example with a
 smaller C2, which lowers G2 and gm1 in proportion.
@@ -323,9 +399,9 @@ with a shorted dummy at each end (design review DR8).
      - 3.0 V supply and ground; nothing else is fed
    * - VINP, VINN
      - inputs, the chip side of the antenna's 200 pF coupling capacitors, which the benches hold;
-       Ri (50 kOhm of rppd) to VCM sets their DC
+       Ri (50 kOhm of rppd) to VCM1 sets their DC
    * - VOUT
-     - band-pass output, single-ended about VCM, with a stated maximum load of 0.1 pF (the next
+     - band-pass output, single-ended about VCM2, with a stated maximum load of 0.1 pF (the next
        stage and its wiring, design review DR13)
 
 The benches (benches/supply.sp, ac.sp, noise.sp, offset.sp, psrr.sp, startup.sp and the three
@@ -341,7 +417,8 @@ labelled net VBN, so that it can run on the flat, renumbered netlist of an extra
 (design review DR22). The bias, bias_startup and bandpass benches still probe devices, and their
 title lines say that they run on the schematic only. It runs with Gear integration, reltol 1e-4 and trtol 1:
 with the defaults, and with any one of these alone, the step at VINP collapsed to 1e-17 s at one
-corner or another while VCM charges the input capacitors. The bursts run 50 ms from the
+corner or another while VCM1 charges the input capacitors. The held case of section
+Common-mode references runs on the same options. The bursts run 50 ms from the
 operating point with a largest step of a twentieth of the carrier period (design review DR21),
 with 0.1 pF on VOUT, and print the peak of VOUT about its operating point over the run and over
 its last 10 ms.
@@ -350,11 +427,13 @@ Every bench but the start-up bench holds an ``optran`` line. Where Newton's iter
 stepping and source stepping all fail, ngspice settles the circuit in a transient, by default
 for 10 us, far shorter than the 2 ms in which the chain settles. That default left a supply
 current of -17 uA on the stage-1 bias fault and gain figures of -35 to -147 dB on 2.5 V, none of
-them an operating point, so the benches settle for 5 ms in 1 us steps (next section). At 3.0 V
-the iterations converge and the line changes nothing, which test_chain_operating_point_needs_no_fallback
-in tests/test_benches.py holds at the three corners. On 2.5 V (the lowbatt_gain row) signoff notes
-that the operating point came from the fallback, and signoff/pending lists it as
-``alops:miss:op_2v5_transient_fallback``.
+them an operating point, so the benches settle for 5 ms in 1 us steps (next section), with Gear
+integration. Since each stage has its own reference, the iterations converge by gmin stepping on
+3.0 V and on 2.5 V at the three corners, on the schematic and written as drawn, and on the
+stage-1 bias fault too (tests/faults/stage1_bias_eighth.patch in a scratch copy: 48.5 dB and
+118.8 nV/rtHz at tt), so the line changes nothing there. test_chain_operating_point_needs_no_fallback
+and test_chain_as_drawn_needs_no_fallback in tests/test_benches.py fail if the supply bench needs
+the fallback on either supply.
 
 Operating-point fallback
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,6 +447,8 @@ ac and noise benches at 3.0 V on the stage-1 bias fault (tests/faults/stage1_bia
 applied to the copy, which ``alops build rxchain`` then rebuilt). On the fault at ss_hot the
 iterations converge and neither settle runs, so that corner is left out. The 5 ms settle gives
 every figure within 0.0053 dB and 0.047 % of the 50 ms settle, against the 0.1 dB and 1 % sought.
+These cases were run on the chain with one reference for both stages, where they needed the
+fallback; with a reference for each stage they converge without it.
 
 .. list-table:: Figures with each settle, unloaded / with 0.1 pF
    :header-rows: 1
@@ -473,13 +554,17 @@ timestep too small``) with coarser steps over 5 ms: with 10 us steps on the faul
 over 10 ms too, and with 2 us steps in the loaded run on 2.5 V at tt and at ff_cold. Steps of
 5 us over 5 ms met every case above at 12 to 17 s a run on 2.5 V.
 
-A supply current read at an operating point that the fallback found is not a DC figure. The
-supply bench at tt on 2.5 V gave 3.471 and 3.163 uA (unloaded, 0.1 pF) with the 50 ms settle and
-9.680 and -2.907 uA with the 5 ms settle, and 3.304 uA for both loads with the 5 ms settle and
-``.option method=gear`` added to a copy of the deck, so the current depends on the integration
-method of the fallback's transient. The small-signal figures above do not show it. No row
-reads the supply current through the fallback, because the current row runs at 3.0 V, and
-signoff/pending lists the figure as ``alops:miss:supply_after_fallback``.
+The fallback stays as a guard and integrates with Gear (``option method=gear`` before the
+``optran`` line), because after a trapezoidal settle the supply current holds capacitor currents.
+On the chain with one reference the supply bench at tt on 2.5 V gave 9.680 and -2.907 uA
+(unloaded, 0.1 pF) after the trapezoidal 5 ms settle, 3.471 and 3.163 uA after a 50 ms one, and
+3.304 uA for both loads with Gear. On the chain as built, a copy of the supply deck with
+``optran 0 0 0 1u 5m 0``, which switches the iterations and both kinds of stepping off and so
+forces the settle, gives 3.40544 uA at tt with Gear, the same as Newton's iterations to five
+digits, and on 2.5 V 3.33347 against 3.33375 uA; without Gear it gives 3.37205 and 3.52043 uA.
+test_forced_fallback_keeps_the_supply_current in tests/test_benches.py holds the Gear figure
+within 0.5 % of Newton's and the trapezoidal one outside it. The burst decks return to the
+trapezoidal rule for the burst itself.
 
 Rows at each corner
 ~~~~~~~~~~~~~~~~~~~
@@ -496,14 +581,57 @@ value yet, and lowbatt_gain is at 2.5 V.
 
 Every binding row passes on the schematic at the three corners; the smallest margins are the
 current at ss_hot and gain_mc_extremes at ff_cold. The stretch row burst40u misses: the 40 uV
-burst peaks at 89.6 mV against 100 mV.
+burst peaks at 89.0 mV against 100 mV. The current row misses at three crossings of the
+specification's ranges (next section).
+
+Current at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A constant-gm reference scales every tail as T/R, so the current is highest hot with the rppd at
+its low corner, a crossing that the specification's ranges allow but signoff's three corners do
+not set (design review DR30). ``benches/crossing.py`` runs a bench with the kit's MOS, resistor
+and capacitor sections and the temperature in place of signoff's header, in batch ngspice, and
+prints each figure under its load, with ``fallback=1`` where an operating point came from the
+transient fallback. Each row below is one run of
+
+::
+
+   PYTHONPATH=src .venv/bin/python benches/crossing.py benches/supply.sp \
+       --cell design/rxchain/rxchain.spice --process P --res R --temp T --vdd V
+
+on the tree of the commit that gives each stage its own reference; each converged without the
+fallback, and both loads gave the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS, resistors and capacitors, temperature, supply
+     - Supply current (uA)
+   * - ss, bcs, 85 C, 3.0 V
+     - 4.594
+   * - ff, bcs, 85 C, 3.0 V
+     - 4.548
+   * - ff, bcs, 85 C, 2.5 V
+     - 4.516
+   * - ss, wcs, 85 C, 3.0 V (signoff's ss_hot)
+     - 3.741
+   * - ss, wcs, -40 C, 3.0 V
+     - 2.404
+   * - ff, wcs, 85 C, 2.5 V
+     - 3.683
+
+The first three miss the current row's 4.0 uA and are listed in signoff/pending as
+``alops:miss:current_crossing_ss_bcs_85c``, ``_ff_bcs_85c`` and ``_ff_bcs_85c_2v5``; the sizing
+has to win that current back. The ss_hot row gives 3.7408 uA, as ``signoff sim`` does at
+ss_hot. tests/test_crossings.py runs the first three and that check, and fails when a crossing
+that misses is not listed or one that is listed meets the limit.
 
 Cross-checks
 ~~~~~~~~~~~~
 
 ``make chain`` (``alops chain``) runs the supply, ac and noise benches at tt and the offset
 bench on 40 mismatch samples, and compares them with the stage table of ``make stages`` and a
-Pelgrom estimate. The run on the tree of the commit that adds this section gave:
+Pelgrom estimate. The run on the tree of the commit that gives each stage its own reference gave:
 
 .. list-table::
    :header-rows: 1
@@ -513,23 +641,23 @@ Pelgrom estimate. The run on the tree of the commit that adds this section gave:
      - Reference
      - Tolerance
    * - gain at 134.2 kHz unloaded (dB), against stage 1 + stage 2 + band-pass unloaded
-     - 64.84
+     - 64.87
      - 64.60
      - 1.5 dB
    * - gain with 0.1 pF (dB), against the same with the band-pass loaded
-     - 65.01
-     - 64.80
+     - 64.99
+     - 64.79
      - 1.5 dB
    * - input noise at 134.2 kHz (nV/rtHz), against stage 1's input noise
-     - 38.38
-     - 38.27
+     - 38.42
+     - 38.28
      - 20 %
    * - supply current (uA), against stage 1 + stage 2 + band-pass + the bank's own current
-     - 3.402
-     - 3.363
+     - 3.405
+     - 3.367
      - 5 %
    * - sigma of the stage-2 output offset over 40 samples (mV), against Pelgrom
-     - 2.154
+     - 2.262
      - 2.092
      - factor 1.5
 
@@ -551,9 +679,11 @@ ran through.
 Bursts
 ~~~~~~
 
-At tt the 1 mV bursts drive VOUT near both rails, 1416 mV peak at 134.2 kHz and 1424 mV at
-124.2 kHz (1376 and 1382 mV over the last 10 ms). The 40 uV burst gives 89.6 mV, under the
-stretch row's 100 mV. Against the ac bench's 65.01 dB it should give 71.1 mV; a 6 ms run of the
+At tt the 1 mV bursts drive VOUT near both rails, 1469 mV peak at 134.2 kHz and 1484 mV at
+124.2 kHz (1307 and 1322 mV over the last 10 ms), and the 40 uV burst gives 89.0 mV (87.5 mV
+over the last 10 ms), under the stretch row's 100 mV, in the signoff run of the rows table. Against the ac
+bench's 64.99 dB it should give 70.9 mV. On the chain with one reference, where the 40 uV burst
+gave 89.6 mV against 71.1 mV from 65.01 dB, a 6 ms run of the
 same deck with 4 uV gave 7.06 mV, 64.93 dB, so the small-signal gain holds, and with 40 uV the
 amplitude over 4 to 6 ms was 85.8 mV, 66.63 dB. The gain rises with the signal: OTA2, which is
 G2 between REF and VOUT, sees the whole output swing at its input, 86 mV against its linear range
@@ -624,14 +754,16 @@ optimiser and the gain lost to extraction.
 
 The committed schematic writes each device as its topology file does. Written as drawn
 (``alops build rxchain --as-drawn``), with every finger and rppd segment its own device, the
-chain's supply bench found no operating point by Newton's iterations at ss_hot and ff_cold.
-At ss_hot the transient fallback settled on the live state, and at ff_cold it failed, so that
-form is not committed (``alops:miss:schematic_as_drawn`` in signoff/pending). Signoff's LVS merges the
-fingers and series segments, and the stages match their schematic.
+chain with one reference for both stages found no operating point by Newton's iterations at
+ss_hot and ff_cold. With a reference for each stage it converges by gmin stepping at the three
+corners on 3.0 V and 2.5 V, and its supply current is that of the schematic to five digits
+(3.40544 uA at tt); the ac bench gives 65.00 dB at tt against the schematic's 64.87 dB, from the
+contact heads of the rppd segments. Signoff's LVS merges the fingers and series segments, and
+the stages match their schematic.
 
 The stage and loop benches run on the extracted stages beside the schematic's bias bank
 (``make stages``, which writes build/stages/extracted.md and compare.md). On the tree of
-this section:
+the commit that gives each stage its own reference:
 
 .. list-table::
    :header-rows: 1
@@ -641,61 +773,63 @@ this section:
      - ss_hot
      - ff_cold
    * - stage 1 gain (dB)
-     - 25.42 / 25.20
-     - 25.54 / 25.28
-     - 25.22 / 25.05
+     - 25.41 / 25.19
+     - 25.54 / 25.27
+     - 25.21 / 25.05
    * - stage 1 lower edge (kHz)
-     - 14.53 / 14.18
+     - 14.54 / 14.19
      - 13.10 / 12.80
      - 16.25 / 15.84
    * - stage 1 upper edge (kHz)
-     - 648.1 / 460.5
-     - 583.8 / 415.2
-     - 722.5 / 513.4
+     - 647.6 / 460.2
+     - 583.2 / 414.9
+     - 722.1 / 513.2
    * - stage 1 noise (nV/rtHz)
-     - 38.27 / 38.29
-     - 43.82 / 43.84
-     - 32.23 / 32.23
+     - 38.28 / 38.30
+     - 43.84 / 43.88
+     - 32.24 / 32.24
    * - stage 2 gain (dB)
-     - 20.39 / 20.40
-     - 20.52 / 20.48
-     - 20.20 / 20.29
+     - 20.38 / 20.39
+     - 20.51 / 20.47
+     - 20.19 / 20.28
    * - stage 2 lower edge (kHz)
-     - 0.870 / 0.863
-     - 0.729 / 0.723
-     - 1.048 / 1.040
+     - 0.868 / 0.862
+     - 0.727 / 0.722
+     - 1.046 / 1.038
    * - stage 2 upper edge (kHz)
-     - 894.2 / 645.6
-     - 828.0 / 594.5
-     - 949.7 / 694.0
+     - 892.0 / 644.1
+     - 825.4 / 592.8
+     - 948.0 / 692.7
    * - stage 2 noise (nV/rtHz)
-     - 55.51 / 55.20
-     - 63.73 / 63.53
-     - 46.60 / 46.11
+     - 57.62 / 57.54
+     - 66.47 / 66.61
+     - 48.19 / 47.85
    * - loop 1 f_u (kHz)
-     - 0.664 / 0.659
-     - 0.564 / 0.560
-     - 0.780 / 0.773
+     - 0.665 / 0.660
+     - 0.565 / 0.561
+     - 0.781 / 0.774
    * - loop 2 f_u (kHz)
      - 0.682 / 0.671
-     - 0.622 / 0.616
-     - 0.614 / 0.582
+     - 0.624 / 0.617
+     - 0.615 / 0.584
    * - offset 1, 3 sigma (mV)
-     - 6.75 / 6.36
-     - 6.69 / 6.33
-     - 6.78 / 6.42
+     - 5.88 / 6.78
+     - 5.85 / 6.72
+     - 5.91 / 6.87
    * - offset 2, 3 sigma (mV)
-     - 5.67 / 8.82
-     - 5.61 / 8.76
-     - 5.73 / 8.91
+     - 5.61 / 3.42
+     - 5.58 / 3.39
+     - 5.64 / 3.48
 
 The offsets are 40 fixed-seed samples on the schematic and 10 on the extracted stages, so
 their 3 sigma are not comparable to better than about a factor of 1.5. Gain, lower edge,
-noise and loop f_u lie within 0.5 dB and 10 % of the schematic's at every corner. The stage-1
-bench on the extracted stages at ss_hot reaches its operating point only through the 5 ms
-transient fallback that the stage benches share with the chain's, so its supply current there
-(4.13 uA) is no DC figure (``alops:miss:extracted_stage1_fallback_ss_hot``); ngspice's own
-fallback, before the benches set theirs, left the output 8.45 mV off and the gain 1.2 dB low. The upper
+noise and loop f_u lie within 0.5 dB and 10 % of the schematic's at every corner. With one
+reference for both stages, the stage-1 bench on the extracted stages at ss_hot reached its
+operating point only through the 5 ms transient fallback (4.13 uA read after it); with a
+reference for each stage, every stage and loop bench on the extracted stages converges by gmin
+stepping at the three corners (``signoff sim`` of stage1, stage2, loop1 and loop2 without
+--schematic into a scratch folder, whose logs hold no fallback), and stage 1 draws 0.958 uA at
+ss_hot there, as on the schematic. The upper
 edges lie 27 to 29 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
 the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
 the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in

@@ -488,6 +488,11 @@ models and not the allowance.
 Result
 ~~~~~~
 
+Every run of this section was made on the chain with one common-mode reference for both
+stages, before each stage had its own (design review DR27, doc/rxchain.rst); the study has not
+been run again since, and the hand sizing's figures quoted here are that chain's (3.402 uA at
+tt against 3.405 uA now).
+
 The run of the command above on this tree (8 cores, load average 0.85 at its start) took
 133 s for the 150 trials, and all 150 were simulated at every corner. Typed as it stands on a
 clean clone, with the gm/ID sweep, the hand step, the study and the check of ten trials below,
@@ -549,7 +554,7 @@ Cross-checks
 
 * The ``.param`` chain at the hand sizes against the written chain, both in the study's deck:
   equal to the printed digits at every corner (test_param_chain_against_the_written_chain holds
-  0.1 dB and 1 % at tt). Trial 0 against the signed-off rows of doc/rxchain_rows.rst: 3.402,
+  0.1 dB and 1 % at tt). Trial 0 against the rows of that chain's signoff run: 3.402,
   3.737 and 2.924 uA, 64.84 dB, 254.2 kHz, 43.93 nV/rtHz, the same figures.
 * Trial 127 against ``signoff sim ... ac|noise --schematic --corner tt`` on its written
   netlist (a scratch tree with its sizes): gain 63.535 against 63.51 dB predicted, edges 51.17

@@ -43,9 +43,14 @@ cdrain drain VSS {drain}
 """
 
 
-def project(tmp_path, netlist):
+def copied(tmp_path, source=ROOT):
     for folder in FOLDERS:
-        shutil.copytree(ROOT / folder, tmp_path / folder)
+        shutil.copytree(source / folder, tmp_path / folder)
+    return tmp_path
+
+
+def project(tmp_path, netlist):
+    copied(tmp_path)
     (tmp_path / "design" / "rxchain" / "rxchain.spice").write_text(netlist)
     return tmp_path
 
@@ -110,29 +115,35 @@ def test_supply_bench_on_three_megohm(tmp_path):
 
 
 def test_startup_bench_times_the_last_entry(tmp_path):
+    # the supply-step case under each load, then the held case, from whose release VOUT, which does
+    # not follow VBN here, never leaves its band
     text = simulate(project(tmp_path, TIMED.format(bias="10p", drain="10p")), "startup")
-    assert values(text, "bias_ok") == [1, 1]
-    assert values(text, "idd_end_pct") == [pytest.approx(0, abs=0.01)] * 2
-    assert values(text, "vbn_end_mv") == [pytest.approx(0, abs=0.01)] * 2
+    assert values(text, "bias_ok") == [1, 1, 1]
+    assert values(text, "idd_end_pct") == [pytest.approx(0, abs=0.01)] * 3
+    assert values(text, "vbn_end_mv") == [pytest.approx(0, abs=0.01)] * 3
     ready = values(text, "t_ready_ms")
-    assert ready == [pytest.approx(2 * math.log(150), abs=0.05)] * 2
+    assert ready == [pytest.approx(2 * math.log(150), abs=0.05)] * 2 + [pytest.approx(0, abs=1e-9)]
 
 
 # at 30 ms VBN is 1.5 V (1 - exp(-30 ms / 5 s)) = 9.0 mV, 1491 mV under its operating point, and the
 # branch draws (3 V - 3 V (1 - exp(-30 ms / 1 s))) / 1 MOhm = 2.91 uA beside the 1.5 uA of the
-# operating point, 194 % more
-@pytest.mark.parametrize("bias, drain, dead, end, live", [
-    ("1u", "10p", "vbn_end_mv", -1491.0, "idd_end_pct"),
-    ("10p", "1u", "idd_end_pct", 194.1, "vbn_end_mv"),
+# operating point, 194 % more. In the held case the supply is on from the start, so the branch is
+# charged, and VBN rises from 0.35 V for 30 ms after its release: 0.35 V + 1.15 V (1 - exp(-30 ms
+# / 5 s)) = 0.3569 V, 1143.1 mV under, with the 1 uF, and it settles within 50 us with 10 pF.
+@pytest.mark.parametrize("bias, drain, dead, end, live, held", [
+    ("1u", "10p", "vbn_end_mv", -1491.0, "idd_end_pct", (-1143.1, 0, 30.0)),
+    ("10p", "1u", "idd_end_pct", 194.1, "vbn_end_mv", (0, 1, 0)),
 ], ids=["vbn", "supply"])
-def test_startup_bench_fails_a_dead_reference(tmp_path, bias, drain, dead, end, live):
+def test_startup_bench_fails_a_dead_reference(tmp_path, bias, drain, dead, end, live, held):
     # the output settles as before, but VBN or the supply current at the end of the 30 ms run is far
     # from the operating point's, so the chain is never ready within the run
     text = simulate(project(tmp_path, TIMED.format(bias=bias, drain=drain)), "startup")
-    assert values(text, dead) == [pytest.approx(end, rel=1e-3)] * 2
-    assert values(text, live) == [pytest.approx(0, abs=0.01)] * 2
-    assert values(text, "bias_ok") == [0, 0]
-    assert values(text, "t_ready_ms") == [pytest.approx(30.0)] * 2
+    vbn_end, held_ok, held_ready = held
+    assert values(text, dead)[:2] == [pytest.approx(end, rel=1e-3)] * 2
+    assert values(text, live) == [pytest.approx(0, abs=0.01)] * 3
+    assert values(text, "bias_ok") == [0, 0, held_ok]
+    assert values(text, "vbn_end_mv")[2] == pytest.approx(vbn_end, rel=1e-3, abs=0.01)
+    assert values(text, "t_ready_ms") == [pytest.approx(30.0)] * 2 + [pytest.approx(held_ready, abs=1e-9)]
 
 
 def test_chain_without_its_start_up_device_is_caught(tmp_path):
@@ -140,16 +151,18 @@ def test_chain_without_its_start_up_device_is_caught(tmp_path):
     for tree, count in ((ROOT, 1), (root, 0)):
         lines = (tree / "design/rxchain/rxchain.spice").read_text().splitlines()
         assert sum(line.startswith("xstart ") for line in lines) == count
-    # at ss_hot, where leakage is largest and a bank without start-up is likeliest to start on its own
+    # at ss_hot, where leakage is largest and a bank without start-up is likeliest to start on its own.
+    # The supply-step cases catch it; the held case does not, because VBN held at 0.35 V already
+    # carries the core out of its zero state (0.113 ms to ready in a run of this patch).
     text = run_bench(root, "startup", ("ss_hot",))["ss_hot"].read_text()
     ready = values(text, "t_ready_ms")
     end = {name: values(text, name) for name in ("idd_end_pct", "vbn_end_mv", "bias_ok")}
-    assert len(ready) == 2 and all(time > 20 for time in ready), f"t_ready_ms {ready}, {end}"
+    assert len(ready) == 3 and all(time > 20 for time in ready[:2]), f"t_ready_ms {ready}, {end}"
 
 
 def test_fallback_found_in_a_2v5_run():
-    # the supply deck at tt on 2.5 V, where Newton's iterations, gmin and source stepping all fail,
-    # and on 3.0 V, where gmin stepping converges
+    # the supply deck at tt, run on the chain before each stage had its own common-mode reference:
+    # on 2.5 V Newton's iterations, gmin and source stepping all failed, on 3.0 V gmin stepping converged
     assert fallback_used(CASES / "supply_2v5_tt.txt")
     assert not fallback_used(CASES / "supply_tt.txt")
 
@@ -164,11 +177,68 @@ def test_fallback_check_fails_without_a_log(tmp_path, text):
         fallback_used(log)
 
 
-def test_chain_operating_point_needs_no_fallback(tmp_path):
-    logs = run_bench(ROOT, "supply", CORNERS, tmp_path / "sim")
+def edit_line(deck, old, new):
+    """Replace the one line of a deck that reads old with new; an empty new drops it."""
+    lines = deck.read_text().splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if line.strip() == old]
+    assert len(found) == 1, f"{deck}: {len(found)} lines read {old!r}"
+    lines[found[0]] = f"{new}\n" if new else ""
+    deck.write_text("".join(lines))
+
+
+@pytest.fixture(scope="module")
+def chain_supply(tmp_path_factory):
+    """A copy of this tree, and the supply bench's logs on it at the three corners for each supply."""
+    root = copied(tmp_path_factory.mktemp("chain"))
+    runs = {3.0: run_bench(root, "supply", CORNERS, root / "sim"),
+            2.5: run_bench(root, "supply", CORNERS, root / "low", at=("vdd=2.5",))}
+    return root, runs
+
+
+def test_chain_operating_point_needs_no_fallback(chain_supply):
+    _, runs = chain_supply
+    for supply, logs in runs.items():
+        for corner, log in logs.items():
+            text = log.read_text()
+            assert f", {supply:g} v," in text, f"{log} is not a run on {supply} V"
+            assert len(values(text, "idd_ua")) == 2, f"{corner} on {supply} V"
+            assert not fallback_used(log), f"{corner} on {supply} V: the operating point came from the fallback"
+
+
+def test_chain_as_drawn_needs_no_fallback(tmp_path):
+    root = copied(tmp_path / "tree")
+    netlist = root / "design" / "rxchain" / "rxchain.spice"
+    schematic = netlist.read_text()
+    # --as-drawn takes the fingers and segments from the floorplan's parts, which are worked out before
+    # anything is drawn, so --netlists-only writes the same netlists in under a second instead of 50 s
+    run = subprocess.run([sys.executable, "-m", "alops", "build", "rxchain", "--as-drawn", "--netlists-only",
+                          "--out", "design/rxchain", "--layout", str(tmp_path / "layout")], cwd=root,
+                         capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert netlist.read_text() != schematic, "the chain as drawn is written as its schematic"
+    logs = run_bench(root, "supply", CORNERS, tmp_path / "sim")
     for corner, log in logs.items():
         assert len(values(log.read_text(), "idd_ua")) == 2, corner
         assert not fallback_used(log), f"{corner}: the operating point came from the transient fallback"
-    # the same check sees the fallback that 2.5 V needs, with this machine's ngspice
-    low = run_bench(ROOT, "supply", ("tt",), tmp_path / "low", at=("vdd=2.5",))["tt"]
-    assert fallback_used(low)
+
+
+def test_forced_fallback_keeps_the_supply_current(chain_supply, tmp_path):
+    source, runs = chain_supply
+    newton = values(runs[3.0]["tt"].read_text(), "idd_ua")
+    assert len(newton) == 2 and not fallback_used(runs[3.0]["tt"])
+    root = copied(tmp_path / "tree", source)
+    deck = root / "benches" / "supply.sp"
+
+    # with Newton's iterations, gmin and source stepping off, ngspice goes straight to its 5 ms settle
+    edit_line(deck, "optran 1 1 1 1u 5m 0", "optran 0 0 0 1u 5m 0")
+    gear = run_bench(root, "supply", out=tmp_path / "gear")["tt"]
+    assert fallback_used(gear)
+    assert values(gear.read_text(), "idd_ua") == [pytest.approx(current, rel=0.005) for current in newton]
+
+    # trapezoidal integration leaves capacitor current in the supply current after the settle
+    edit_line(deck, "option method=gear", "")
+    trapezoidal = run_bench(root, "supply", out=tmp_path / "trapezoidal")["tt"]
+    assert fallback_used(trapezoidal)
+    found = values(trapezoidal.read_text(), "idd_ua")
+    assert len(found) == 2, found
+    assert all(abs(value / current - 1) > 0.005 for value, current in zip(found, newton)), (found, newton)

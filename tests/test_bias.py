@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("design", "benches", "src", "signoff", "spec")
 TOPOLOGY = Path("design/rxchain/topology/bias_bank.sp")
 OUTPUTS = ("tp1", "tn1", "tp2", "tn2", "tc1", "tc2", "to1", "to2")
-BIAS = ("iref_na", "gm_us", "r_mohm", "ibank_ua", "vcm_v", *(f"{name}_na" for name in OUTPUTS))
+BIAS = ("iref_na", "gm_us", "r_mohm", "ibank_ua", "vcm1_v", "vcm2_v", *(f"{name}_na" for name in OUTPUTS))
 STARTUP = ("held_pct", "running_pct", "kick_ok", "quiet_ok", "settled_ok", "startup_ok")
 
 loader = importlib.util.spec_from_file_location("crossing", ROOT / "benches" / "crossing.py")

@@ -122,6 +122,37 @@ def test_rxchain_netlist():
         assert [unit[1:5] == [rail] * 4 for unit in units].count(True) == 2
 
 
+def subcircuit_lines(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    end = lines.index(f".ends {name}", start)
+    return lines[start:end + 1]
+
+
+def test_each_stage_has_a_reference_of_its_own():
+    # a reference shared by both stages closes a DC loop through stage 2's tail and loads
+    # (design review DR27); each stage's VCM port is a bias bank port that a follower of its own holds
+    text = (ROOT / "design" / "rxchain" / "rxchain.spice").read_text()
+    chain = subcircuit_lines(text, "rxchain")
+    bank = subcircuit_lines(text, "bias_bank")
+    ports = {}
+    for line in chain:
+        fields = line.split()
+        if fields and fields[-1] in ("dpamp1", "dpamp2", "bias_bank"):
+            ports[fields[-1]] = fields[1:-1]
+    bank_ports = bank[0].split()[2:]
+    references = {stage: ports[stage][6] for stage in ("dpamp1", "dpamp2")}
+    assert references["dpamp1"] != references["dpamp2"]
+    held = {}
+    for stage, net in references.items():
+        port = bank_ports[ports["bias_bank"].index(net)]
+        followers = [line.split() for line in bank if line.startswith("xfollow")
+                     and line.split()[3] == port and line.split()[1] == "VSS"]
+        assert followers, f"{stage}: no follower holds {port}"
+        held[stage] = {fields[0] for fields in followers}
+    assert not held["dpamp1"] & held["dpamp2"]
+
+
 def test_stage1_bias_patch_cuts_seven_units_in_eight(tmp_path):
     shutil.copytree(ROOT / "src", tmp_path / "src")
     run = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "stage1_bias_eighth.patch")],

@@ -1,4 +1,4 @@
-.subckt bias_bank VDD VSS VCM VBN TP1 TN1 TP2 TN2 TC1 TC2 TO1 TO2 TB1 TB2 TB3 TB4
+.subckt bias_bank VDD VSS VCM1 VCM2 VBN TP1 TN1 TP2 TN2 TC1 TC2 TO1 TO2 TB1 TB2 TB3 TB4
 
 * core
 * The rppd sits between the two gates, not under the k units, so that every source stays at VSS
@@ -68,11 +68,21 @@ xtb3_{n} TB3 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine
 * repeat bias.units.tb4
 xtb4_{n} TB4 shared VSS VSS sg13_hv_nmos w={bias.nmos_fine.w}u l={bias.nmos_fine.l}u ng=1
 
-* common-mode reference
-* repeat bias.units.vcm
-xvcm_{n} VCM vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
-* repeat bias.units.follower
-xfollow_{n} VSS level VCM VCM sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
+* common-mode references, one a stage
+* A reference shared by both stages closed a DC loop through stage 2's tail and loads that folded
+* ngspice's gmin and source stepping (design review DR27). Each follower sinks its own stage's
+* correction tail, which comes back through the loads. Stage 1's is fed a whole unit besides,
+* because what its loads return is the difference of two 0.8 uA tails, about 80 nA with a sigma
+* of 25 nA over mismatch; stage 2's returns its 0.25 uA correction tail and needs only a fine unit
+* to stay on.
+* repeat bias.units.vcm1
+xvcm1_{n} VCM1 vbp VDD VDD sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
+* repeat bias.units.follower1
+xfollow1_{n} VSS level VCM1 VCM1 sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
+* repeat bias.units.vcm2
+xvcm2_{n} VCM2 vbp VDD VDD sg13_hv_pmos w={bias.pmos_fine.w}u l={bias.pmos_fine.l}u ng=1
+* repeat bias.units.follower2
+xfollow2_{n} VSS level VCM2 VCM2 sg13_hv_pmos w={bias.pmos.w}u l={bias.pmos.l}u ng=1
 xfeed level vbp VDD VDD sg13_hv_pmos w={bias.pmos_fine.w}u l={bias.pmos_fine.l}u ng=1
 xlevel VSS VSS level level sg13_hv_pmos w={bias.vcm.level_w}u l={bias.vcm.level_l}u ng=1
 .ends bias_bank

@@ -9,7 +9,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # the figures each bench must print, in the order of the table
 FIGURES = {
     "bias": ("iref_na", "gm_us", "tp1_na", "tn1_na", "tp2_na", "tn2_na", "tc1_na", "tc2_na", "to1_na",
-             "to2_na", "tb1_na", "tb2_na", "tb3_na", "tb4_na", "ibank_ua", "vcm_v"),
+             "to2_na", "tb1_na", "tb2_na", "tb3_na", "tb4_na", "ibank_ua", "vcm1_v", "vcm2_v"),
     "bias_startup": ("held_pct", "running_pct", "t_ready_us", "iref_end_pct", "startup_ok"),
     "stage1": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),
     "stage2": ("gain_db", "f3db_lo_khz", "f3db_hi_khz", "vn_nv", "idd_ua", "vout_dc_mv"),

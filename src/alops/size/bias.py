@@ -18,9 +18,11 @@ CHOICES = {
     "fine_na": 5.0,           # the loop OTA tails
     "fine_pmos_l": 10.0,      # long rather than narrow, away from narrow-width effects
     "rppd_w": 0.5,
-    "vcm_v": 1.45,            # with the correction tails returned, as in the chain
-    "vcm_units": 1,
-    "follower_units": 1,
+    "vcm_v": 1.40,            # stage 1's, with its correction tail returned, as in the chain
+    "vcm1_units": 1,
+    "follower1_units": 1,
+    "vcm2_units": 1,          # fine units: stage 2's correction tail carries its follower
+    "follower2_units": 2,     # about the density of stage 1's follower, so that VCM2 sits near VCM1
     "level_w": 0.3,
     "chain_w": 0.3,
     "chain_l": 10.0,
@@ -175,12 +177,12 @@ def toml_lines(result, sizes, folder="build/gmid", choices=None):
         raise BiasError("the stage-1 tail must be a row of 8k units")
     built = {name: count * (fine if name in FINE else iref) * 1e6 for name, count in units.items()}
 
-    # VCM: a pmos follower on a pmos diode, each near its zero-temperature-coefficient current.
-    # The loops' correction tails come back into VCM through the stage loads, so the follower
-    # carries them as well as its own bias, and VCM is set for that current.
-    returned = (built["tc1"] + built["tc2"]) * 1e-6
-    follower = p_tt.along(pmos_l, "id_per_w", (chosen["vcm_units"] * iref + returned)
-                          / (chosen["follower_units"] * pmos_w))
+    # VCM1 and VCM2: a pmos follower a stage on one pmos level diode, each near its
+    # zero-temperature-coefficient current. A stage's correction tail comes back into its
+    # reference through the loads, so its follower carries that tail as well as its own feed, and
+    # the level is set for stage 1's.
+    follower = p_tt.along(pmos_l, "id_per_w", (chosen["vcm1_units"] * iref + built["tc1"] * 1e-6)
+                          / (chosen["follower1_units"] * pmos_w))
     level_vsg = chosen["vcm_v"] - follower["vgs"]
     level_w = chosen["level_w"]
     level_l = level_length(p_tt, level_w, fine_p, level_vsg)
@@ -206,7 +208,7 @@ def toml_lines(result, sizes, folder="build/gmid", choices=None):
     lines += ["[bias.resistor]", "model = \"rppd\"", f"w = {chosen['rppd_w']:.3f}", f"l = {length:.3f}",
               f"b = {bends}", f"r_mohm = {drawn / 1e6:.5f}", f"formula_na = {formula * 1e9:.4f}", ""]
     lines += ["[bias.units]", *(f"{name} = {count}" for name, count in units.items()),
-              f"vcm = {chosen['vcm_units']}", f"follower = {chosen['follower_units']}", ""]
+              *(f"{name} = {chosen[f'{name}_units']}" for name in ("vcm1", "follower1", "vcm2", "follower2")), ""]
     lines += ["[bias.outputs]", *(f"{name}_ua = {current:.5f}" for name, current in built.items()), ""]
     lines += ["[bias.vcm]", f"v = {vcm:.3f}", f"level_w = {level_w:.3f}", f"level_l = {level_l:.3f}", ""]
     lines += ["[bias.startup]", f"chain = {CHAIN}", f"chain_w = {chain_w:.3f}",

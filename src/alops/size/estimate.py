@@ -396,7 +396,7 @@ def bandpass_parts(sizes):
 # groups; stage 1's tails are rows of their own (DR8)
 BANK = {
     "bias.nmos": ("nmos", 1, ("tn2", "tb1", "tb2")),
-    "bias.pmos": ("pmos", 2, ("tp2", "tc1", "tc2", "vcm", "follower")),
+    "bias.pmos": ("pmos", 2, ("tp2", "tc1", "tc2", "vcm1", "follower1", "follower2")),
     "bias.nmos_fine": ("nmos", 1, ("to1", "to2", "tb3", "tb4")),
 }
 OWN_ROWS = {"tn1": ("bias.nmos", "nmos"), "tp1": ("bias.pmos", "pmos")}
@@ -414,11 +414,14 @@ def bias_parts(sizes):
     for group, (device, kind) in OWN_ROWS.items():
         parts.append(units(sizes, device, kind, count(sizes, f"bias.units.{group}")))
     startup = "bias.startup"
-    single = [(f"{startup}.start_w", f"{startup}.start_l", "nmos"), ("bias.vcm.level_w", "bias.vcm.level_l", "pmos"),
-              ("bias.pmos_fine.w", "bias.pmos_fine.l", "pmos")]
+    single = [(f"{startup}.start_w", f"{startup}.start_l", "nmos"), ("bias.vcm.level_w", "bias.vcm.level_l", "pmos")]
     parts.append(Part("units", [Row("pmos", positive(sizes, f"{startup}.chain_w"), positive(sizes, f"{startup}.chain_l"),
                                     count(sizes, f"{startup}.chain") + 2)]))
     parts += [Part("units", [Row(kind, positive(sizes, w), positive(sizes, l), 3)]) for w, l, kind in single]
+    # the level's feed and VCM2's, in one row
+    feeds = 1 + count(sizes, "bias.units.vcm2")
+    parts.append(Part("units", [Row("pmos", positive(sizes, "bias.pmos_fine.w"), positive(sizes, "bias.pmos_fine.l"),
+                                    feeds + 2)]))
     body = positive(sizes, "bias.resistor.l") * (count(sizes, "bias.resistor.b") + 1)
     kick = (positive(sizes, f"{startup}.kick_w"), positive(sizes, f"{startup}.kick_l"))
     return parts, [body], [plate(sizes, "bias.decouple"), plate(sizes, "bias.decouple"), kick]
