@@ -123,7 +123,7 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        f_u at every corner.
      - Partly built. hand.py sizes each loop OTA at a 5 nA tail on 5 pF and prints f_u at every
        corner, 0.77 kHz (stage 1) and 0.99 kHz (stage 2) at ff_cold in the hand table of
-       doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.57 to 0.78 kHz
+       doc/sizing.rst (``make sizes``). The loop benches of ``make stages`` give 0.565 to 0.781 kHz
        (doc/rxchain.rst). The band_lo row passes on the schematic of the block (74.0 kHz at
        most, ff_cold); the area row waits for the layout.
    * - DR11

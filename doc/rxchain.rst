@@ -285,7 +285,7 @@ Against the budgets
 Each stage meets its gain of the Budgets table at every corner, 25.21 dB at least for stage 1
 and 20.19 dB for stage 2 (both at ff_cold). The residual offsets over mismatch, as the mean
 plus 3 sigma, are 6.2 mV at the stage-1 output (budget 8 mV) and 6.5 mV at the stage-2 output
-(budget 10 mV), at the worst corner (ff_cold for both). Each loop's corner lies between 0.57 and 0.78 kHz, under
+(budget 10 mV), at the worst corner (ff_cold for both). Each loop's corner lies between 0.565 and 0.781 kHz, under
 the 5 kHz allowed. The stage-1 upper edge with stage 2 as its load is 583 to 722 kHz, so the
 small stage-2 devices keep it far above the band (design review DR15). The bias bank draws
 158 nA at tt and 174 nA at ss_hot, and every current rises with temperature as a
