@@ -1,8 +1,11 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+from click.testing import CliRunner
 
+from alops.cli import main
 from alops.size import benchsize, optimise
 from alops.size.benchsize import BenchError
 from alops.size.optimise import Outcome
@@ -43,10 +46,10 @@ def test_fresh_deck_runs_the_analyses_of_the_batch():
 def test_timing_gives_the_ratio_at_the_limit():
     text, ratio = benchsize.timing(2.0, 10.0, 24)
     assert ratio == pytest.approx(5.0)
-    assert "at least the 5 required" in text
+    assert text.endswith("so the 5 sought is reached")
     text, ratio = benchsize.timing(2.0, 9.99, 24)
     assert ratio < 5
-    assert "only 4.99 times faster" in text and "under the 5 required" in text
+    assert "only 4.99 times faster" in text and text.endswith("so the 5 sought is not reached")
 
 
 @pytest.mark.parametrize("batched, fresh", [(None, 10.0), (2.0, None), (0.0, 10.0), (2.0, 0), (-1.0, 10.0),
@@ -90,3 +93,99 @@ def test_compare_counts_a_trial_failed_both_ways():
 def test_compare_refuses_a_missing_outcome():
     result = benchsize.compare({1: outcomes({"gain0": 60.0})}, {}, [1], ["tt"])
     assert not result.agree and "no outcome fresh" in result.disagreements[0]
+
+
+def test_compare_finds_a_run_that_failed_both_ways():
+    result = benchsize.compare({1: outcomes(reason="no plot_op")}, {1: outcomes(reason="ngspice exited 1")}, [1], ["tt"])
+    assert result.agree and not result.passed
+    assert result.broken == ["trial 1 at tt, fresh: ngspice exited 1"]
+
+
+GOOD = {"gain0": 60.0, "idd_ua": 4.2}
+
+
+def stand_ins(monkeypatch, batched, fresh, seconds):
+    """bench with its trials, runs and clock replaced: trials 0 and 1 at tt, with the outcomes
+    given as {number: (figures, reason)} each way, and seconds the batched and fresh wall times."""
+
+    def ways(table):
+        return {number: {"tt": Outcome(number, dict(figures), reason)} for number, (figures, reason) in table.items()}
+
+    monkeypatch.setattr(benchsize, "draw", lambda hand, seed, count, tables: ([(0, VALUES), (1, VALUES)], 0))
+    def prepare(spec, hand, topology, bench_path, folder, command, jobs):
+        Path(folder).mkdir(parents=True)
+        return SimpleNamespace(corners=[CORNER])
+
+    monkeypatch.setattr(optimise, "prepare", prepare)
+    monkeypatch.setattr(optimise, "run_batch", lambda setup, trials, label, jobs: ways(batched))
+    monkeypatch.setattr(benchsize, "run_fresh", lambda setup, trials, jobs: ways(fresh))
+    ticks = iter([0.0, seconds[0], seconds[0], seconds[0] + seconds[1]])
+    monkeypatch.setattr(benchsize, "time", SimpleNamespace(perf_counter=lambda: next(ticks)))
+
+
+def run_bench(monkeypatch, tmp_path):
+    # through the command, for its exit status; the spec and hand sizes are the tree's own
+    monkeypatch.chdir(ROOT)
+    return CliRunner().invoke(main, ["size", "bench", "--folder", str(tmp_path / "bench")])
+
+
+def test_slow_batch_that_agrees_passes(monkeypatch, tmp_path):
+    both = {0: (GOOD, ""), 1: (GOOD, "")}
+    stand_ins(monkeypatch, both, both, (10.0, 12.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 0, run.output
+    assert "ratio 1.20\nthe batch is only 1.20 times faster" in run.output
+    assert "so the 5 sought is not reached\nthe benchmark passes" in run.output
+    assert (tmp_path / "bench" / "report.txt").read_text().endswith(
+        "the benchmark passes: the runs finished and the ways agree\n")
+
+
+def test_fast_batch_that_agrees_passes(monkeypatch, tmp_path):
+    both = {0: (GOOD, ""), 1: (GOOD, "")}
+    stand_ins(monkeypatch, both, both, (2.0, 10.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 0, run.output
+    assert "so the 5 sought is reached\n" in run.output
+
+
+@pytest.mark.parametrize("factor, code", [(1 + 0.9e-6, 0), (1 + 1.1e-6, 1)])
+def test_ways_apart_by_more_than_the_tolerance_fail(monkeypatch, tmp_path, factor, code):
+    batched = {0: (GOOD, ""), 1: (GOOD, "")}
+    fresh = {0: (GOOD, ""), 1: ({**GOOD, "gain0": 60.0 * factor}, "")}
+    stand_ins(monkeypatch, batched, fresh, (10.0, 12.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == code, run.output
+    if code:
+        assert "trial 1 at tt: gain0 is 60 batched and 60.00007 fresh" in run.output
+        assert run.output.endswith("the benchmark fails: the ways disagree\n")
+
+
+@pytest.mark.parametrize("batched, fresh, words", [
+    ("no plot_op", "ngspice exited 1", "trial 1 at tt, fresh: ngspice exited 1"),
+    ("the run's output cannot be read (trial 1 is printed twice)", "no plot_op",
+     "trial 1 at tt, batched: the run's output cannot be read"),
+    ("ngspice stopped before the trial", "ngspice stopped within the trial",
+     "trial 1 at tt, fresh: ngspice stopped within the trial"),
+])
+def test_failed_run_fails(monkeypatch, tmp_path, batched, fresh, words):
+    stand_ins(monkeypatch, {0: (GOOD, ""), 1: ({}, batched)}, {0: (GOOD, ""), 1: ({}, fresh)}, (10.0, 12.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 1, run.output
+    assert words in run.output
+    assert run.output.endswith("the benchmark fails: a run failed\n")
+
+
+def test_trial_without_figures_both_ways_is_no_failed_run(monkeypatch, tmp_path):
+    both = {0: (GOOD, ""), 1: ({}, "no plot_op")}
+    stand_ins(monkeypatch, both, both, (10.0, 12.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 0, run.output
+    assert "  trial 1: tt: no plot_op" in run.output
+
+
+def test_no_trial_converged_fails(monkeypatch, tmp_path):
+    both = {0: ({}, "no plot_op"), 1: ({}, "no plot_op")}
+    stand_ins(monkeypatch, both, both, (10.0, 12.0))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 1, run.output
+    assert run.output.endswith("the benchmark fails: no trial converged both ways\n")

@@ -264,4 +264,5 @@ def test_examples_entry_builds(alops, tmp_path):
     examples.write_text('[bias]\nprimitive = "mirror"\nratio = "1:2"\nkind = "pmos"\nl = 2\n')
     run = alops("build", "prims", "--examples", examples, "--out", tmp_path / "out", "--check")
     assert (run.returncode, run.stdout) == (0, "bias: self-check passed\n"), run.stderr
-    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["bias.gds", "bias.spice"]
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["bias.gds", "bias.gds.key", "bias.sim.spice",
+                                                                      "bias.spice"]

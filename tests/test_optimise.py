@@ -321,3 +321,19 @@ def test_the_hand_sizes_run_as_the_benches_run_them(setup, tables, tmp_path):
                        topology=ROOT / "design" / "rxchain" / "topology")
     assert found["tt"].feasible
     assert found["tt"].figures["idd_ua"] == pytest.approx(setup.reference["tt"].figures["idd_ua"], rel=1e-6)
+
+
+def test_the_choice_prints_each_run(monkeypatch):
+    trials = [Told(3, 3.9, [-0.1]), Told(4, 3.5, [-0.2])]
+    for trial in trials:
+        trial.params = {}
+    outcomes = [{"tt": opt.Outcome(0, {}, "the transient fallback")}, {"tt": opt.Outcome(0, {})}]
+    monkeypatch.setattr(opt, "SPACE", [])
+    monkeypatch.setattr(opt, "trial_sizes", lambda values, hand, tables: {})
+    monkeypatch.setattr(opt, "verify", lambda *args, **kwargs: outcomes.pop(0))
+    lines = []
+    setup = opt.Setup([{"name": "tt"}], 3.0, None, None, None)
+    chosen, _, _, refused = opt.choose(Study(trials), setup, {}, "unused", "test", echo=lines.append)
+    assert chosen.number == 3 and [number for number, _ in refused] == [4]
+    assert lines == ["running trial 4 as the benches run it at tt (1 of at most 2)",
+                     "running trial 3 as the benches run it at tt (2 of at most 2)"]

@@ -62,7 +62,8 @@ def region(cell, layout, layer):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_only_gds_and_netlist_written(built, name):
-    assert sorted(path.name for path in built[name].iterdir()) == [f"{name}.gds", f"{name}.spice"]
+    assert sorted(path.name for path in built[name].iterdir()) == [f"{name}.gds", f"{name}.gds.key",
+                                                                   f"{name}.sim.spice", f"{name}.spice"]
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -139,8 +139,8 @@ REFUSED = [
     (["--r", "1.05m"], "--r", "not a resistance"),
     (["--r", "0"], "--r", "not above zero"),
     (["--r", "-50k"], "--r", "not a resistance"),
-    (["--r", "780", "--segment", "0.5"], "--r", "under the 788 ohm of two segments"),
-    (["--r", "100"], "--r", "under the 788 ohm of two segments"),
+    (["--r", "780", "--segment", "0.5"], "--r", "under the 785.3 ohm of two segments"),
+    (["--r", "100"], "--r", "under the 785.3 ohm of two segments"),
     (["--r", "100M", "--segment", "10"], "--r", "at most 400"),
     (["--count", "0"], "--count", "outside 1 to 8"),
     (["--count", "9"], "--count", "outside 1 to 8"),
@@ -148,7 +148,7 @@ REFUSED = [
     (["--w", "0.495"], "--w", "outside 0.5 to 10 um"),
     (["--w", "0.502"], "--w", "on the 0.005 um grid"),
     (["--w", "10.005"], "--w", "outside 0.5 to 10 um"),
-    (["--segment", "0.495"], "--segment", "shortest body"),
+    (["--segment", "0.495"], "--segment", "outside 0.5 to 200 um"),
     (["--segment", "200.005"], "--segment", "to 200 um"),
     (["--segment", "long"], "--segment", "not a number"),
     (["--dummies", "-1"], "--dummies", "outside 0 to 10"),
@@ -407,3 +407,45 @@ def test_ring_around_an_array_is_judged(tmp_path):
     assert report.item("ring").figure == 780 and report.item("strings").figure == 3
     bare = selfcheck.check(tmp_path / "res_three.gds", resarray.PLANS, 2, ring=True)
     assert bare.lines() == ["res_three: ring open: no tap diffusion goes around the gates"]
+
+
+# at w 0.5 and segments of at most 0.6 um, two segments draw 785.3 to 891.9 ohm and four draw
+# from 1570.5 ohm, so 1k ohm lies in the gap between them
+BOUNDS = [
+    ("786", 45, (2, 0.5)),
+    ("785", 45, "under the 785.3 ohm of two segments"),
+    ("891", 0.6, (2, 0.6)),
+    ("892", 0.6, "between the 891.9 ohm of 2 segments of at most 0.6 um and the 1570.5 ohm of 4"),
+    ("1571", 0.6, (4, 0.5)),
+    ("1570", 0.6, "between the 891.9 ohm of 2 segments"),
+    ("1k", 0.6, "a segment of 0.71 um draws it"),
+]
+
+
+@pytest.mark.parametrize("r, segment, expected", BOUNDS, ids=[f"{r}-{segment}" for r, segment, _ in BOUNDS])
+def test_bounds_named_in_the_message(alops, tmp_path, r, segment, expected):
+    out = tmp_path / "out"
+    if isinstance(expected, tuple):
+        array = ResArray(r=r, count=1, w=0.5, segment=segment, dummies=1, out=out)
+        assert (array.n, array.length) == expected
+        assert not out.exists()
+        return
+    run = alops("prim", "resarray", "--r", r, "--count", 1, "--w", 0.5, "--segment", segment, "--dummies", 1,
+                "--out", out)
+    assert run.returncode == 2 and run.stdout == ""
+    assert run.stderr.count("\n") == 1 and run.stderr.startswith("alops: --r: ") and expected in run.stderr
+    assert not out.exists()
+
+
+def test_gap_bounds_are_what_is_drawn():
+    least, _ = resarray.reach(0.5, 0.6, 2)
+    _, most = resarray.reach(0.5, 0.6, 2)
+    above, _ = resarray.reach(0.5, 0.6, 4)
+    for ohms, fits in ((least + 0.01, True), (least - 0.01, False), (most - 0.01, True), (most + 0.01, False),
+                       (above + 0.01, True), (above - 0.01, False)):
+        try:
+            resarray.string_segments(Fraction(ohms), 0.5, 0.6, 1)
+            drawn = True
+        except ParamError:
+            drawn = False
+        assert drawn == fits, ohms

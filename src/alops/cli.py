@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -71,7 +73,60 @@ def draw_and_check(make):
         sys.exit(1)
 
 
-@click.group()
+def usage_line(error):
+    """One line for a command line that click cannot parse, with the option's own help, which
+    gives its range."""
+    context = error.ctx
+    where = f"see {context.command_path} --help" if context else "see alops --help"
+    param = getattr(error, "param", None)
+    if isinstance(error, click.MissingParameter) and param is not None:
+        if isinstance(param, click.Option):
+            return f"{param.opts[-1]}: missing ({param.help}); {where}"
+        return f"{param.human_readable_name} missing; {where}"
+    if isinstance(error, click.BadOptionUsage) and context is not None and error.message.endswith("argument."):
+        for option in context.command.params:
+            if error.option_name in getattr(option, "opts", ()):
+                return f"{error.option_name}: needs a value ({option.help})"
+    return f"{' '.join(error.format_message().split())}; {where}"
+
+
+class Command(click.Command):
+    def parse_args(self, ctx, args):
+        # click's parser raises some errors without the context that names the option's help
+        try:
+            return super().parse_args(ctx, args)
+        except click.UsageError as error:
+            error.ctx = error.ctx or ctx
+            raise
+
+
+class Commands(click.Group):
+    """The alops group: a command line that cannot be parsed stops with one line and status 2."""
+
+    command_class = Command
+    group_class = type
+
+    def parse_args(self, ctx, args):
+        try:
+            return super().parse_args(ctx, args)
+        except click.UsageError as error:
+            error.ctx = error.ctx or ctx
+            raise
+
+    def main(self, *args, **kwargs):
+        kwargs["standalone_mode"] = False
+        try:
+            status = super().main(*args, **kwargs)
+        except click.UsageError as error:
+            fail(usage_line(error))
+        except click.Abort:
+            fail("stopped", status=1)
+        except click.ClickException as error:
+            fail(" ".join(error.format_message().split()), status=error.exit_code)
+        sys.exit(status if isinstance(status, int) else 0)
+
+
+@click.group(cls=Commands)
 def main():
     """Analog layout on IHP SG13G2."""
 
@@ -83,14 +138,17 @@ def prim():
 
 @prim.command()
 @click.option("--kind", default="nmos", show_default=True, help="nmos, pmos or stacked (the double pair)")
-@click.option("--w", default="2", show_default=True, help="W per finger in um")
-@click.option("--l", default="1", show_default=True, help="L in um")
-@click.option("--fingers", default="2", show_default=True, help="fingers per device")
+@click.option("--w", default="2", show_default=True,
+              help="W per finger in um, 0.30 to 10 um on the 0.005 um grid")
+@click.option("--l", default="1", show_default=True,
+              help="L in um, 0.45 to 10 um for the NMOS and 0.40 to 10 um for the PMOS")
+@click.option("--fingers", default="2", show_default=True, help="fingers per device, even, 2 to 50")
 @click.option("--centroid", default="ABBA", show_default=True, help="ABBA or ABAB")
-@click.option("--dummies", default="1", show_default=True, help="dummy fingers at each row end")
-@click.option("--wp", default=None, help="W per finger of the PMOS rows of a stacked pair (default: --w)")
-@click.option("--gap", default=None, help="space in um between the NMOS and PMOS rows of a stacked pair "
-                                          "(default: the row gap, 1.5)")
+@click.option("--dummies", default="1", show_default=True, help="dummy fingers at each row end, 0 to 10")
+@click.option("--wp", default=None, help="W per finger of the PMOS rows of a stacked pair, 0.30 to 10 um "
+                                         "(default: --w)")
+@click.option("--gap", default=None, help="space in um between the NMOS and PMOS rows of a stacked pair, "
+                                          "1.5 to 20 um (default 1.5)")
 @click.option("--name", default="pair", show_default=True, help="cell name and file stem")
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
 def pair(kind, w, l, fingers, centroid, dummies, wp, gap, name, out):
@@ -103,9 +161,10 @@ def pair(kind, w, l, fingers, centroid, dummies, wp, gap, name, out):
 @click.option("--ratio", default="1:2", show_default=True,
               help="unit counts, the reference first, such as 1:4 or 1:4:2")
 @click.option("--kind", default="nmos", show_default=True, help="nmos or pmos")
-@click.option("--w", default="2", show_default=True, help="W of a unit in um")
-@click.option("--l", default="1", show_default=True, help="L of a unit in um")
-@click.option("--dummies", default="1", show_default=True, help="dummy fingers at each row end")
+@click.option("--w", default="2", show_default=True, help="W of a unit in um, 0.30 to 10 um")
+@click.option("--l", default="1", show_default=True,
+              help="L of a unit in um, 0.45 to 10 um for the NMOS and 0.40 to 10 um for the PMOS")
+@click.option("--dummies", default="1", show_default=True, help="dummy units at each row end, 0 to 10")
 @click.option("--name", default="mirror", show_default=True, help="cell name and file stem")
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
 def mirror(ratio, kind, w, l, dummies, name, out):
@@ -116,7 +175,7 @@ def mirror(ratio, kind, w, l, dummies, name, out):
 @prim.command()
 @click.option("--type", "ring_type", default="psub", show_default=True,
               help="psub (a ptap ring) or nwell (an ntap ring in NWell)")
-@click.option("--around", required=True, help="the GDS to enclose, with its netlist beside it")
+@click.option("--around", required=True, help="the GDS file of a cell drawn, with its netlist beside it")
 @click.option("--name", default="ring", show_default=True, help="cell name and file stem")
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
 def ring(ring_type, around, name, out):
@@ -125,8 +184,10 @@ def ring(ring_type, around, name, out):
 
 
 @prim.command()
-@click.option("--c", default="5p", show_default=True, help="capacitance of PLUS, such as 5p or 250f")
-@click.option("--unit", default="0.25p", show_default=True, help="capacitance of one unit")
+@click.option("--c", default="5p", show_default=True,
+              help="capacitance of PLUS, such as 5p or 250f, a whole number of units, at most 400 units")
+@click.option("--unit", default="0.25p", show_default=True,
+              help="capacitance of one unit, a square side of 2.4 to 75 um (6.18 um with --c2)")
 @click.option("--centroid", is_flag=True, help="place every capacitor about the array's centre")
 @click.option("--c2", default=None, help="a second capacitor PLUS2 from the same units")
 @click.option("--name", default="caparray", show_default=True, help="cell name and file stem")
@@ -138,11 +199,12 @@ def caparray(c, unit, centroid, c2, name, out):
 
 @prim.command()
 @click.option("--r", "resistance", default="1.05M", show_default=True,
-              help="resistance of each string, such as 1.05M, 1.05meg, 50k or 50000")
+              help="resistance of each string, such as 1.05M, 1.05meg, 50k or 50000, from two segments "
+                   "of the shortest body, at most 400 segments in the row")
 @click.option("--count", default="2", show_default=True, help="strings, 1 to 8")
-@click.option("--w", default="0.5", show_default=True, help="width of the rppd body in um")
-@click.option("--segment", default="45", show_default=True, help="longest segment body in um")
-@click.option("--dummies", default="1", show_default=True, help="dummy segments at each row end")
+@click.option("--w", default="0.5", show_default=True, help="width of the rppd body in um, 0.5 to 10 um")
+@click.option("--segment", default="45", show_default=True, help="longest segment body in um, 0.5 to 200 um")
+@click.option("--dummies", default="1", show_default=True, help="dummy segments at each row end, 0 to 10")
 @click.option("--name", default="resarray", show_default=True, help="cell name and file stem")
 @click.option("--out", default="build/prim", show_default=True, help="folder for the GDS and netlist")
 def resarray(resistance, count, w, segment, dummies, name, out):
@@ -271,7 +333,7 @@ def build_rxchain(topology, sizes, out, floorplan, layout_out, netlists_only, as
 @main.command(name="stages")
 @click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
 @click.option("--jobs", default="2", show_default=True, help="benches run at once")
-@click.option("--out", default="build/stages", show_default=True, help="folder of the table")
+@click.option("--out", default="doc/stages", show_default=True, help="folder of the committed tables")
 @click.option("--extracted", is_flag=True, help="run the stage and loop benches on the extracted stages and "
                                                 "compare them with the schematic's table.md in --out")
 def stages_command(config, jobs, out, extracted):
@@ -291,10 +353,10 @@ def stages_command(config, jobs, out, extracted):
         except stages.StagesError as error:
             fail(error, status=1)
         click.echo(stages.table(results), nl=False)
-        click.echo(str(stages.write(results, out, "extracted.md")))
+        click.echo(str(stages.write(results, out, "extracted.md", "alops stages --extracted")))
         text = stages.comparison_table(rows)
         path = Path(out) / "compare.md"
-        path.write_text(text)
+        path.write_text(stages.generated("alops stages --extracted") + "\n\n" + text)
         click.echo(text, nl=False)
         click.echo(str(path))
         return
@@ -310,11 +372,13 @@ def stages_command(config, jobs, out, extracted):
 
 @main.command(name="chain")
 @click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
-@click.option("--stages", "stage_path", default="build/stages/table.md", show_default=True,
+@click.option("--stages", "stage_path", default="doc/stages/table.md", show_default=True,
               help="the table that alops stages wrote")
 @click.option("--jobs", default="2", show_default=True, help="cores for signoff sim")
-@click.option("--out", default="build/chain", show_default=True, help="folder of the runs and the table")
-def chain_command(config, stage_path, jobs, out):
+@click.option("--out", default="build/chain", show_default=True, help="folder of the runs")
+@click.option("--table", "table_path", default="doc/stages/chain.md", show_default=True,
+              help="the committed table of the checks")
+def chain_command(config, stage_path, jobs, out, table_path):
     """The rxchain at tt against its stages: gain, noise, current and the 40-sample offset."""
     from alops.block import chain, stages, writer
 
@@ -324,8 +388,7 @@ def chain_command(config, stage_path, jobs, out):
     except (stages.StagesError, writer.BlockError, KeyError) as error:
         fail(error, status=1)
     text = chain.table(rows)
-    path = Path(out) / "checks.md"
-    path.write_text(text)
+    path = common.write_atomic(table_path, stages.generated("alops chain") + "\n\n" + text)
     click.echo(text, nl=False)
     click.echo(str(path))
 
@@ -382,7 +445,7 @@ def netcap_command(netlist, nets, ground, supply):
 
 @main.command(name="area-fit")
 @click.option("--layouts", default="build/rxchain", show_default=True, help="folder of the drawn stages")
-@click.option("--compare", default="build/stages/compare.md", show_default=True,
+@click.option("--compare", default="doc/stages/compare.md", show_default=True,
               help="the table that alops stages --extracted wrote")
 @click.option("--scratch", default="build/area", show_default=True, help="folder for the cells drawn to fit")
 @click.option("--out", default="design/rxchain/area.toml", show_default=True)
@@ -482,7 +545,7 @@ def whole_numbers(*options):
 @click.option("--hand", is_flag=True, help="size by the thesis's equations on the gm/ID tables only")
 @click.option("--trials", default="150", show_default=True, help="trials of the study, the hand sizes the first")
 @click.option("--seed", default="3", show_default=True, help="seed of the sampler")
-@click.option("--jobs", default=None, help="ngspice runs at once (default: the cores)")
+@click.option("--jobs", default=None, help="ngspice runs at once (default: half the cores)")
 @click.option("--batch", default="8", show_default=True, help="trials asked and run together")
 @click.option("--study", "study_name", default=None, help="name of the study in the journal (default: rxchain-seedSEED)")
 @click.option("--folder", default="build/size", show_default=True, help="the journal, netlists and runs")
@@ -502,18 +565,22 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
         spec = hand_sizing.read_spec(spec_path)
     except hand_sizing.SpecError as error:
         fail(f"--spec: {error}")
+    swept = None
     if not hand:
         counts = whole_numbers(("trials", trials, 1), ("seed", seed, 0), ("batch", batch, 1))
-        jobs = job_count(jobs) if jobs is not None else len(os.sched_getaffinity(0))
-        # a clean tree has no tables yet; the study sweeps them as make gmid would
+        jobs = job_count(jobs) if jobs is not None else max(1, len(os.sched_getaffinity(0)) // 2)
+        # a clean tree has no tables yet, so the study sweeps them as make gmid would, into a
+        # scratch folder that reaches the tables' folder only once the hand step has passed
         if not all((Path(tables) / f"{model}_{process}.csv").is_file() for model in gmid.DEVICES
                    for process in gmid.CORNERS):
+            swept = tempfile.TemporaryDirectory(prefix="alops-gmid-")
             try:
-                gmid.sweep(out=tables, jobs=min(jobs, len(gmid.CORNERS)))
+                gmid.sweep(out=swept.name, jobs=min(jobs, len(gmid.CORNERS)))
             except (gmid.GmidError, kit.KitError, OSError) as error:
+                swept.cleanup()
                 fail(error, status=1)
     try:
-        result = hand_sizing.hand(spec, *hand_sizing.inputs(spec, tables))
+        result = hand_sizing.hand(spec, *hand_sizing.inputs(spec, swept.name if swept else tables))
     except hand_sizing.SpecError as error:
         fail(f"--spec: {error}")
     except ValueError as error:
@@ -525,6 +592,14 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
         hand_text = hand_sizing.sizes_toml(result, command, tables)
     except ValueError as error:
         fail(f"--spec: the bias bank cannot be sized ({error})")
+    if swept:
+        Path(tables).mkdir(parents=True, exist_ok=True)
+        for path in sorted(Path(swept.name).iterdir()):
+            target = Path(tables) / path.name
+            if target.is_dir():
+                shutil.rmtree(target)
+            shutil.move(str(path), target)
+        swept.cleanup()
     if hand:
         click.echo(hand_sizing.report(result, spec))
         out = Path(out or "design/rxchain/sizes_hand.toml")
@@ -554,7 +629,8 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
     except (gmid.GmidError, kit.KitError) as error:
         fail(error, status=1)
     try:
-        chosen, chosen_sizes, feasible, refused = optimise.choose(study, setup, sizes, folder, command, tables, jobs)
+        chosen, chosen_sizes, feasible, refused = optimise.choose(study, setup, sizes, folder, command, tables, jobs,
+                                                                  echo=lambda line: click.echo(line, err=True))
     except (optimise.SizingError, writer.BlockError) as error:
         fail(error, status=1)
     report += optimise.choice_text(chosen, feasible, refused)

@@ -1,3 +1,5 @@
+import ast
+import hashlib
 import json
 import math
 import os
@@ -59,25 +61,44 @@ def choice(param, value, options):
     return value
 
 
+def within(param, value, low, high, unit="", grid=False, per=""):
+    """value, already read as a number, inside low to high (on the kit's grid if asked), or one
+    line naming the parameter and its range. unit is ' um' for lengths, per words such as
+    'per row end'."""
+    on_grid = kit.on_grid(value) if grid else True
+    if low <= value <= high and on_grid:
+        return value
+    where = f" on the {kit.grid():g} um grid" if grid else ""
+    per = f" {per}" if per else ""
+    raise ParamError(param, f"{value:g}{unit} is outside {low:g} to {high:g}{unit}{per}{where}")
+
+
+def length(param, value, low, high, what="", grid=True):
+    """A length in um from low to high, on the grid unless told otherwise."""
+    words = f"{what} " if what else ""
+    return within(param, number(param, value, f"{words}{low:g} to {high:g} um"), low, high, " um", grid, what)
+
+
+def count(param, value, low, high, what=""):
+    """A whole number from low to high."""
+    words = f" {what}" if what else ""
+    return within(param, integer(param, value, f"{low} to {high}{words}"), low, high, per=what)
+
+
 def out_dir(value):
-    """The output folder, made if missing; root passes os.access everywhere, so the folder is
-    proved by writing a probe file, and folders made for a failed probe are removed again."""
+    """The output folder, which must be one or lie below a writable one. Nothing is made here,
+    so that a parameter refused later leaves no empty folder; the generators make it. Root passes
+    os.access everywhere, so the nearest folder that exists is proved by a probe file."""
     path = Path(value)
-    made = []
     probe = path
     while not probe.exists() and probe.parent != probe:
-        made.append(probe)
         probe = probe.parent
+    if not probe.is_dir():
+        raise ParamError("out", f"{value} is not a writable folder ({probe} is a file)")
     try:
-        path.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryFile(dir=path):
+        with tempfile.TemporaryFile(dir=probe):
             pass
     except OSError:
-        for folder in made:
-            try:
-                folder.rmdir()
-            except OSError:
-                pass
         raise ParamError("out", f"{value} is not a writable folder") from None
     return path
 
@@ -88,16 +109,86 @@ def cell_name(value):
     return value
 
 
+def sources(script):
+    """The generator script and every module of this tree that it imports, at any depth."""
+    src = GENERATORS.parents[2]
+    found, waiting = set(), [GENERATORS / script]
+    while waiting:
+        path = waiting.pop()
+        if path in found:
+            continue
+        found.add(path)
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.module:
+                names = [node.module] + [f"{node.module}.{alias.name}" for alias in node.names]
+            else:
+                continue
+            for name in names:
+                for place in (GENERATORS / f"{name}.py", src / f"{name.replace('.', '/')}.py"):
+                    if place.is_file():
+                        waiting.append(place)
+    return sorted(found)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def drawing_key(script, params, outputs, tool):
+    """What a drawing depends on: the generator's code, its parameters, the GDS files that they
+    name (the parts of a stage, the cell in a ring), the outputs asked and the kit's path."""
+    key = hashlib.sha256()
+    for path in sources(script):
+        key.update(f"{path.relative_to(GENERATORS.parents[2])}\n".encode())
+        key.update(path.read_bytes())
+    key.update(json.dumps([params, outputs, tool, str(kit.Kit().klayout_path)], sort_keys=True).encode())
+
+    def named(value):
+        if isinstance(value, dict):
+            for item in value.values():
+                yield from named(item)
+        elif isinstance(value, list):
+            for item in value:
+                yield from named(item)
+        elif isinstance(value, str) and value.endswith(".gds"):
+            yield value
+
+    for name in named(params):
+        key.update(f"{name} {digest(name) if Path(name).is_file() else 'missing'}\n".encode())
+    return key.hexdigest()
+
+
+def drawn_before(key, outputs, out):
+    """True when out holds every output as the drawing of this key left it. The stamp beside the
+    first output keeps the key and each output's digest, so an output changed since is redrawn."""
+    stamp = out / f"{outputs[0]}.key"
+    try:
+        lines = stamp.read_text().split()
+    except (OSError, UnicodeDecodeError):
+        return False
+    if not lines or lines[0] != key or len(lines) != 1 + len(outputs):
+        return False
+    return all((out / name).is_file() and digest(out / name) == value for name, value in zip(outputs, lines[1:]))
+
+
 def run_generator(script, params, outputs, out):
     """Run a KLayout generator in a scratch folder, then move its files into out.
 
-    Nothing reaches out unless KLayout exits cleanly and writes every file of outputs.
+    Nothing reaches out unless KLayout exits cleanly and writes every file of outputs. A drawing
+    whose code, parameters and input cells are those of the files already in out is not redone.
     """
     tool = shutil.which("klayout")
     if tool is None:
         raise BuildError("klayout is not on PATH")
     out = Path(out)
+    key = drawing_key(script, params, outputs, tool)
+    if drawn_before(key, outputs, out):
+        return [out / name for name in outputs]
     out.mkdir(parents=True, exist_ok=True)
+    stamp = out / f"{outputs[0]}.key"
+    stamp.unlink(missing_ok=True)
     with tempfile.TemporaryDirectory(prefix=".alops-", dir=out) as scratch:
         scratch = Path(scratch)
         (scratch / "params.json").write_text(json.dumps(params, indent=1))
@@ -122,6 +213,7 @@ def run_generator(script, params, outputs, out):
             target = out / name
             os.replace(scratch / name, target)
             written.append(target)
+    write_atomic(stamp, " ".join([key, *(digest(path) for path in written)]) + "\n")
     return written
 
 

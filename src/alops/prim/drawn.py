@@ -1,4 +1,4 @@
-from alops.prim import common, selfcheck
+from alops.prim import common, selfcheck, simnet
 
 
 class Drawn:
@@ -12,6 +12,11 @@ class Drawn:
     def spice(self):
         return common.write_atomic(self.out / f"{self.name}.spice", self.netlist())
 
+    def sim(self):
+        """The LVS netlist and, beside it, its simulation form NAME.sim.spice, whose path is returned."""
+        lvs = self.spice()
+        return common.write_atomic(self.out / f"{self.name}.sim.spice", simnet.convert(lvs.read_text(), lvs.name))
+
     def gds(self):
         path, = common.run_generator(self.generator, self.params, [f"{self.name}.gds"], self.out)
         self.drawn = True
@@ -24,7 +29,10 @@ class Drawn:
         return selfcheck.check(self.out / f"{self.name}.gds", [self.plan], self.dummies)
 
     def build(self):
-        # the netlist is made first, so that a kit file it cannot read leaves no GDS behind
+        # both netlists are made first, so that a kit file they cannot read leaves no GDS behind
         text = self.netlist()
+        simulation = simnet.convert(text, f"{self.name}.spice")
         gds = self.gds()
-        return gds, common.write_atomic(self.out / f"{self.name}.spice", text)
+        spice = common.write_atomic(self.out / f"{self.name}.spice", text)
+        common.write_atomic(self.out / f"{self.name}.sim.spice", simulation)
+        return gds, spice

@@ -88,19 +88,10 @@ class Mirror(Drawn):
         self.ratio = ":".join(map(str, self.counts))
         self.kind = common.choice("kind", self.kind, KINDS)
         limit = kit.limits(self.kind)
-        self.w = common.number("w", self.w, f"W per finger {limit['minW']:g} to {limit['maxW']:g} um")
-        self.l = common.number("l", self.l, f"L {limit['minL']:g} to {limit['maxL']:g} um for {self.kind}")
-        self.dummies = common.integer("dummies", self.dummies, f"0 to {DUMMIES_MAX}")
+        self.w = common.length("w", self.w, limit["minW"], limit["maxW"], "per finger")
+        self.l = common.length("l", self.l, limit["minL"], limit["maxL"], f"for {self.kind}")
+        self.dummies = common.count("dummies", self.dummies, 0, DUMMIES_MAX, "per row end")
         self.name = common.cell_name(self.name)
-        grid = kit.grid()
-        if not limit["minW"] <= self.w <= limit["maxW"] or not kit.on_grid(self.w):
-            raise ParamError("w", f"{self.w:g} um is outside {limit['minW']:g} to {limit['maxW']:g} um "
-                                  f"per finger on the {grid:g} um grid")
-        if not limit["minL"] <= self.l <= limit["maxL"] or not kit.on_grid(self.l):
-            raise ParamError("l", f"{self.l:g} um is outside {limit['minL']:g} to {limit['maxL']:g} um "
-                                  f"for {self.kind} on the {grid:g} um grid")
-        if not 0 <= self.dummies <= DUMMIES_MAX:
-            raise ParamError("dummies", f"{self.dummies} is outside 0 to {DUMMIES_MAX} per row end")
         self.out = common.out_dir(self.out)
 
     @property

@@ -39,10 +39,7 @@ def finger_width(param, value, devices):
     if value > high:
         raise ParamError(param, f"{value:g} um is outside {low:g} to {high:g} um per finger, the PCell's "
                                 f"limit, so draw a wider device with more fingers")
-    if value < low or not kit.on_grid(value):
-        raise ParamError(param, f"{value:g} um is outside {low:g} to {high:g} um "
-                                f"per finger on the {kit.grid():g} um grid")
-    return value
+    return common.within(param, value, low, high, " um", True, "per finger")
 
 
 @dataclass
@@ -64,7 +61,6 @@ class Pair(Drawn):
     def __post_init__(self):
         self.kind = common.choice("kind", self.kind, KINDS)
         self.centroid = common.choice("centroid", self.centroid, PATTERNS)
-        ranges = {device: kit.limits(device) for device in self.devices}
         own = self.kind == "stacked" and self.wp is not None
         self.w = finger_width("w", self.w, ["nmos"] if own else self.devices)
         if self.wp is not None and self.kind != "stacked":
@@ -75,28 +71,21 @@ class Pair(Drawn):
         if self.gap is not None and self.kind != "stacked":
             raise ParamError("gap", f"kind {self.kind} has no NMOS to PMOS gap, "
                                     f"which only a stacked pair has")
-        allowed = f"{row_gap:g} to {GAP_MAX:g} um"
-        self.gap = row_gap if self.gap is None else common.number("gap", self.gap, allowed)
-        if not row_gap <= self.gap <= GAP_MAX or not kit.on_grid(self.gap):
-            raise ParamError("gap", f"{self.gap:g} um is outside {allowed} on the {kit.grid():g} um grid")
+        self.gap = row_gap if self.gap is None else common.length("gap", self.gap, row_gap, GAP_MAX)
+
+        ranges = {device: kit.limits(device) for device in self.devices}
         lengths = ", ".join(f"{limit['minL']:g} to {limit['maxL']:g} um for {device}"
                             for device, limit in ranges.items())
         self.l = common.number("l", self.l, f"L {lengths}")
-        self.fingers = common.integer("fingers", self.fingers, f"an even number from 2 to {FINGERS_MAX}")
-        self.dummies = common.integer("dummies", self.dummies, f"0 to {DUMMIES_MAX}")
-        self.name = common.cell_name(self.name)
-        grid = kit.grid()
-        self.out = common.out_dir(self.out)
-
         for device, limit in ranges.items():
-            if not limit["minL"] <= self.l <= limit["maxL"] or not kit.on_grid(self.l):
-                raise ParamError("l", f"{self.l:g} um is outside {limit['minL']:g} to {limit['maxL']:g} um "
-                                      f"for {device} on the {grid:g} um grid")
-        if not 2 <= self.fingers <= FINGERS_MAX or self.fingers % 2:
+            common.within("l", self.l, limit["minL"], limit["maxL"], " um", True, f"for {device}")
+        self.fingers = common.count("fingers", self.fingers, 2, FINGERS_MAX, "fingers per device")
+        if self.fingers % 2:
             raise ParamError("fingers", f"{self.fingers} cannot hold the {self.centroid} pattern: "
                                         f"an even number from 2 to {FINGERS_MAX} per device")
-        if not 0 <= self.dummies <= DUMMIES_MAX:
-            raise ParamError("dummies", f"{self.dummies} is outside 0 to {DUMMIES_MAX} per row end")
+        self.dummies = common.count("dummies", self.dummies, 0, DUMMIES_MAX, "per row end")
+        self.name = common.cell_name(self.name)
+        self.out = common.out_dir(self.out)
 
     @property
     def devices(self):

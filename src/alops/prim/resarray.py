@@ -83,10 +83,32 @@ def string_segments(r_ohm, w, segment, count):
         n -= 2
     length = body_length(r_ohm, w, n)
     if length < shortest:
-        least = math.ceil(2 * kit.rppd_resistance(w, shortest))
-        raise ParamError("r", f"{ohms_text(r_ohm)} ohm is under the {ohms_text(least)} ohm of two segments of "
-                              f"the rppd PCell's shortest body ({shortest:g} um) at w {w:g}")
+        raise ParamError("r", unreachable(r_ohm, w, segment, n))
     return n, length
+
+
+def reach(w, segment, n):
+    """The least and greatest resistance that n segments draw at width w, their bodies from the
+    PCell's shortest to segment after the rounding to the grid."""
+    step = kit.grid()
+    shortest = kit.quantity("rppd_minL") * 1e6
+    longest = math.floor(segment / step + 1e-9) * step
+    return n * kit.rppd_resistance(w, shortest - step / 2), n * kit.rppd_resistance(w, longest + step / 2)
+
+
+def unreachable(r_ohm, w, segment, n):
+    """Why no even count of segments draws r_ohm, when n segments would be shorter than the
+    PCell allows: under the least of two, or in the gap between n - 2 and n segments."""
+    shortest = kit.quantity("rppd_minL") * 1e6
+    least, _ = reach(w, segment, 2)
+    if n == 2 or float(r_ohm) < least:
+        return (f"{ohms_text(r_ohm)} ohm is under the {least:.1f} ohm of two segments of the rppd PCell's "
+                f"shortest body ({shortest:g} um, to the {kit.grid():g} um grid) at w {w:g}")
+    _, below = reach(w, segment, n - 2)
+    above, _ = reach(w, segment, n)
+    return (f"{ohms_text(r_ohm)} ohm falls between the {below:.1f} ohm of {n - 2} segments of at most "
+            f"{segment:g} um and the {above:.1f} ohm of {n} segments of the shortest body ({shortest:g} um) "
+            f"at w {w:g}: a segment of {body_length(r_ohm, w, n - 2):g} um draws it")
 
 
 def order(count, n):
@@ -157,23 +179,13 @@ class ResArray(Drawn):
     def __post_init__(self):
         self.ohms = resistance("r", self.r)
         self.r = self.r.strip() if isinstance(self.r, str) else ohms_text(self.ohms)
-        self.count = common.integer("count", self.count, f"1 to {COUNT_MAX} strings")
+        self.count = common.count("count", self.count, 1, COUNT_MAX, "strings")
         least = kit.quantity("rppd_minW") * 1e6
         shortest = kit.quantity("rppd_minL") * 1e6
-        self.w = common.number("w", self.w, f"{least:g} to {WIDTH_MAX:g} um")
-        self.segment = common.number("segment", self.segment, f"{shortest:g} to {SEGMENT_MAX:g} um")
-        self.dummies = common.integer("dummies", self.dummies, f"0 to {DUMMIES_MAX}")
+        self.w = common.length("w", self.w, least, WIDTH_MAX)
+        self.segment = common.length("segment", self.segment, shortest, SEGMENT_MAX, grid=False)
+        self.dummies = common.count("dummies", self.dummies, 0, DUMMIES_MAX, "per row end")
         self.name = common.cell_name(self.name)
-        grid = kit.grid()
-        if not 1 <= self.count <= COUNT_MAX:
-            raise ParamError("count", f"{self.count} is outside 1 to {COUNT_MAX} strings")
-        if not least <= self.w <= WIDTH_MAX or not kit.on_grid(self.w):
-            raise ParamError("w", f"{self.w:g} um is outside {least:g} to {WIDTH_MAX:g} um on the {grid:g} um grid")
-        if not shortest <= self.segment <= SEGMENT_MAX:
-            raise ParamError("segment", f"{self.segment:g} um is outside {shortest:g} um (the rppd PCell's "
-                                        f"shortest body) to {SEGMENT_MAX:g} um")
-        if not 0 <= self.dummies <= DUMMIES_MAX:
-            raise ParamError("dummies", f"{self.dummies} is outside 0 to {DUMMIES_MAX} per row end")
         self.n, self.length = string_segments(self.ohms, self.w, self.segment, self.count)
         total = self.count * self.n + 2 * self.dummies
         if total > ROW_MAX:

@@ -28,6 +28,8 @@ class Enclosed:
 
 def read_enclosed(path):
     gds = Path(path)
+    if gds.is_dir():
+        raise ParamError("around", f"{gds} is a folder, not the GDS of a cell drawn with its netlist beside it")
     try:
         selfcheck.present(gds)
     except selfcheck.InputError as error:

@@ -242,7 +242,7 @@ def trial_lines(number, values):
                   f"let gds{index} = {device}[gds]", f'echo "{tag} gds:{name} $&gds{index}"',
                   f"let id{index} = abs({device}[ids])", f'echo "{tag} id:{name} $&id{index}"']
     for load, value in enumerate(LOADS):
-        lines += [f"alter cload {value}", "ac dec 40 1k 10meg", f'echo "{tag} plot_ac{load} $curplot"',
+        lines += [f"alter cload {value}", "ac dec 25 1k 10meg", f'echo "{tag} plot_ac{load} $curplot"',
                   "let g = vdb(vout)", f"meas ac gain find g at={CARRIER_KHZ:g}k", "meas ac peak max g",
                   "let limit = peak - 3", "meas ac flo when g=limit rise=1", "meas ac fhi when g=limit fall=last"]
         lines += [f'echo "{tag} {name}{load} $&{name}"' for name in AC_FIGURES]
@@ -954,13 +954,17 @@ def candidates(study):
                                              trial.number)), False
 
 
-def choose(study, setup, hand, folder, command, tables="build/gmid", jobs=1, limit=VERIFIED):
+def choose(study, setup, hand, folder, command, tables="build/gmid", jobs=1, limit=VERIFIED, echo=None):
     """The first of the candidates whose written chain reaches its operating point at every
     corner without the transient fallback, at most `limit` tried: (trial, sizes, feasible,
-    [(number, reason)] of those turned down)."""
+    [(number, reason)] of those turned down). echo, when given, takes a line before each run."""
     found, feasible = candidates(study)
     refused = []
-    for trial in found[:limit]:
+    for index, trial in enumerate(found[:limit], 1):
+        if echo:
+            names = ", ".join(corner["name"] for corner in setup.corners)
+            echo(f"running trial {trial.number} as the benches run it at {names} "
+                 f"({index} of at most {min(limit, len(found))})")
         sizes = trial_sizes({dimension.name: trial.params[dimension.name] for dimension in SPACE}, hand, tables)
         outcomes = verify(setup, sizes, Path(folder) / "verify" / f"trial{trial.number}", command, jobs=jobs)
         reasons = [f"{corner}: {outcome.reason}" for corner, outcome in outcomes.items() if not outcome.feasible]

@@ -11,6 +11,7 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 
 | command | what it does |
 |---|---|
+| `make help` | lists every target with a line each |
 | `make signoff` | sets up the venv in `.venv`, rebuilds every cell from source and runs `signoff run signoff/rxchain.toml` |
 | `make test` | sets up the venv and runs the tests |
 | `make check-prims` | redraws every example cell from source and self-checks it, one line a cell |
@@ -18,11 +19,14 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes_hand.toml` from `spec/rx.toml` |
 | `make optimise` | runs the Optuna study of 150 trials after the hand step and writes `design/rxchain/sizes.toml` from its best trial (not run by CI) |
-| `make bench-size` | times the same 24 trials through one batched ngspice a corner against a fresh ngspice a trial (not run by CI) |
+| `make bench-size` | times the same 24 trials through one batched ngspice a corner against a fresh ngspice a trial and prints the ratio against the 5 sought; it fails only when a run failed or the two ways disagree (not run by CI) |
 | `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes, and draws the stages `build/rxchain/dpamp1.gds` and `dpamp2.gds` from `design/rxchain/floorplan.toml` |
-| `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `build/stages/table.md`, then the stage and loop benches on the extracted stages into `build/stages/extracted.md`, and sets the two side by side in `build/stages/compare.md` |
-| `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `build/stages/table.md` and a Pelgrom estimate, into `build/chain/checks.md` |
-| `make area` | fits the area of the stacked pair, the rppd array, the MIM plate and the rings from cells drawn in `build/area`, measures the drawn stages and their parts, and writes them with the gain lost to extraction (from `make stages`) into `design/rxchain/area.toml` |
+| `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `doc/stages/table.md`, then the stage and loop benches on the extracted stages into `doc/stages/extracted.md`, and sets the two side by side in `doc/stages/compare.md` (not run by CI) |
+| `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `doc/stages/table.md` and a Pelgrom estimate, into `doc/stages/chain.md` (not run by CI) |
+| `make area` | fits the area of the stacked pair, the rppd array, the MIM plate and the rings from cells drawn in `build/area`, measures the drawn stages and their parts, and writes them with the gain lost to extraction (from `doc/stages/compare.md`, checked before anything is drawn) into `design/rxchain/area.toml` |
+
+The tables of doc/stages are committed with the command and the commit that wrote them on
+their first line; CI reads them and does not rerun them.
 
 Sign-off uses `signoff`, a tool the project needs on PATH beside KLayout, Magic, Netgen and
 ngspice, and the kit ihp-sg13g2 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is
@@ -34,9 +38,10 @@ signed off. What is not met yet is listed in `signoff/pending`.
 alops prim pair --kind stacked --w 10 --l 4 --fingers 4 --centroid ABBA --dummies 1
 ```
 
-writes `build/prim/pair.gds` and `build/prim/pair.spice` (or under `--out DIR`). From Python,
-`Pair(kind="stacked", w=10, l=4, fingers=4, centroid="ABBA", dummies=1).gds()` and
-`.spice()` return the same paths. Within the tree, run the command as the Makefile does,
+writes `build/prim/pair.gds`, `build/prim/pair.spice` and `build/prim/pair.sim.spice` (or
+under `--out DIR`). From Python,
+`Pair(kind="stacked", w=10, l=4, fingers=4, centroid="ABBA", dummies=1).gds()`, `.spice()`
+and `.sim()` return the same paths. Within the tree, run the command as the Makefile does,
 `PYTHONPATH=src .venv/bin/python -m alops`.
 
 | parameter | allowed |
@@ -63,6 +68,19 @@ the `--w` of a stacked pair sets its NMOS rows alone.
 |---|---|
 | nmos, pmos | GA GB DA DB S B |
 | stacked | GNA GNB GPA GPB DA DB SN SP VSS VDD |
+
+NAME.spice is the LVS netlist that the kit's LVS deck and signoff's LVS read. It writes each
+device as an `M`, `R` or `C` line on the kit's model, with the bulk on `sub!` or `well` and a
+ptap1 or ntap1 tap device from that node to its port, a form that plain ngspice cannot run.
+Beside it, every primitive writes NAME.sim.spice for simulation. It holds the same subcircuit
+with the same ports, so one instance line serves both, and its devices are X instances of the
+kit's subcircuits `sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` and `cap_cmim`, each bulk terminal on
+the port that its tap ties it to (B, or VSS and VDD of a stacked pair), without the tap
+devices. A deck includes it after the kit's corner libraries (`cornerMOShv.lib mos_tt`,
+`cornerRES.lib res_typ`, `cornerCAP.lib cap_typ`), with the OSDI models that the kit's
+`.spiceinit` loads. `.sim()` writes both netlists and returns the path of NAME.sim.spice. A
+line of the LVS netlist that the conversion does not know, or a bulk node that no tap ties to
+a port, stops the build with one line.
 
 ### Mirror
 
@@ -118,7 +136,7 @@ tied to SUB by a Metal1 rail down to the tap, and every body lies on the substra
 
 | parameter | allowed |
 |---|---|
-| `--r` | resistance of each string (`1.05M`, `1.05meg`, `50k`, `50000`, where M is mega), at least two segments of the PCell's shortest 0.5 um body, at most 400 segments in the row |
+| `--r` | resistance of each string (`1.05M`, `1.05meg`, `50k`, `50000`, where M is mega) that an even count of equal segments draws, each body from the PCell's shortest 0.5 um to `--segment` after rounding to the grid (from 785.3 ohm at w 0.5), at most 400 segments in the row |
 | `--count` | strings, 1 to 8 (default 2) |
 | `--w` | body width in um, 0.5 to 10 um on the 0.005 um grid (default 0.5) |
 | `--segment` | longest segment body in um, 0.5 to 200 um (default 45) |
@@ -135,9 +153,11 @@ top. The cell uses Metal1 and Metal2 only, so a block can route over it, and no 
 lies to the right of a track's end. The netlist writes every segment as its own device,
 `R1_1 P1 S1_1 sub! rppd w=0.5u l=44.675u`, with the substrate as its third terminal, the
 dummies as `RX1 SUB SUB sub! rppd ...` and the tap as `RT SUB sub! ptap1 A= P=`. Signoff's
-LVS and the kit's LVS deck read that form, and `signoff sim` runs it, where 18 segments of
-1.91 um come within 0.01 % of the formula (test_string_against_the_simulator in
-tests/test_resarray.py).
+LVS, the kit's LVS deck and `signoff sim` read that form, where 18 segments of 1.91 um come
+within 0.01 % of the formula (test_string_against_the_simulator in tests/test_resarray.py).
+Plain ngspice takes the simulation netlist, with every segment `XR1_1 P1 S1_1 SUB rppd ...`,
+where two strings of 300 kOhm, 30 segments of 19.415 um each, come within 0.01 % of the
+formula too (test_resarray_against_its_resistance in tests/test_simnet.py).
 
 The self-check traces each string from Pk to Nk through the heads, because the bodies on
 PolyRes conduct nothing in its extraction. It fails a string that is open or branches, strings
@@ -192,8 +212,11 @@ PLUS to MINUS to its 20 units, 1.1 %, which test_readme_array_against_extraction
 tests/test_caparray.py holds within 2 %, and of the band-pass pair 5.9 fF between PLUS and
 PLUS2, where the centre unit faces C1 units on four sides.
 
-A bad parameter stops with one line that names it and its range, exit status 2, and
-nothing written. The example cells that `make build` draws are in `design/prim/examples.toml`,
+A bad parameter, an option without its value or a missing `--around` stops with one line
+that names the option and its range, exit status 2, and nothing written, not even the `--out`
+folder. Where `--segment` is short, the values between what n segments and n + 2 segments can
+draw are refused with both bounds and the segment that would draw the value (at w 0.5 and
+`--segment 0.6`, two segments reach 891.9 ohm and four start at 1570.5 ohm). The example cells that `make build` draws are in `design/prim/examples.toml`,
 and `signoff/rxchain.toml` lists the same cells. A ring there names the example it
 encloses.
 
@@ -217,7 +240,7 @@ runs the hand step and then an Optuna study whose trial 0 is the hand sizing. Th
 writer writes the chain with every size of the search as a `.param`
 (`build/size/rxchain_param.spice`); each batch of trials (`--batch`, 8) is one ngspice run a
 corner through spicelib, which loads the corner's models once and applies each trial by
-`alterparam` and `reset`, at most `--jobs` runs at once (default: the cores). Every trial is
+`alterparam` and `reset`, at most `--jobs` runs at once (default: half the cores). Every trial is
 judged at tt, ss_hot and ff_cold with VOUT unloaded and with 0.1 pF. The objective is the
 worst corner's supply current and every other figure is a constraint at the margins of
 `spec/rx.toml`, the specification's limits and the estimates of doc/sizing.rst. The study is
@@ -225,7 +248,7 @@ kept in the Optuna journal `build/size/study.log`, and the same command with the
 resumes it. The study's summary goes to `build/size/report.md`. Before sizes are written,
 the chosen trial's chain is run as the benches run it, without the study's nodesets, and a
 trial that reaches its operating point only through ngspice's transient fallback is passed
-over for the next (at most ten). The best feasible trial that passes is written to
+over for the next (at most ten), with a line on stderr before each such run. The best feasible trial that passes is written to
 `design/rxchain/sizes.toml`, the file that `make rxchain` reads. A trial that does not
 converge or prints a garbled figure has no figures, with its reason in the study. When no
 trial is feasible, the sizes are left as they were, the least-off trial that passes goes to
@@ -250,6 +273,12 @@ becomes the fewest fingers (an even count in a pair or a mirror) on the 0.005 um
 rppd becomes a ResArray string of the same resistance. `--as-drawn` writes the netlists with
 those fingers and segments, `--netlists-only` draws nothing, and a floorplan that names a device
 the cell does not hold, or leaves one undrawn, stops with one line and exit status 2.
+
+Every GDS, of a primitive, a part or a stage, is written with a stamp CELL.gds.key beside it: a
+digest of the generator and every module of src that it imports, its parameters, the GDS files
+that the parameters name (a stage's parts, a ring's cell) and the kit's path, followed by the
+digest of the GDS itself. A build draws a cell again only where the stamp is missing or differs,
+or the GDS has changed since, so a patched generator redraws exactly the cells it draws.
 
 `alops picture GDS --out PNG` draws a cell's layers to a PNG, and `alops netcap NETLIST NET...`
 prints the wiring capacitance of named nets from an extracted netlist.
