@@ -376,7 +376,15 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Each bench's CPU time is measured on the schematic and the extracted stages and projected
        before the top cell is extracted, the characterisation leaves .ci/run, faults rebuild only
        what they touch, and the ac bench takes as few points as its edges need.
-     - Not built yet (the block's layout). .ci/run prints each step's wall time.
+     - Partly built. doc/rxchain.rst, section CPU time of the benches, gives each bench's CPU
+       time on the schematic and on the extracted stages and projects the extracted block's
+       .ci/run at 154 to 813 CPU-minutes without the characterisation, so the budget is not met
+       yet (``alops:miss:ci_budget_extracted``). ``make stages`` and ``make chain`` left .ci/run
+       and write committed tables in doc/stages. Every GDS carries a stamp of what drew it, so a
+       fault's ``make build`` redraws only the cells its patch touches (tests/test_drawing_key.py).
+       The ac bench sweeps 25 points a decade, within 0.008 dB and 0.15 % of the 40 at every
+       corner (tests/test_ac_points.py), which saves little because the operating points take
+       80 % of a run. .ci/run prints each step's wall time and its own CPU time at the end.
    * - DR30
      - high
      - A constant-gm bias scales every tail as T/R, so the chain at ss, 85 C with bcs resistors and

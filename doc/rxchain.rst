@@ -199,7 +199,8 @@ Every figure below was printed by ``make stages`` (``signoff sim signoff/rxchain
 --schematic --corner C`` for each bench and corner, with 40 fixed-seed mismatch samples for
 the offset benches), run on the tree of the commit that gives each stage its own common-mode
 reference (make stages took 6 min 20 s with its extracted half on this machine, beside other
-ngspice runs). The stage benches feed every tail and both references from the bias bank, drive
+ngspice runs). The tables that ``make stages`` writes are committed in doc/stages, each naming
+its command and commit on its first line, and CI does not rerun them. The stage benches feed every tail and both references from the bias bank, drive
 stage 2's inputs about VCM1, drive stage 1 through 200 pF coupling capacitors, and load stage 1 with stage 2 and
 stage 2 with the band-pass input pair of sizes.toml (``bpload``). The loop benches apply 3
 sigma of the offset each loop cancels (1.5 mV for stage 1, 12 mV for stage 2) and take the
@@ -762,7 +763,7 @@ contact heads of the rppd segments. Signoff's LVS merges the fingers and series 
 the stages match their schematic.
 
 The stage and loop benches run on the extracted stages beside the schematic's bias bank
-(``make stages``, which writes build/stages/extracted.md and compare.md). On the tree of
+(``make stages``, which writes doc/stages/extracted.md and compare.md). On the tree of
 the commit that gives each stage its own reference:
 
 .. list-table::
@@ -885,3 +886,301 @@ extracted.
 
 OUTP and OUTN couple to each other by 34.8 fF in dpamp1 and 23.4 fF in dpamp2. The 51 fF on
 OTA add 1 % to the 5 pF loop capacitor.
+
+CPU time of the benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are the CPU time (user and system) of one ngspice process for each bench run,
+measured on 2026-12-24 on this machine's ngspice-45, single-threaded (``set num_threads=1`` in
+signoff's start-up file) and with the Sparse 1.3 solver that the decks use. Each bench ran as
+
+``signoff sim signoff/rxchain.toml BENCH --schematic --corner CORNER --samples 0 -j 1 --out /tmp/cpu/RUN``
+
+pinned to one of four cores, with four runs side by side. The extracted stages ran the same
+command without ``--schematic``. The mismatch samples ran with ``--samples 2``, because signoff
+sim takes 0 samples or at least 2, and a figure for a sample is the mean of the two. Every
+ngspice that signoff started ran under ``/usr/bin/time`` through a wrapper placed first on PATH,
+so the figures leave out signoff's own time. That adds 0.6 to 0.9 s a command on the schematic
+and 1.3 to 3.3 s on the extracted stages, which signoff extracts again for each command. The
+kit's libraries and OSDI models alone take 0.25 s to load. The same deck run twice differed by
+up to 47 % in a run of a few seconds (the ac bench at ff_cold on 2.5 V gave 4.71 and 6.92 s).
+The raw figures of that run were not kept in the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in signoff
+     - CPU s a run on the schematic (tt / ss_hot / ff_cold)
+     - CPU s a run on the extracted stage (tt / ss_hot / ff_cold)
+     - CPU-minutes in signoff
+   * - supply
+     - 3
+     - 3.85 / 5.62 / 8.00
+     -
+     - 0.29
+   * - ac
+     - 3
+     - 3.56 / 4.75 / 5.50
+     -
+     - 0.23
+   * - ac on 2.5 V (lowbatt_gain)
+     - 3
+     - 3.12 / 2.95 / 5.81
+     -
+     - 0.20
+   * - ac, mismatch sample (gain_mc, gain_mc_extremes)
+     - 120
+     - 4.05 / 4.97 / 4.83
+     -
+     - 9.24
+   * - noise
+     - 3
+     - 3.42 / 4.37 / 4.52
+     -
+     - 0.21
+   * - offset, mismatch sample
+     - 120
+     - 4.93 / 5.37 / 5.29
+     -
+     - 10.39
+   * - psrr
+     - 3
+     - 7.61 / 8.86 / 10.89
+     -
+     - 0.46
+   * - startup
+     - 3
+     - 14.41 / 12.99 / 13.77
+     -
+     - 0.69
+   * - burst134
+     - 1
+     - 569.1 (tt)
+     -
+     - 9.49
+   * - burst124
+     - 1
+     - 546.9 (tt)
+     -
+     - 9.12
+   * - burst40u
+     - 1
+     - 323.5 (tt)
+     -
+     - 5.39
+   * - ac and noise of the faults stage1_bias_eighth_gain and _noise
+     - 6
+     - as ac and noise
+     -
+     - 0.44
+   * - stage1
+     - 0
+     - 5.40 / 5.49 / 3.76
+     - 28.70 / 30.34 / 190.32
+     - 0
+   * - stage2
+     - 0
+     - 0.99 / 1.52 / 1.56
+     - 4.58 / 3.03 / 10.07
+     - 0
+   * - loop1
+     - 0
+     - 1.06 / 0.92 / 1.30
+     - 2.86 / 2.44 / 10.02
+     - 0
+   * - loop2
+     - 0
+     - 0.92 / 1.05 / 1.11
+     - 2.55 / 2.33 / 4.64
+     - 0
+   * - offset1, mismatch sample
+     - 0
+     - 0.63 / 0.68 / 0.75
+     - 1.91 / 1.52 / 2.41
+     - 0
+   * - offset2, mismatch sample
+     - 0
+     - 0.77 / 0.71 / 0.84
+     - 1.89 / 1.64 / 2.63
+     - 0
+   * - bias
+     - 0
+     - 0.87 / 0.48 / 1.03
+     -
+     - 0
+   * - bias_startup
+     - 0
+     - 3.96 / 4.83 / 4.15
+     -
+     - 0
+   * - bandpass
+     - 0
+     - 7.08 / 5.19 / 5.46
+     -
+     - 0
+
+Signoff makes 267 bench runs on the schematic, 46.1 CPU-minutes of ngspice. The fault entries run
+on the patched schematic and are counted here at the clean ac and noise figures. The bursts take
+24.0 of those minutes, and the 240 mismatch samples of the ac and offset benches take 19.6 more.
+The stage benches have no row, so signoff leaves them out and only ``make stages`` runs them.
+
+The stage benches give these ratios of the extracted to the schematic CPU time. The last row is
+a scratch deck and not a bench. It is the stage1 run deck of each corner with the source
+changed to a 1 mV sine at 134.2 kHz and the analyses replaced by the operating point and a 2 ms
+transient in steps of a twentieth of the period, as in the burst decks, run with ``ngspice -b``
+under ``/usr/bin/time`` on the schematic and on the extracted cells of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Three corners
+   * - stage1
+     - 5.31
+     - 5.53
+     - 50.62
+     - 17.02
+   * - stage2
+     - 4.63
+     - 1.99
+     - 6.46
+     - 4.34
+   * - loop1
+     - 2.70
+     - 2.65
+     - 7.71
+     - 4.67
+   * - loop2
+     - 2.77
+     - 2.22
+     - 4.18
+     - 3.09
+   * - offset1, mismatch sample
+     - 3.06
+     - 2.24
+     - 3.21
+     - 2.85
+   * - offset2, mismatch sample
+     - 2.45
+     - 2.31
+     - 3.14
+     - 2.66
+   * - stage1 circuit, 2 ms transient (scratch)
+     - 10.87
+     - 7.46
+     - 37.59
+     -
+
+The extracted dpamp1 and dpamp2 raise the stage1 circuit from 1151 to 2775 equations and the
+fill-in of the Sparse solver from 567 to 34,228 entries, so the factorisation takes 131 s of the
+176 s that the transient spends on the extracted stages at tt (``rusage all`` of the scratch
+deck). At ff_cold the extracted stage1 reports a singular matrix at an inner node of a load
+string (xdut.net_44_53_54_31), and each of its three operating points then takes about 64 s of
+gmin stepping. The same scratch transient with ``option klu`` took 27.4 s on the extracted
+stages and 15.5 s on the schematic, a ratio of 1.8, with the same peak (19.1643 mV). The stage1
+deck with ``option klu`` gave the same current, gain and edges in 2.4 s at tt and 3.8 s at
+ff_cold, but ngspice-45 refuses the noise analysis under KLU (``Noise simulation is not (yet)
+supported with 'option KLU'``).
+
+Projection for the extracted block
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The block has no layout yet, so the chain benches could not run on its extraction. The
+projection below assumes that signoff makes the same 267 bench runs on the extracted block, and
+that each costs its schematic CPU time multiplied by one ratio. The low ratio, 2.75, is that of
+the offset1 and offset2 samples over the three corners (one extracted stage, operating point
+only). The high ratio, 17.0, is that of stage1 over the three corners, the only bench that holds
+both extracted stages as the chain does, with the gmin stepping at ff_cold. The block's DRC, LVS
+and extraction are estimated at 50 s (as much again as today's 24, 13 and 13 s for 23 cells) for
+the low case and 150 s for the high case, where the fault entries repeat them on the block. The
+time to draw the block is not included. The rest of ``.ci/run`` (make test, check-prims, kitlvs,
+sizes, rxchain, the fault builds, signoff's other checks and its own time) is the 87.7
+CPU-minutes of the clean-clone run on two cores less the benches measured here, and it was not
+measured on its own. ``make stages`` and ``make chain`` are summed from the figures above with
+signoff's own time, 40 samples a corner of offset1 and offset2 on the schematic and 10 on the
+extracted stages, and 40 offset samples at tt. All figures are CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of .ci/run
+     - Schematic, today
+     - Extracted, ratio 2.75
+     - Extracted, ratio 17.0
+   * - spec benches in signoff (261 runs)
+     - 45.7
+     - 125.6
+     - 776.7
+   * - the three bursts, included in the line above
+     - 24.0
+     - 66.0
+     - 407.9
+   * - fault re-runs of ac and noise (6 runs)
+     - 0.4
+     - 1.2
+     - 7.4
+   * - the block's DRC, LVS and extraction (estimate)
+     - 0
+     - 0.8
+     - 2.5
+   * - rest of .ci/run
+     - 26.4
+     - 26.4
+     - 26.4
+   * - make stages
+     - 11.6
+     - 11.6
+     - 11.6
+   * - make chain
+     - 3.6
+     - 3.6
+     - 3.6
+   * - .ci/run as today
+     - 87.7
+     - 169.3
+     - 828.2
+   * - .ci/run without make stages and make chain
+     - 72.5
+     - 154.1
+     - 813.0
+   * - budget of two cores for an hour
+     - 120
+     - 120
+     - 120
+
+Neither case fits the budget. The three bursts dominate, and after them the offset and ac
+mismatch samples, which together take 95 % of the spec benches on the schematic. At the
+ratio 10.87 of the scratch transient at tt, the totals are 547 and 532 CPU-minutes. Without
+make stages and make chain, the spec benches fit the budget only if the extraction raises their
+cost at most 2.0 times, or 4.2 times if the bursts are left out.
+
+What CI runs
+^^^^^^^^^^^^
+
+``make stages`` and ``make chain`` no longer run in .ci/run. Their tables are committed in
+doc/stages, and ``make area`` and ``alops chain`` read them there. Each GDS that alops writes has
+a stamp CELL.gds.key beside it (README, section Stage layout), so the ``make build`` of a fault
+entry redraws only the cells whose generator code, parameters or input cells its patch changes:
+the stage-1 bias cut redraws nothing and rewrites the netlists, and the two patches of the row
+drawing redraw the pairs, mirrors, rings and stages but not the capacitor and resistor arrays.
+The same stamps spare the second and third full build of a run (``make kitlvs`` and ``make
+signoff`` each build first).
+
+The ac bench sweeps 25 points a decade from 1 kHz to 10 MHz instead of 40. At tt, ss_hot and
+ff_cold, on 3.0 V and 2.5 V and at both loads, the gain and peak moved by at most 0.008 dB and
+each edge by at most 0.15 % (``signoff sim signoff/rxchain.toml ac --schematic --corner
+tt,ss_hot,ff_cold --samples 0``, run on the tree before and after the change), and
+tests/test_ac_points.py holds the figures at tt within 0.02 dB and 0.5 % of a copy of the deck
+with the old sweep. The edges lie between 52 and 74 kHz and between 215 and 369 kHz, so the
+range stays as it was. The saving is small: of about 3.0 s a run at tt, the two operating
+points take about 2.5 s and the sweep took 0.092 s before and 0.070 s after.
+
+Two cuts are left for the block's layout. The extracted stage1 bench at ff_cold spends most of
+its time in gmin stepping after a singular matrix, and ``option klu`` ran the scratch transient
+of the extracted stages 1.8 times slower than the schematic instead of 10.9, though ngspice-45
+refuses the noise analysis under KLU. Until the projection meets the budget,
+``alops:miss:ci_budget_extracted`` stays in signoff/pending.

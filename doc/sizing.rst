@@ -604,3 +604,5 @@ in copies of the tt decks) show why: ``reset`` keeps nothing of the expanded cir
 the subcircuit and parameter expansion (0.15 s) and the parse (0.11 s), while a fresh process
 reaches its control section in 0.25 s. The batch saves only the process start and the reading of
 the model files, so even with analyses that took no time the ratio could not pass about 1.5.
+The command prints the ratio against the 5 sought and exits 0 when every run finished and the
+two ways agree; it exits 1 only for a failed run or a disagreement.

@@ -90,7 +90,7 @@ def usage_line(error):
     return f"{' '.join(error.format_message().split())}; {where}"
 
 
-class Command(click.Command):
+class Parsed:
     def parse_args(self, ctx, args):
         # click's parser raises some errors without the context that names the option's help
         try:
@@ -100,18 +100,15 @@ class Command(click.Command):
             raise
 
 
-class Commands(click.Group):
+class Command(Parsed, click.Command):
+    pass
+
+
+class Commands(Parsed, click.Group):
     """The alops group: a command line that cannot be parsed stops with one line and status 2."""
 
     command_class = Command
     group_class = type
-
-    def parse_args(self, ctx, args):
-        try:
-            return super().parse_args(ctx, args)
-        except click.UsageError as error:
-            error.ctx = error.ctx or ctx
-            raise
 
     def main(self, *args, **kwargs):
         kwargs["standalone_mode"] = False
