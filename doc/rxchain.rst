@@ -894,7 +894,7 @@ The figures below are the CPU time (user and system) of one ngspice process for 
 measured on 2026-12-24 on this machine's ngspice-45, single-threaded (``set num_threads=1`` in
 signoff's start-up file) and with the Sparse 1.3 solver that the decks use. Each bench ran as
 
-``signoff sim signoff/rxchain.toml BENCH --schematic --corner CORNER --samples 0 -j 1 --out /tmp/cpu/RUN``
+``signoff sim signoff/rxchain.toml BENCH --schematic --corner CORNER --samples 0 -j 1 --out RUN``
 
 pinned to one of four cores, with four runs side by side. The extracted stages ran the same
 command without ``--schematic``. The mismatch samples ran with ``--samples 2``, because signoff
@@ -1184,3 +1184,9 @@ its time in gmin stepping after a singular matrix, and ``option klu`` ran the sc
 of the extracted stages 1.8 times slower than the schematic instead of 10.9, though ngspice-45
 refuses the noise analysis under KLU. Until the projection meets the budget,
 ``alops:miss:ci_budget_extracted`` stays in signoff/pending.
+
+A clean clone of commit 6190959 with an empty HOME, pinned to two cores, ran .ci/run in 2350 s
+and 63.7 CPU-minutes (make test 526 s, make check-prims 53 s, make kitlvs 72 s, make sizes 4 s,
+make rxchain 1 s and make signoff 1694 s, of which the fault entries took 161 s). A clean clone
+of commit 45664c5, run the same way with make stages and make chain, took 3337 s and 87.7
+CPU-minutes.

@@ -12,9 +12,9 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | command | what it does |
 |---|---|
 | `make help` | lists every target with a line each |
-| `make signoff` | sets up the venv in `.venv`, rebuilds every cell from source and runs `signoff run signoff/rxchain.toml` |
+| `make signoff` | sets up the venv in `.venv`, rebuilds every cell from source (redrawing a GDS only where its stamp differs, section Stage layout) and runs `signoff run signoff/rxchain.toml` |
 | `make test` | sets up the venv and runs the tests |
-| `make check-prims` | redraws every example cell from source and self-checks it, one line a cell |
+| `make check-prims` | draws every example cell from source as `make signoff` does and self-checks it, one line a cell |
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes_hand.toml` from `spec/rx.toml` |
