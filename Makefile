@@ -69,7 +69,7 @@ sizes: gmid ## the hand table and design/rxchain/sizes_hand.toml
 # the Optuna study after the hand step, and design/rxchain/sizes.toml from its best trial
 # (not run by CI)
 optimise: gmid ## the Optuna study and design/rxchain/sizes.toml (not run by CI)
-	@$(ALOPS) size rxchain --spec spec/rx.toml --trials 150 --seed 3 --tables $(GMID)
+	@$(ALOPS) size rxchain --spec spec/rx.toml --trials 600 --seed 3 --tables $(GMID) --plot doc/sizing_pareto.png
 
 # 24 trials through one batched ngspice a corner against a fresh ngspice a trial, timed (not in
 # CI); it reads the gm/ID tables of make gmid

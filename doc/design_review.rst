@@ -301,10 +301,14 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        sigma of src/alops/size/estimate.py and the compression of the band-pass input, and the
        constraint adds the extraction loss of design/rxchain/area.toml; tests/test_optimise.py
        holds a figure just past and just inside that margin. At the hand sizing the estimate is
-       1.008 dB at ff_cold against 1.165 dB over 40 samples of the ac bench. The study finds no
-       feasible trial, so no optimised sizes were committed and the 40-sample run of a best trial
-       was not made (``alops:miss:optuna_no_feasible_trial``); the gain_mc and
-       gain_mc_extremes rows hold the committed hand sizes over 40 samples.
+       1.008 dB at ff_cold against 1.165 dB over 40 samples of the ac bench. The command runs the
+       chosen trial's ac bench over 40 fixed-seed mismatch samples at ff_cold before it writes
+       its sizes. The 600-trial study finds no feasible trial, and its ten least-off trials were
+       run that way: eight reached the operating point of some samples only through the
+       fallback (``alops:miss:optuna_mismatch_fallback``), and trial 569 spread by 3.04 dB
+       against its estimate of 1.665 dB, its least sample at 58.51 dB
+       (``alops:miss:optuna_gain_sigma_estimate``). No optimised sizes were committed; the
+       gain_mc and gain_mc_extremes rows hold the committed hand sizes over 40 samples.
    * - DR25
      - high
      - Every bench but the start-up settles a failed operating point in 50 ms of 1 us steps, paid
@@ -335,8 +339,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        schematic to the extracted stage at each corner, and the density of the drawn
        cap_bandpass CapArray. src/alops/size/estimate.py builds the estimate from them, and
        tests/test_estimate.py holds it within 20 % of the drawn dpamp1 and dpamp2 (+7.5 % and
-       -8.8 %). At the hand sizing it is 72,830 um2, set by the devices; no trial of the study
-       came under 55,000 um2 with its other figures met (``alops:miss:optuna_no_feasible_trial``).
+       -8.8 %). Since DR31 the estimate is summed over the sub-blocks: 82,210 um2 at the hand
+       sizing, and no trial of the 600-trial study came under the 64,000 um2 margin with its
+       other figures met (``alops:miss:optuna_no_feasible_trial``).
    * - DR27
      - high
      - Both stages' loads and stage 1's Ri return to one follower, and the loop from it through Ri,
@@ -367,8 +372,15 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Two objectives (current and area) under the specification's limits with the project's
        margins, an ``alter`` batch, and the written trial the feasible one of least current with
        an area estimate of at most 64,000 um2.
-     - Not built yet (the repair of the Optuna study). Listed as
-       ``alops:miss:optuna_no_feasible_trial``.
+     - Built, not met. spec/rx.toml holds the margins (noise 48 nV/rtHz, area 64,000 um2, gain
+       63 dB, both edges 10 kHz inside the band at every corner) and the crossings. The study has
+       two objectives, the worst current over the corners and crossings and the area estimate,
+       under Optuna's multi-objective TPE with every margin a constraint (tests/test_optimise.py
+       holds each margin just past and inside, the Pareto front and the worst current in both
+       orders). The 600-trial study with seed 3 finds no feasible trial: 217 trials meet every
+       margin but the area, the least of them 66,864 um2 at 3.969 uA (trial 596), and the front
+       fell by about 1,400 um2 a hundred trials. Its report and plot are in doc/sizing.rst,
+       section Result. Listed as ``alops:miss:optuna_no_feasible_trial``.
    * - DR29
      - high
      - The schematic's CI run already costs 85 CPU-minutes of the 120 that two cores give in an
@@ -392,24 +404,41 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        2.5 V; the study judges only the three locked corners.
      - The study judges the current at those two crossings too, which asks about 3.27 uA at
        ss_hot; a crossing that no sizing meets is listed with its best figure.
-     - Partly built. tests/test_crossings.py runs the supply bench at the crossings with
+     - Built, not met. tests/test_crossings.py runs the supply bench at the crossings with
        benches/crossing.py: 4.594 uA at ss, 85 C, bcs, 4.548 uA at ff, 85 C, bcs on 3.0 V and
        4.516 uA on 2.5 V (doc/rxchain.rst, section Current at the crossings), each listed as an
-       ``alops:miss:current_crossing_*`` row. The study does not judge them yet.
+       ``alops:miss:current_crossing_*`` row. The study judges the supply current at the three
+       crossings of spec/rx.toml on every trial and finds sizes within 4.0 uA there (trial 596:
+       3.969, 3.965 and 3.883 uA), but none that also meets the area margin and converges over
+       mismatch, so the committed sizes keep the misses. The band-pass OTAs' mirror ratio and the
+       core's unit current joined the search space for it.
    * - DR31
      - medium
      - The area estimate lets every plate lie over any device, though C1, C2 and the band-pass
        low-pass may lie only over the band-pass, whose VOUT swings rail to rail.
      - The estimate is summed over the sub-blocks, each the larger of its devices times the
        allowance and the plates allowed over it, plus a packing term from floorplan.toml.
-     - Not built yet (the repair of the Optuna study).
+     - Built. src/alops/size/estimate.py sums the sub-blocks, each the larger of its devices
+       times the allowance and the plates allowed over it (the loop capacitors over their stages,
+       the bias-line capacitors over the bias bank, C1, C2 and the low-pass plate over the
+       band-pass, the kick capacitor beside the bias bank), and adds the top cell's packing from
+       the ``[top]`` section of design/rxchain/floorplan.toml. The hand sizing comes to 76,603
+       um2 of sub-blocks and 5,607 um2 of packing. tests/test_estimate.py holds the sum and the
+       packing against hand calculations and still holds the estimate of dpamp1 and dpamp2
+       against their drawn boxes.
    * - DR32
      - medium
      - Taking the extracted stages' 27 to 29 % edge loss off the chain's edge rules out good sizes,
        where the extracted poles move the chain's edge by about 6 %.
      - The study's deck carries the drawn stages' wiring capacitance, scaled with the load length,
        and one trial is checked against the extracted stages.
-     - Not built yet (the repair of the Optuna study). The loss stays listed as
+     - Built. ``alops size wiring`` fits design/rxchain/wiring.toml to signoff's extraction of
+       dpamp1 and dpamp2, and the study's deck carries it: the ports' wiring, the load strings'
+       capacitance per um of load length on four rppd pieces, and the stages' devices at
+       ``pre_layout=0``. On the drawn hand sizing (trial 0) the deck's upper edges lie within
+       3.1 % of the extracted stages' at the three corners (doc/sizing.rst, section Wiring of the
+       drawn stages; tests/test_wiring.py). The strings carry 26 to 27 fF of wiring, not the
+       1.0 pF first read, which was the rppd bodies. The loss itself stays listed as
        ``alops:miss:extracted_stage_bandwidth``.
    * - DR33
      - medium
@@ -418,5 +447,12 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
      - Each trial starts from the previous trial's solution or cold, ``alter`` carries every
        derived instance parameter, held by a test against the same sizes written afresh, and
        the benchmark prints the analysis time a trial.
-     - Not built yet (the repair of the Optuna study). Listed as
-       ``alops:miss:optuna_nodesets_hide_fallback`` and ``alops:miss:bench_size_ratio``.
+     - Built. src/alops/size/alter.py applies each trial by ``alter`` and ``altermod`` with every
+       derived parameter of the kit's subcircuits, written as the exact doubles of a fresh
+       netlist, and no nodesets are written; ngspice 45 starts every analysis from zero, so each
+       trial starts cold. tests/test_alter.py holds two altered trials against the same sizes
+       written afresh (equal to the last digit). ``make bench-size`` prints the analysis time a
+       trial: 1.15 times a fresh process, because the cold operating points take 12.2 of the
+       12.7 s a trial (``alops:miss:bench_size_ratio``). The ``.param`` chain still let trials 577
+       and 440 through where the written chain needed the fallback
+       (``alops:miss:optuna_param_chain_hides_fallback``).

@@ -832,13 +832,15 @@ stepping at the three corners (``signoff sim`` of stage1, stage2, loop1 and loop
 --schematic into a scratch folder, whose logs hold no fallback), and stage 1 draws 0.958 uA at
 ss_hot there, as on the schematic. The upper
 edges lie 27 to 29 % lower (``alops:miss:extracted_stage_bandwidth``). The cause is
-the wiring on the loads: ``alops netcap`` on signoff's extraction gives the totals below, and
-the inner nodes of the interleaved load strings carry about 1.0 pF in dpamp1 and 0.75 pF in
-dpamp2 besides, spread along 1 MOhm. In dpamp1 about 350 fF of it lies between the heads
-and joins of neighbouring segments, 0.68 um apart, and about 310 fF to VSS; neighbours of the
-two strings swing in opposite senses, so their coupling counts twice. The edges stay well
-above the band-pass, but they shave band_hi and the gain at 150 kHz once the whole block is
-extracted.
+the wiring on the stages' ports, whose totals ``alops netcap`` on signoff's extraction gives
+below, with 35 fF from OUTP to OUTN in dpamp1, and the drain areas of the fingered devices
+against the schematic's estimate. The inner nodes of the load strings carry only 26 to 27 fF a
+string in dpamp1 and about 20 fF in dpamp2. An earlier reading of this extraction put about
+1.0 pF on them; that is the capacitance of the rppd bodies, which the extraction writes as
+floating nets tied off by signoff's 1e15 Ohm resistors and which reach the strings through
+about 0.02 fF each (doc/sizing.rst, section Wiring of the drawn stages, where the study's deck
+with this wiring comes within 3.1 % of the extracted edges). The edges stay well above the
+band-pass, but they shave band_hi and the gain at 150 kHz once the whole block is extracted.
 
 .. list-table::
    :header-rows: 1

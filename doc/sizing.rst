@@ -274,8 +274,8 @@ interpolated :math:`\gamma` of the section above, which the simulation does not 
 Optuna study
 ------------
 
-``alops size rxchain --spec spec/rx.toml --trials 150 --seed 3`` runs the hand step and then
-an Optuna study of the whole chain. Trial 0 is the hand sizing (Optuna's ``enqueue_trial``),
+``alops size rxchain --spec spec/rx.toml --trials 600 --seed 3`` (``make optimise``) runs the
+hand step and then an Optuna study of the whole chain. Trial 0 is the hand sizing (Optuna's ``enqueue_trial``),
 and every later trial is asked of a TPE sampler seeded from ``--seed`` and the number of trials
 already finished, so that a study resumed at a batch boundary asks what an unbroken one would
 have asked. The study is kept in the journal file build/size/study.log (Optuna's
@@ -288,37 +288,133 @@ The block writer writes the chain once with every size of the search as a ``.par
 (build/size/rxchain_param.spice): a searched W or L becomes ``w={stage1_nmos_w*1e-6}``,
 because ngspice drops a unit letter written after a brace, and a tail of whole units becomes
 one unit with ``m={bias_units_tb1}`` on the kit device (a stage-1 row keeps its shorted dummy
-at each end). A batch of trials (``--batch``, 8) is one ngspice run a corner, started and
-read through spicelib in its own folder with one thread, at most ``--jobs`` at once. The run
-loads cornerMOShv.lib and the resistor and capacitor corners once, and its ``.control``
-section then takes each trial in turn: ``alterparam`` of every size, ``reset``, the operating
-point with the supply current and gm, gds and ID of 27 devices, and for VOUT unloaded and with
-0.1 pF the AC run of benches/ac.sp (gain at 134.2 kHz, both -3 dB edges relative to the peak)
-and ``.noise`` at 134.2 kHz. The sources and load are read from benches/ac.sp itself. Trials are
-told in trial order, so that the same seed and trial count give the same sizes whatever
-``--jobs`` is (tests/test_optimise.py runs four trials with ``--jobs`` 1 and 3 and compares
-every size and figure).
+at each end). The drawn stages' wiring is added to dpamp1 and dpamp2 in that netlist (section
+Wiring of the drawn stages below). A batch of trials (``--batch``, 8) runs as ngspice runs
+started and read through spicelib, each in its own folder with one thread, at most ``--jobs``
+at once: each corner's trials are split into as many runs as keep the jobs busy, and each
+crossing gets one run of the supply current alone. A run loads cornerMOShv.lib and the resistor
+and capacitor corners once, and its ``.control`` section then takes each trial in turn: the
+trial's sizes by ``alter`` and ``altermod`` on the device instances (src/alops/size/alter.py),
+the operating point with the supply current and gm, gds and ID of 27 devices, and for VOUT
+unloaded and with 0.1 pF the AC run of benches/ac.sp (gain at 134.2 kHz, both -3 dB edges
+relative to the peak) and ``.noise`` at 134.2 kHz. The sources and load are read from
+benches/ac.sp itself. Trials are told in trial order, so that the same seed and trial count give
+the same sizes whatever ``--jobs`` is (tests/test_optimise.py runs four trials with ``--jobs`` 1
+and 6, which splits each corner's batch into two runs, and compares every size and figure).
 
-Each run starts from nodesets: the node voltages of the written chain at the hand sizes, solved
-once a corner at the start of the study. Without them the ``.param`` chain at the hand sizes,
-whose units are multiplied devices rather than repeated ones, went through gmin stepping to an
-operating point that drew 16.4 uA at tt instead of 3.40 uA, and each operating point took about
-2,300 iterations against 13 with them. With the nodesets, trial 0 gives the figures of the
-written chain at every corner to the last digit printed (3.40169 uA, 64.8406 dB, 38.3777
-nV/rtHz at tt), and the test holds the ``.param`` chain within 0.1 dB and 1 % of the written
-one.
+``alter`` sets each instance's w, l, ng and mult and every parameter that the kit's subcircuits
+derive from them: the diffusion areas and perimeters of each MOS, the five parameters of its own
+model card that follow its size (``altermod``), the rppd's effective length, width, head areas
+and perimeters, and the cap_cmim's sides. The values are written as the exact doubles that a
+netlist written afresh would give ngspice, because a value one unit in the last place apart
+takes Newton's iterations along another path. tests/test_alter.py holds two trials (W, L, unit
+counts and rppd lengths moved) against the same sizes written afresh at tt: they agree to the
+last digit, within the 0.01 dB and 0.1 % sought.
 
-A trial that reaches its operating point only through ngspice's transient fallback, prints a
-garbled number, lacks a figure or has sizes that the bias bank cannot be built from has no
-figures. The study records its reason and goes on. An output whose trials are printed twice or
-out of order is not read at all, and each of its trials gets that reason.
+Every operating point starts cold: ngspice 45 sets the circuit up again for each analysis and
+starts from a zeroed solution (a second ``op`` took the same 1,354 iterations as the first), so
+no trial starts from the previous one, and nodesets, which the first study took from the hand
+sizing, are no longer written (DR33). A trial that reaches its operating point only through
+ngspice's transient fallback, prints a garbled number, lacks a figure or has sizes that the bias
+bank cannot be built from has no figures. The study records its reason and goes on. An output
+whose trials are printed twice or out of order is not read at all, and each of its trials gets
+that reason.
+
+Wiring of the drawn stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted stages lose 27 to 29 % of the schematic's upper -3 dB edge. Taking that loss off
+the chain's edge would rule out good sizes (DR32), so the study's deck carries the wiring
+instead. ``alops size wiring`` reads signoff's extraction of dpamp1 and dpamp2
+(build/extracted, from ``signoff extract signoff/rxchain.toml dpamp1 dpamp2``) with the netcap
+reader and writes design/rxchain/wiring.toml: the capacitance of OUTP, OUTN, INP and INN to
+ground and between them for each stage, and the load strings' capacitance per um of load length,
+5.86 aF/um to ground and 6.84 aF/um to the other string, fitted through zero on both stages
+(worst residual 3.4 % and 1.0 %). The inner nodes of a string are found by following the rppd
+segments from OUTP or OUTN to VCM. The ports' share is held fixed, because their wires run from
+the row's end to the channel, whose place the widest part sets, not the loads. In the deck each
+load is cut into four rppd pieces in series, each shortened by its share of the extra contact
+heads so that the string keeps its resistance at typ (within 77 ppm at the other corners), with
+the string's capacitance at the three inner nodes, and the stages' transistors are simulated
+with ``pre_layout=0``, as the extraction writes them: the kit's default ``pre_layout=1`` adds its
+own estimate of the layout's capacitance, which with the wiring counted 10.6 % low on stage 1's
+edge. These capacitors are ideal elements of the study's deck only, never of a signed-off block.
+
+The strings' own wiring is small: 26 to 27 fF a string in dpamp1 and about 20 fF in dpamp2. The
+"about 1.0 pF" on the inner nodes quoted before (doc/rxchain.rst) is the capacitance of the
+rppd bodies, which the extraction writes as 92 floating nets tied off by signoff's 1e15 Ohm
+resistors (623 fF in dpamp1, 459 fF in dpamp2) and which reach the strings through about
+0.02 fF each. What takes the edge is the wiring on the four ports (89 to 117 fF on dpamp1's,
+with 35 fF from OUTP to OUTN) and the layout's drain areas.
+
+``alops size wiring --check`` runs the stage benches' sources around the hand sizing's stages
+(trial 0, which is drawn) in the study's deck with and without the wiring, against signoff's
+runs of the stage1 and stage2 benches on the schematic and on the extracted stages (3 min 45 s
+on two cores, build/wiring/check.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, corner
+     - Upper edge, schematic (kHz)
+     - Study's deck without wiring
+     - With wiring
+     - Extracted
+     - Wired against extracted
+   * - 1, tt
+     - 647.6
+     - 647.6
+     - 447.3
+     - 460.2
+     - -2.8 %
+   * - 1, ss_hot
+     - 583.2
+     - 583.2
+     - 402.0
+     - 414.9
+     - -3.1 %
+   * - 1, ff_cold
+     - 722.1
+     - 722.1
+     - 500.5
+     - 513.2
+     - -2.5 %
+   * - 2, tt
+     - 892.0
+     - 892.0
+     - 657.3
+     - 644.1
+     - +2.1 %
+   * - 2, ss_hot
+     - 825.4
+     - 825.4
+     - 604.0
+     - 592.8
+     - +1.9 %
+   * - 2, ff_cold
+     - 948.0
+     - 948.0
+     - 708.1
+     - 692.7
+     - +2.2 %
+
+The gains agree within 0.15 dB (stage 1 within 0.02 dB) and the lower edges within 0.8 %. The
+remaining -3 % on stage 1 is the drain area of the schematic's single-finger devices, about
+twice the fingered layout's (458.1 kHz with the extracted drain areas). On the whole chain with
+0.1 pF the wiring moves the upper edge from 214.8 to 199.5 kHz at ss_hot and costs 0.2 to
+0.3 dB of gain. The ports' fixed share holds while the loads row is not the widest part of a
+stage, up to about 2,550 um of load on stage 1 and 2,200 um on stage 2 at the hand sizing's
+devices; the study searches up to 4,000 and 3,300 um, where the model does not follow the
+channel, and the wiring of TP, TN, TC, TO, OTA and the loop OTA's inner nodes (51 fF on OTA,
+1 % of the 5 pF loop capacitor) is left out.
 
 Search space
 ~~~~~~~~~~~~
 
-Each range lies about a factor of two around the hand sizing, within the kit's ranges. Widths,
-lengths and rppd lengths are counted in steps of the 5 nm grid (log-uniform), tails in units of
-the bias bank.
+Each range lies about a factor of two around the hand sizing, within the kit's ranges, and
+wider where the current or the area lies. Widths, lengths and rppd lengths are counted in steps
+of the 5 nm grid (log-uniform), tails in units of the bias bank, and the core's unit current in
+thousandths of the hand sizing's.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +430,7 @@ the bias bank.
      - 30.18, 63.285 um
    * - stage1_l
      - stage1 nmos and pmos L
-     - 2 to 8 um
+     - 1 to 8 um
      - 4 um
    * - stage1_load
      - stage1.load.l (rppd, 0.5 um wide)
@@ -370,37 +466,59 @@ the bias bank.
      - 12.325, 4 um
    * - bandpass_tail
      - bias.units.tb1 and tb2, equal (DR11, DR19)
-     - 3 to 9 units
+     - 1 to 9 units
      - 7
    * - integrator_w, integrator_tail
      - ota_int input W, bias.units.tb3
-     - 0.5 to 2 um, 3 to 9 units
+     - 0.5 to 2 um, 1 to 9 units
      - 0.975 um, 5
    * - load_w, load_tail
      - ota_load input W, bias.units.tb4
-     - 0.75 to 3 um, 4 to 13 units
+     - 0.75 to 3 um, 1 to 13 units
      - 1.55 um, 8
    * - mirror_nw, mirror_nl, mirror_pw, mirror_pl
      - the band-pass OTAs' mirrors
      - 0.3 to 1 um, 2 to 8 um
      - 0.5, 4 um
+   * - mirror_ratio
+     - bandpass.mirror_p.ratio, the units of each PMOS output of the three band-pass OTAs
+     - 1 to 4
+     - 1
    * - bias_l
      - L of the bias bank's units
-     - 1.5 to 4 um
+     - 1 to 4 um
      - 4 um
+   * - unit_current
+     - bias.iref_na, the core's unit current
+     - 0.6 to 1.2 times the hand sizing's
+     - 49.0 nA
 
 C1 and C2 stay 5 pF and 0.25 pF, and the loop and bias-line capacitors, the loop OTAs and the
 start-up stay as the hand sizing has them. The currents of the tails, the core resistor of the
 bias bank and the VCM level device follow from the searched sizes through src/alops/size/bias.py,
 as in the hand step, and are written as ``.param`` too. The unit length is in the space because
-without it no trial came under the area budget (attempts below).
+without it no trial came under the area budget of the first study (attempts below).
+
+Three dimensions reach where the current lies. The band-pass draws 1.52 to 1.67 uA of the chain's
+3.4 to 3.7 uA against a budget of 1.0 uA, and each of its three OTAs is a symmetric OTA whose
+1:1 PMOS mirrors carry half its tail into each output branch, so the OTA draws twice its tail.
+With B units in each PMOS output (``* repeat bandpass.mirror_p.ratio`` in the topology files) the
+OTA's Gm is B times its pair's gm and it draws (1 + B)/2 times its tail, so in weak inversion the
+same Gm costs (1 + B)/(2B) of the 1:1 OTA's current, 0.75 at B = 2 and 0.625 at B = 4. The
+band-pass tails may therefore fall to one unit. The core's unit current scales every tail but
+the 5 nA fine ones at once, so the study can trade stage 1's noise, which falls as the square
+root of its tail, against the current of all the others. Stage 2's current buys little noise
+after stage 1's 25 dB, so its tail is free to fall within its range as before.
 
 Figures and constraints
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The objective is the worst corner's supply current. Every other figure is a constraint, met when
-``(value - bound) / bound`` is zero or below for an upper bound (and the other way for a lower
-one), on the worse of the two loads at each corner:
+The study has two objectives, the worst supply current over the three corners and the
+crossings, and the area estimate, both sought least (Optuna's multi-objective TPE, whose
+constraints are those set with ``Trial.set_constraint``). Every figure is a constraint as well,
+met when ``(value - bound) / bound`` is zero or below for an upper bound (and the other way for
+a lower one), on the worse of the two loads at each corner. The margins are written once, in
+the ``[target]`` section of spec/rx.toml, and the limits come from signoff/rxchain.limits.toml:
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +527,9 @@ one), on the worse of the two loads at each corner:
    * - Figure
      - Bound
      - From
-   * - supply current
+   * - supply current, three corners and three crossings
      - at most 4.0 uA
-     - the current row
+     - the current row, DR30
    * - gain at 134.2 kHz
      - at least 63 dB
      - spec/rx.toml
@@ -419,14 +537,14 @@ one), on the worse of the two loads at each corner:
      - at least 60 dB plus the extraction loss (0.22, 0.30 and 0.17 dB)
      - the gain row, DR24, design/rxchain/area.toml
    * - lower -3 dB edge
-     - at most 93 kHz at tt, 120 kHz elsewhere
-     - spec/rx.toml, the band_lo row
+     - at most 110 kHz, every corner
+     - spec/rx.toml, 10 kHz inside the band_lo row
    * - upper -3 dB edge
-     - at least 246 kHz at tt, 150 kHz elsewhere
-     - spec/rx.toml, the band_hi row
+     - at least 160 kHz, every corner
+     - spec/rx.toml, 10 kHz inside the band_hi row
    * - input noise at 134.2 kHz
-     - at most 40 nV/rtHz
-     - spec/rx.toml
+     - at most 48 nV/rtHz
+     - spec/rx.toml, 80 % of the noise row
    * - offset-loop f_u, each loop
      - at most 5 kHz
      - spec/rx.toml
@@ -437,11 +555,17 @@ one), on the worse of the two loads at each corner:
      - at least 1
      - DR17
    * - area estimate
-     - at most 55,000 um2
-     - DR26
+     - at most 64,000 um2
+     - spec/rx.toml, 80 % of the area row
 
 The limits are read from signoff/rxchain.limits.toml and the extraction loss, each stage's
-schematic gain less its extracted gain with a gain counted as none, from area.toml. The loop's
+schematic gain less its extracted gain with a gain counted as none, from area.toml. The study's
+deck already carries the drawn stages' wiring (below), which takes about the same loss off the
+gain, so the loss from area.toml counts twice for the stages. It is kept as the margin of the
+band-pass and the bias bank, which are not drawn yet. The crossings are the ``[[crossing]]``
+entries of spec/rx.toml (ss at 85 C with the resistors and capacitors at bcs on 3.0 V, ff at
+85 C with bcs on 3.0 and 2.5 V), where the constant-gm bias draws most (DR30); only the supply
+current is run there, one operating point a trial. The loop's
 f_u is :math:`G_{m,ota} g_{m4} (R \parallel r_{on} \parallel r_{op}) / (2 \pi C_R)` at the
 corner's rppd and MIM, with gm and gds of the operating point.
 
@@ -471,11 +595,28 @@ band-pass input pair off balance, which costs :math:`40 \log_{10} \cosh(V_{os} (
 dB; it is taken at 2.5 sigma of that residual and subtracted beside the 2.5 sigma of the
 gain (DR24).
 
-The area estimate is the larger of the MIM footprint and the devices' footprint times the wiring
-allowance (DR26). Every single plate (both loop capacitors, both bias-line capacitors, the
-band-pass low-pass and the kick capacitor) takes its side plus the drawn cmim margin of 0.6 um
-on each side, 3,467 um2 for 5 pF, and C1 and C2 take the density of the drawn cap_bandpass
-CapArray, 2,061.9 um2/pF (the ``[array]`` section of area.toml). A transistor row of :math:`n`
+The area estimate is summed over the four sub-blocks (DR31). Each takes the larger of its
+devices' footprint times the wiring allowance and the MIM allowed over it: each loop capacitor
+over its stage, both bias-line capacitors over the bias bank, and C1, C2 and the band-pass
+low-pass plate over the band-pass alone, because VOUT swings rail to rail and must not couple
+into the bias bank or the 1 MOhm stage nodes. The kick capacitor lies over nothing (DR23) and
+is added beside the bias bank. Every single plate takes its side plus the drawn cmim margin of
+0.6 um on each side, 3,467 um2 for 5 pF, and C1 and C2 take the density of the drawn
+cap_bandpass CapArray, 2,061.9 um2/pF (the ``[array]`` section of area.toml). The top cell adds
+its packing as a term of its own: the sub-blocks stand in one row, each drawn to the row's
+height H and in its own psub ring, with a channel of c = 11 um along the row for the bias
+bank's lines to dpamp2 and the band-pass and both supplies, and one of g = 3 um between two
+neighbours for the outputs and VCM of the cell before (the ``[top]`` section of
+design/rxchain/floorplan.toml, one net a track at 1 um). For n sub-blocks of total area S the
+cell is :math:`(S/H + (n-1) g)(H + c)`, least at :math:`H = \sqrt{S c / ((n-1) g)}`, where the
+packing is :math:`2 \sqrt{(n-1) g c S} + (n-1) g c`. For the hand sizing the sub-blocks sum to
+76,603 um2 (dpamp1 19,724, dpamp2 13,389, the bias bank 29,197 with the kick, the band-pass
+14,292 from its plates) and the packing adds 5,607, 82,210 um2 in all, where the former estimate
+gave 72,830 um2.
+
+With the band-pass mirrors at a ratio B, each PMOS mirror row holds 1 + B devices, and the
+mirror's ratio error of B output units against one reference unit has the sigma
+:math:`\sigma_{unit} \sqrt{1 + 1/B}`, the 1:1 pair's times :math:`\sqrt{(1 + 1/B)/2}`. A transistor row of :math:`n`
 gates, dummies included, of width :math:`w` takes :math:`(n p(L) + e)(w + h)`, with the gate
 pitch :math:`p(L) = L + 0.38` um of the pair generator and :math:`e` = 5.70 um and
 :math:`h` = 7.30 um fitted to the drawn parts of dpamp1 and dpamp2 (within 10.7 % of each).
@@ -488,82 +629,139 @@ models and not the allowance.
 Result
 ~~~~~~
 
-Every run of this section was made on the chain with one common-mode reference for both
-stages, before each stage had its own (design review DR27, doc/rxchain.rst); the study has not
-been run again since, and the hand sizing's figures quoted here are that chain's (3.402 uA at
-tt against 3.405 uA now).
+The run of ``make optimise`` on this tree (8 cores, ``--jobs 8``) took 36 min 40 s for the 600
+trials, 599 of them simulated at every corner and crossing and one turned down for the
+transient fallback at ff_cold. No trial meets every margin. 217 trials meet every margin but
+the area estimate, and their Pareto front of current against area (build/size/report.md) is:
 
-The run of the command above on this tree (8 cores, load average 0.85 at its start) took
-133 s for the 150 trials, and all 150 were simulated at every corner. Typed as it stands on a
-clean clone, with the gm/ID sweep, the hand step, the study and the check of ten trials below,
-it took 376 s on six cores of this machine and chose the same trials. No trial met every
-constraint. The hand sizing misses the noise target at ss_hot and the area budget. The trial
-that misses least, 127, misses the area budget by 8.7 % and the gain less 2.5 sigma at ff_cold
-by 0.04 dB (build/size/report.md):
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Worst current (uA), at ss, 85 C, bcs
+     - Area estimate (um2)
+   * - 231
+     - 3.641
+     - 73,849
+   * - 388
+     - 3.720
+     - 69,976
+   * - 458
+     - 3.777
+     - 69,712
+   * - 470
+     - 3.791
+     - 69,347
+   * - 579
+     - 3.810
+     - 68,027
+   * - 497
+     - 3.843
+     - 68,009
+   * - 569
+     - 3.863
+     - 67,747
+   * - 582
+     - 3.943
+     - 67,395
+   * - 584
+     - 3.965
+     - 67,046
+   * - 596
+     - 3.969
+     - 66,864
+
+.. figure:: sizing_pareto.png
+
+   Worst supply current against the area estimate of every simulated trial of the 600-trial
+   study, drawn by ``alops size rxchain --spec spec/rx.toml --trials 600 --seed 3 --tables
+   build/gmid --plot doc/sizing_pareto.png`` (``make optimise``): grey misses a margin besides
+   the area, orange misses the area alone, with its front dashed; the hand sizing is the black
+   square, and the dotted and dashed lines are the 64,000 um2 and 4.0 uA margins.
+
+The least area with every other margin met fell from 72,026 um2 at 200 trials to 70,095,
+69,369, 68,009 and 66,864 um2 at 300, 400, 500 and 600, about 1,400 um2 a hundred trials, and
+lies on the current limit: every point of the front draws its most at ss, 85 C with bcs, the
+crossing, and the front trades current for area as the stage loads must (a stage's gain is
+gm R, and R costs rppd length). The area of trial 596 is 17,990 um2 for dpamp1, 15,027 for
+dpamp2, 15,611 for the bias bank and 14,292 for the band-pass, which its plates set, with 5,091
+of packing. TPE kept the band-pass mirror ratio at one after its first trials: 24 trials tried a
+ratio of 2 to 4, none of them meeting every margin but the area, so the ratio's worth is not
+settled by this study.
+
+Trial 596, the least off, against the hand sizing (trial 0), worse load at each corner:
 
 ::
 
-   figure                 corner   unit         hand (0) least off (127)
-   current                tt       uA              3.402        3.598
-   current                ss_hot   uA              3.737        3.935
-   current                ff_cold  uA              2.924        3.112
-   gain                   tt       dB              64.84        63.51
-   gain                   ss_hot   dB              65.00        63.22
-   gain                   ff_cold  dB              64.14        63.64
-   gain less 2.5 sigma    ff_cold  dB              61.56        60.12
-   gain sigma             ff_cold  dB              1.008        1.380
-   band_lo                tt       kHz              65.7         51.1
-   band_hi                tt       kHz             254.2        261.1
-   band_hi                ss_hot   kHz             219.2        230.6
-   noise                  ss_hot   nV/rtHz         43.93        36.31
-   stage-2 offset         ff_cold  mV               5.97         5.99
-   loop 2 reach           ff_cold  x                1.03         1.32
-   area estimate                   um2             72830        59764
+   figure                 corner         unit         hand (0) least off (596)
+   current                tt             uA              3.405        2.966
+   current                ss_hot         uA              3.741        3.233
+   current                ff_cold        uA              2.927        2.581
+   current                ss_bcs_85c     uA              4.594        3.969
+   current                ff_bcs_85c     uA              4.548        3.965
+   current                ff_bcs_85c_2v5 uA              4.516        3.883
+   gain                   tt             dB              64.62        64.30
+   gain                   ss_hot         dB              64.62        63.53
+   gain                   ff_cold        dB              64.05        64.54
+   gain less 2.5 sigma    ff_cold        dB              61.48        60.40
+   gain sigma             ff_cold        dB              1.008        1.630
+   band_lo                ff_cold        kHz              72.8         87.9
+   band_hi                ss_hot         kHz             199.5        176.4
+   noise                  ss_hot         nV/rtHz         44.02        38.40
+   loop 2 reach           ff_cold        x                1.04         1.67
+   area estimate                         um2             82210        66864
 
-Before sizes are written, the chosen trial's written chain is run as the benches run it, from
-no nodesets, at every corner, and the next candidate is taken when it reaches its operating
-point only through the transient fallback (at most ten). All ten least-off trials of this study
-reached it only through the fallback at two or three corners, trial 127 at all three: its
-``signoff sim signoff/rxchain.toml supply --schematic --corner tt`` gave 1.28 and 5.91 uA for
-the two loads, which is no DC figure (DR25), where the study's nodesets gave 3.598 uA. Each of
-trial 127's 26 sizes moved alone from the hand sizing converges at tt, so it is their
-combination. The command therefore writes no sizes, design/rxchain/sizes.toml stays the hand
-sizing, and the miss is listed in signoff/pending (``alops:size:optuna``,
-``alops:miss:optuna_no_feasible_trial`` and ``alops:miss:optuna_nodesets_hide_fallback``).
+The hand sizing's figures here carry the stages' wiring, so its gain and upper edge lie 0.2 to
+0.3 dB and about 7 % under those of the plain schematic. Trial 596 draws 3.969 uA at worst
+against 4.594 uA for the hand sizing, 13.6 % less, mostly from a unit current of 39.4 nA against
+49.0 nA with units of 1.375 um against 4 um.
 
-Attempts, each a study of 150 trials with seed 3 unless said:
+Before sizes are written, the candidates (here the least off, as no trial is feasible) are run
+as the benches run them. Of the ten tried, trials 577 and 440 reached their operating point at
+ff_cold and tt only through the transient fallback on the written chain, whose units are
+repeated instances, where the study's ``.param`` chain converged
+(``alops:miss:optuna_param_chain_hides_fallback``). Seven passed the corners and crossings but
+reached the operating point of 1 to 15 of their 40 mismatch samples at ff_cold only through the
+fallback; trial 596 on 11 of them (``alops:miss:optuna_mismatch_fallback``). Every one of them
+sits at the least stage-2 tail of the space, 6 units, and on trial 596 a stage-2 tail of 10
+units made samples 2, 3, 9 and 15 converge, where a unit length of 4 um, a band-pass NMOS mirror
+length of 4 um or the hand sizing's unit current made two, one and three of the four converge
+(a probe on copies of the written chain, one change at a time). Trial 569
+converged on all 40 but spread by 3.04 dB against the 1.665 dB its estimate gives, and its least
+sample gained 58.51 dB against the 60.16 dB sought (``alops:miss:optuna_gain_sigma_estimate``).
+So no trial is written: design/rxchain/sizes.toml stays the hand sizing, and the command exits 1
+with the least-off trial that passed none of these in build/size.
 
-#. Ranges up to a factor of 30 around the hand sizing, no unit length: no feasible trial, nine
-   trials without figures (transient fallback), and the hand sizing the least off.
-#. A factor of three, no unit length: no feasible trial. No trial with its gains near the
-   target came under 65,693 um2, because the bias bank's rows of 11.815 by 4 um and 5.42 by
-   4 um units took 11,764 um2 before the allowance.
-#. A factor of three with the unit length: one feasible trial, at 6.68 uA at ss_hot, because
-   the current's own 4.0 uA limit was not yet a constraint.
-#. A factor of two with the unit length and the current limit: no feasible trial; the least off
-   misses the area by 2.6 % and the gain less 2.5 sigma at ff_cold by 0.1 dB. Batches of 4
-   instead of 8, and 64 candidates a TPE step instead of 24 (kept), found none either.
-#. The kept space continued to 600 trials (524 s): no feasible trial; the least off, trial 585,
-   misses the area by 1.5 % at 3.96 uA at ss_hot, at the current limit.
+Attempts, each with seed 3:
 
-So the noise target, the area budget and the gain over mismatch are met together, if at all,
-only near the 4.0 uA limit in this space, against the 3.0 uA that spec/rx.toml seeks.
+#. 150 trials with the band-pass mirror ratio and the unit current in the space, cold starts by
+   ``alterparam`` and ``reset``, no wiring: no feasible trial; the least area with every other
+   margin met was 79,503 um2 (trial 81, 3.869 uA).
+#. 300 trials with the stages' wiring and the unit and stage-1 lengths from 1 um: no feasible
+   trial; 71,253 um2 at best (trial 240, 3.918 uA).
+#. 600 trials by ``alter``, the run above: no feasible trial; 66,864 um2 at best (trial 596,
+   3.969 uA). Its first 272 trials are those of the second attempt, sizes and figures equal to
+   the last digit, as the alter batch gives the figures of alterparam and reset; at trial 272
+   the second attempt lost a batch to ngspice runs stopped from outside (exit -15), and the two
+   studies part there.
+
+The first study, before the crossings, the wiring and the summed estimate, is kept in the
+history of this file: 150 and 600 trials against a 55,000 um2 budget of the former estimate and
+40 nV/rtHz, with no feasible trial.
 
 Cross-checks
 ~~~~~~~~~~~~
 
-* The ``.param`` chain at the hand sizes against the written chain, both in the study's deck:
-  equal to the printed digits at every corner (test_param_chain_against_the_written_chain holds
-  0.1 dB and 1 % at tt). Trial 0 against the rows of that chain's signoff run: 3.402,
-  3.737 and 2.924 uA, 64.84 dB, 254.2 kHz, 43.93 nV/rtHz, the same figures.
-* Trial 127 against ``signoff sim ... ac|noise --schematic --corner tt`` on its written
-  netlist (a scratch tree with its sizes): gain 63.535 against 63.51 dB predicted, edges 51.17
-  and 260.87 against 51.1 and 261.1 kHz, noise 31.655 against 31.66 nV/rtHz, within 0.03 dB and
-  0.1 %. Its supply current has no DC figure there (above).
-* The gain sigma against the 40 samples of ``signoff sim ... ac --schematic --corner ff_cold``
-  at the hand sizing: 1.008 dB estimated against 1.165 dB unloaded and 1.223 dB with 0.1 pF, a
-  ratio of 1.16 to 1.21. On trial 127 ten of the 40 samples found no operating point, so it
-  gave no second point.
+* The ``.param`` chain at the hand sizes against the written chain, both in the study's deck
+  without the wiring and from cold starts: test_param_chain_against_the_written_chain holds
+  0.1 dB and 1 % at tt. The alter batch against the same sizes written afresh: equal to the last
+  digit (tests/test_alter.py), and the 600-trial study repeated the first 272 trials of the
+  300-trial one, which ran by alterparam and reset.
+* The study's deck with the wiring against the extracted stages: within 3.1 % of the upper
+  edges and 0.15 dB of the gains at three corners (section Wiring of the drawn stages).
+* The gain sigma against 40 samples of the ac bench at ff_cold: 1.008 dB estimated against
+  1.165 dB unloaded and 1.223 dB with 0.1 pF at the hand sizing, a ratio of 1.16 to 1.21; on
+  trial 569, 1.665 dB against 3.04 dB, a ratio of 1.83.
 * The area estimate of dpamp1 and dpamp2 alone against their drawn bounding boxes: 19,724
   against 18,341 um2 (+7.5 %) and 13,389 against 14,683 um2 (-8.8 %), which
   tests/test_estimate.py holds within 20 %.
@@ -576,33 +774,41 @@ Batched runs
 ~~~~~~~~~~~~
 
 ``make bench-size`` (``alops size bench``, not run in CI) runs the same 24 trials (trial 0 the
-hand sizing, 23 asked of the study's sampler with seed 3) at the three corners two ways: one
-batched ngspice a corner as the study runs them, and a fresh ngspice a trial and corner whose
-deck sets the trial's sizes as ``.param`` lines and runs the same analyses from the same
-nodesets, one run at a time and one thread a run. Its run on this tree (8 cores, load average
-3.1 at its start from other work on the machine) gave:
+hand sizing, the others asked of the study's sampler with seed 3) at the three corners and the
+three crossings two ways: one ngspice a case that applies each trial by ``alter`` as the study
+does, and a fresh ngspice a trial and case whose deck sets the trial's sizes as ``.param`` lines
+and runs the same analyses, one run at a time and one thread a run. Both start every operating
+point cold. Its run on this tree (pinned to two cores, other work on the machine) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Way
-     - ngspice runs
      - Wall time (s)
-     - Per trial, three corners (s)
-   * - batched
-     - 3
-     - 23.08
-     - 0.961
+     - Per trial, six cases (s)
+     - Analysis (s)
+     - Analysis per trial (s)
+   * - alter batch
+     - 304.61
+     - 12.692
+     - 293.26
+     - 12.219
    * - fresh
-     - 72
-     - 27.81
-     - 1.159
+     - 352.40
+     - 14.683
+     - 313.04
+     - 13.044
 
-All 24 trials converged both ways with equal figures. The batch is 1.20 times faster, not the
-5 times sought (``alops:miss:bench_size_ratio``). ngspice's own timings (``rusage everything``
-in copies of the tt decks) show why: ``reset`` keeps nothing of the expanded circuit and repeats
-the subcircuit and parameter expansion (0.15 s) and the parse (0.11 s), while a fresh process
-reaches its control section in 0.25 s. The batch saves only the process start and the reading of
-the model files, so even with analyses that took no time the ratio could not pass about 1.5.
-The command prints the ratio against the 5 sought and exits 0 when every run finished and the
-two ways agree; it exits 1 only for a failed run or a disagreement.
+All 24 trials converged both ways at all six cases with equal figures (largest relative
+difference 0). The batch is 1.15 times faster, not the 5 times sought
+(``alops:miss:bench_size_ratio``, second attempt). The analyses take 96 % of a batched trial:
+3.5, 3.0 and 3.9 s at tt, ss_hot and ff_cold and 0.5 to 0.7 s at each crossing, because each of
+a corner's five operating points (op, and ac and noise at each load) starts cold through gmin
+stepping, which ngspice does for every analysis whatever the deck. Leaving out ``reset`` saves
+the 0.5 s a trial of the expansion and parse, so even with no time outside the analyses the
+ratio could not pass about 1.2. The first attempt (``alterparam`` and ``reset``, from the hand
+sizing's nodesets) gave 1.20 on 24 trials at three corners, 23.08 against 27.81 s; its
+nodesets cut each operating point to about 13 iterations, but let trials through that the
+benches reach only through the fallback (DR33). The command prints the ratio against the 5
+sought and the analysis time a trial, exits 0 when every run finished and the two ways agree,
+and exits 1 for a failed run, a disagreement or a run that printed no analysis time.

@@ -5,16 +5,17 @@ from types import SimpleNamespace
 import pytest
 from click.testing import CliRunner
 
+from alops.block import writer
 from alops.cli import main
-from alops.size import benchsize, optimise
+from alops.size import alter, benchsize, optimise
 from alops.size.benchsize import BenchError
 from alops.size.optimise import Outcome
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ac.sp"
 CORNER = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
-VALUES = {"stage1_nmos_w": 30.18, "bias_units_tp1": 16, "stage2_load_l": 1634.57}
-NODESETS = [".nodeset v(xdut.vbn)=0.4555"]
+HAND = writer.read_sizes(ROOT / "design" / "rxchain" / "sizes_hand.toml")
+VALUES = optimise.param_values(HAND)
 
 
 def control(text):
@@ -22,34 +23,76 @@ def control(text):
     return lines[lines.index(".control") + 1:]
 
 
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "rxchain_param.spice"
+    path.write_text(optimise.param_text(ROOT / "design" / "rxchain" / "topology", HAND, "test"))
+    return path
+
+
 def test_fresh_deck_sets_the_trial_by_param_lines():
-    text = benchsize.fresh_deck(CORNER, 3.0, "build/size/rxchain_param.spice", BENCH, 7, VALUES, NODESETS)
+    text = benchsize.fresh_deck(CORNER, 3.0, "build/size/rxchain_param.spice", BENCH, 7, VALUES)
     lines = text.splitlines()
     assert lines[0].startswith("* rxchain sizing at tt, trial 7")
-    assert not [line for line in lines if line.lower().startswith(("alterparam", "reset"))]
+    assert not [line for line in lines
+                if line.lower().startswith((".nodeset", "alter @", "altermod", "alterparam", "reset"))]
     for name, value in VALUES.items():
         assert f".param {name}={optimise.number_text(value)}" in lines
-    assert NODESETS[0] in lines
-    assert lines.index(NODESETS[0]) < lines.index(".control")
-    assert lines[-2:] == [".endc", ".end"]
+    assert lines[-4:] == ['echo "trial 7 end"', "rusage time", ".endc", ".end"]
 
 
-def test_fresh_deck_runs_the_analyses_of_the_batch():
-    fresh = benchsize.fresh_deck(CORNER, 3.0, "rxchain_param.spice", BENCH, 7, VALUES, NODESETS)
-    batched = optimise.deck(CORNER, 3.0, "rxchain_param.spice", BENCH, [(7, VALUES)], NODESETS)
-    kept = [line for line in control(batched) if not line.lower().startswith(("alterparam", "reset"))]
-    assert control(fresh) == kept
-    assert fresh.splitlines()[1:fresh.splitlines().index(".control")] == \
-        batched.splitlines()[1:batched.splitlines().index(".control")]
+@pytest.mark.parametrize("supply", [False, True])
+def test_fresh_deck_runs_the_analyses_of_the_alter_batch(netlist, supply):
+    moved = {**VALUES, "stage1_nmos_w": 35.0}
+    fresh = benchsize.fresh_deck(CORNER, 3.0, netlist, BENCH, 7, moved, supply)
+    batched = alter.deck(CORNER, 3.0, netlist, BENCH, [(6, VALUES), (7, moved)], supply=supply)
+    kept = [line for line in control(batched) if not line.startswith(("alter @", "altermod @"))]
+    sixth = [line for line in optimise.trial_lines(6, {}, supply) if line != "reset"]
+    assert kept[:len(sixth)] == sixth
+    assert control(fresh) == kept[len(sixth):]
+    assert [line for line in control(batched) if line.startswith("alter @n.xdut.xs1.xn1")]
+
+    def head(text):
+        lines = text.splitlines()
+        return [line for line in lines[1:lines.index(".control")] if not line.startswith(".param stage1_nmos_w=")]
+
+    assert head(fresh) == head(batched)
+    assert ".param stage1_nmos_w=35" in fresh.splitlines()
+
+
+def test_analysis_time_is_read_from_the_run(tmp_path):
+    (tmp_path / "batch.exe.log").write_text("Total analysis time (seconds) = 1.5\ntrial 1 end\n"
+                                            "Total analysis time (seconds) = 2.75\n")
+    assert benchsize.analysis_seconds(tmp_path) == 2.75
+    assert benchsize.analysis_seconds(tmp_path / "none") is None
+    assert benchsize.total([1.0, 2.0]) == 3.0 and benchsize.total([1.0, None]) is None
 
 
 def test_timing_gives_the_ratio_at_the_limit():
-    text, ratio = benchsize.timing(2.0, 10.0, 24)
+    text, ratio = benchsize.timing(2.0, 10.0, 24, (1.5, 6.0))
     assert ratio == pytest.approx(5.0)
-    assert text.endswith("so the 5 sought is reached")
-    text, ratio = benchsize.timing(2.0, 9.99, 24)
+    assert ("ratio 5.00\nthe batch is 5.00 times faster than a fresh ngspice a trial, "
+            "so the 5 sought is reached") in text
+    text, ratio = benchsize.timing(2.0, 9.99, 24, (1.5, 6.0))
     assert ratio < 5
-    assert "only 4.99 times faster" in text and text.endswith("so the 5 sought is not reached")
+    assert "only 4.99 times faster" in text and "so the 5 sought is not reached" in text
+
+
+def test_timing_gives_the_analysis_time_a_trial():
+    text, _ = benchsize.timing(10.0, 12.0, 4, (8.0, 8.4))
+    assert text.splitlines()[0].split() == ["way", "wall", "s", "per", "trial", "s", "analysis", "s", "per",
+                                            "trial", "s"]
+    assert text.splitlines()[1].split() == ["batched", "10.00", "2.500", "8.00", "2.000"]
+    assert text.splitlines()[2].split() == ["fresh", "12.00", "3.000", "8.40", "2.100"]
+    assert ("a batched trial spends 2.000 s in ngspice's analyses and 0.500 s outside them; "
+            "a fresh one 2.100 s and 0.900 s") in text
+    assert text.endswith("with no time outside the analyses the batch would be at most 1.50 times faster")
+
+
+def test_timing_without_an_analysis_time_says_so():
+    text, _ = benchsize.timing(10.0, 12.0, 4, (None, 8.4))
+    assert text.splitlines()[1].split() == ["batched", "10.00", "2.500", "-", "-"]
+    assert text.endswith("ngspice printed no analysis time for some runs")
 
 
 @pytest.mark.parametrize("batched, fresh", [(None, 10.0), (2.0, None), (0.0, 10.0), (2.0, 0), (-1.0, 10.0),
@@ -57,6 +100,12 @@ def test_timing_gives_the_ratio_at_the_limit():
 def test_timing_refuses_a_missing_or_zero_time(batched, fresh):
     with pytest.raises(BenchError):
         benchsize.timing(batched, fresh, 24)
+
+
+@pytest.mark.parametrize("analysis", [(-1.0, 2.0), (1.0, math.nan), ("1", 2.0)])
+def test_timing_refuses_a_bad_analysis_time(analysis):
+    with pytest.raises(BenchError):
+        benchsize.timing(2.0, 10.0, 24, analysis)
 
 
 @pytest.mark.parametrize("trials", [0, None, 2.5])
@@ -104,21 +153,23 @@ def test_compare_finds_a_run_that_failed_both_ways():
 GOOD = {"gain0": 60.0, "idd_ua": 4.2}
 
 
-def stand_ins(monkeypatch, batched, fresh, seconds):
+def stand_ins(monkeypatch, batched, fresh, seconds, analysis=(8.0, 8.4)):
     """bench with its trials, runs and clock replaced: trials 0 and 1 at tt, with the outcomes
-    given as {number: (figures, reason)} each way, and seconds the batched and fresh wall times."""
+    given as {number: (figures, reason)} each way, seconds the batched and fresh wall times and
+    analysis the analysis times the runs printed."""
 
     def ways(table):
         return {number: {"tt": Outcome(number, dict(figures), reason)} for number, (figures, reason) in table.items()}
 
     monkeypatch.setattr(benchsize, "draw", lambda hand, seed, count, tables: ([(0, VALUES), (1, VALUES)], 0))
+
     def prepare(spec, hand, topology, bench_path, folder, command, jobs):
         Path(folder).mkdir(parents=True)
-        return SimpleNamespace(corners=[CORNER])
+        return SimpleNamespace(corners=[CORNER], cases=lambda: [(CORNER, 3.0, False)])
 
     monkeypatch.setattr(optimise, "prepare", prepare)
-    monkeypatch.setattr(optimise, "run_batch", lambda setup, trials, label, jobs: ways(batched))
-    monkeypatch.setattr(benchsize, "run_fresh", lambda setup, trials, jobs: ways(fresh))
+    monkeypatch.setattr(benchsize, "run_batched", lambda setup, trials, jobs: (ways(batched), analysis[0]))
+    monkeypatch.setattr(benchsize, "run_fresh", lambda setup, trials, jobs: (ways(fresh), analysis[1]))
     ticks = iter([0.0, seconds[0], seconds[0], seconds[0] + seconds[1]])
     monkeypatch.setattr(benchsize, "time", SimpleNamespace(perf_counter=lambda: next(ticks)))
 
@@ -135,7 +186,8 @@ def test_slow_batch_that_agrees_passes(monkeypatch, tmp_path):
     run = run_bench(monkeypatch, tmp_path)
     assert run.exit_code == 0, run.output
     assert "ratio 1.20\nthe batch is only 1.20 times faster" in run.output
-    assert "so the 5 sought is not reached\nthe benchmark passes" in run.output
+    assert "so the 5 sought is not reached\na batched trial spends 4.000 s in ngspice's analyses" in run.output
+    assert "at most 1.50 times faster\nthe benchmark passes" in run.output
     assert (tmp_path / "bench" / "report.txt").read_text().endswith(
         "the benchmark passes: the runs finished and the ways agree\n")
 
@@ -181,6 +233,14 @@ def test_trial_without_figures_both_ways_is_no_failed_run(monkeypatch, tmp_path)
     run = run_bench(monkeypatch, tmp_path)
     assert run.exit_code == 0, run.output
     assert "  trial 1: tt: no plot_op" in run.output
+
+
+def test_a_run_without_an_analysis_time_fails(monkeypatch, tmp_path):
+    both = {0: (GOOD, ""), 1: (GOOD, "")}
+    stand_ins(monkeypatch, both, both, (10.0, 12.0), (None, 8.4))
+    run = run_bench(monkeypatch, tmp_path)
+    assert run.exit_code == 1, run.output
+    assert run.output.endswith("the benchmark fails: a run printed no analysis time\n")
 
 
 def test_no_trial_converged_fails(monkeypatch, tmp_path):

@@ -4,11 +4,13 @@ import math
 import pytest
 
 from alops import kit
-from alops.block import views, writer
+from alops.block import layout, views, writer
 from alops.size import estimate
 from alops.size.estimate import EstimateError, Part, Row
 
 SIZES = writer.read_sizes("design/rxchain/sizes.toml")
+# a 5 um channel
+CASE_FLOORPLAN = "tests/cases/estimate_floorplan.toml"
 DB = 20 / math.log(10)
 
 
@@ -86,6 +88,40 @@ def test_stage_gain_weights_each_tail_by_its_pair(mismatch):
     assert estimate.gain_terms(sizes, op)["stage1"] == pytest.approx(math.hypot(3 * 0.025, 1 * 0.1) / 4)
     op["s1.n"], op["s1.p"] = op["s1.p"], op["s1.n"]
     assert estimate.gain_terms(sizes, op)["stage1"] == pytest.approx(math.hypot(1 * 0.025, 3 * 0.1) / 4)
+
+
+def test_mirror_share_at_ratio_one_is_the_pair(mismatch):
+    op = small_op()
+    pmos = estimate.gm_id(op, "bp.mp") * estimate.pair_spread("pmos", 1.0, 2.0)
+    nmos = estimate.gm_id(op, "bp.mn") * estimate.pair_spread("nmos", 1.0, 2.0)
+    pair = math.sqrt(2 * pmos ** 2 + nmos ** 2) / 2
+    assert estimate.mirror_share(small_sizes(), op, "bandpass", "bp.mp", "bp.mn", 1) == pair
+    sizes = small_sizes()
+    sizes["bandpass.mirror_p.ratio"] = 1
+    assert estimate.gain_terms(sizes, op)["gm1_mirrors"] == pair
+    assert estimate.gain_terms(small_sizes(), op)["gm1_mirrors"] == pair
+
+
+def test_mirror_share_at_ratio_four(mismatch):
+    sizes = small_sizes()
+    sizes["bandpass.mirror_p.ratio"] = 4
+    terms = estimate.gain_terms(sizes, small_op())
+    # a 14.1 mV unit against four: 14.1 sqrt(1.25) mV, so 0.2 sqrt(5 / 8) at gm/ID 10
+    assert terms["gm1_mirrors"] == pytest.approx(math.sqrt(2 * 0.04 * 5 / 8 + 0.3 ** 2) / 2)
+    assert terms["g2_mirrors"] == pytest.approx(math.sqrt(2 * 0.04 * 5 / 8 + 0.4 ** 2) / 2)
+    # the stages' loop OTAs have no ratio
+    assert estimate.offsets(sizes, small_op()) == estimate.offsets(small_sizes(), small_op())
+
+
+@pytest.mark.parametrize("ratio", [0, 1.5, -2, "2"])
+def test_mirror_ratio_refused(mismatch, fits, ratio):
+    sizes = small_sizes()
+    sizes["bandpass.mirror_p.ratio"] = ratio
+    with pytest.raises(EstimateError, match=r"bandpass\.mirror_p\.ratio"):
+        estimate.gain_terms(sizes, small_op())
+    sizes = dict(SIZES, **{"bandpass.mirror_p.ratio": ratio})
+    with pytest.raises(EstimateError, match=r"bandpass\.mirror_p\.ratio"):
+        estimate.area(sizes, fits)
 
 
 def test_pelgrom_by_kind():
@@ -183,21 +219,123 @@ def fits():
 def test_mim_by_hand(fits):
     found = estimate.area(SIZES, fits)
     plate = (57.68 + 2 * 0.6) ** 2
+    array = 5.25 * fits["array"]["per_pf_um2"]
     # the loop, bias-line and low-pass plates, the 10 by 10 um kick capacitor, C1 and C2
     assert found["plates_um2"] == pytest.approx(5 * plate + 11.2 ** 2)
-    assert found["array_um2"] == pytest.approx(5.25 * fits["array"]["per_pf_um2"])
+    assert found["array_um2"] == pytest.approx(array)
     assert found["mim_um2"] == pytest.approx(found["plates_um2"] + found["array_um2"])
+    cells = found["cells"]
+    assert cells["dpamp1"]["mim_um2"] == cells["dpamp2"]["mim_um2"] == pytest.approx(plate)
+    assert cells["bias_bank"]["mim_um2"] == pytest.approx(2 * plate)
+    assert cells["bias_bank"]["beside_um2"] == pytest.approx(11.2 ** 2)
+    assert cells["bandpass"]["mim_um2"] == pytest.approx(plate + array)
 
 
-def test_total_is_the_larger_in_both_orders(fits):
-    found = estimate.area(SIZES, fits)
-    assert found["devices_um2"] * found["allowance"] > found["mim_um2"]
-    assert found["total_um2"] == pytest.approx(found["devices_um2"] * found["allowance"])
-    dense = copy.deepcopy(fits)
-    dense["array"]["per_pf_um2"] = 50000.0
-    found = estimate.area(SIZES, dense)
-    assert found["mim_um2"] > found["devices_um2"] * found["allowance"]
-    assert found["total_um2"] == pytest.approx(found["mim_um2"])
+class Flat(estimate.RowModel):
+    """A row model of 100 um2 a transistor part, none of it PMOS."""
+
+    def area(self, part):
+        return 100.0
+
+    def pmos(self, part):
+        return 0.0
+
+
+def flat_fits():
+    """Plates without margin, 400 um2/pF for C1 and C2, no resistor or ring area and an allowance
+    of 2, so that a stage's 6 parts take 1,200 um2, the bias bank's 9 take 1,800 and the
+    band-pass's 13 take 2,600."""
+    resistors = {"w0p5_s50": {"fixed_um2": 0.0, "per_um_um2": 0.0}}
+    return estimate.Fits(rows=Flat(0.0, 0.0, [], 0.0), margin=0.0, array=400.0, arrays=resistors, psub=0.0,
+                         nwell=0.0, allowance=2.0, drawn={})
+
+
+def flat_sizes():
+    sizes = dict(SIZES)
+    for key, side in (("stage1.loop.capacitor", 40.0), ("stage2.loop.capacitor", 20.0), ("bias.decouple", 10.0),
+                      ("bandpass.filter_c", 10.0)):
+        sizes[f"{key}.w"] = sizes[f"{key}.l"] = side
+    sizes["bias.startup.kick_w"] = sizes["bias.startup.kick_l"] = 5.0
+    sizes["bandpass.c1.c_pf"], sizes["bandpass.c2.c_pf"] = 10.0, 0.25
+    return sizes
+
+
+def test_cells_summed_by_hand():
+    found = estimate.area(flat_sizes(), flat_fits(), CASE_FLOORPLAN)
+    cells = {name: entry["estimate_um2"] for name, entry in found["cells"].items()}
+    # stage 1's plate wins, stage 2's devices, the bias bank's devices with the kick beside
+    # them, and the band-pass's low-pass plate with 10.25 pF of C1 and C2
+    assert cells == pytest.approx({"dpamp1": 1600.0, "dpamp2": 1200.0, "bias_bank": 1825.0, "bandpass": 4200.0})
+    assert found["cells_um2"] == pytest.approx(8825.0)
+    assert found["packing_um2"] == pytest.approx(2 * math.sqrt(3 * 2 * 5 * 8825) + 30)
+    assert found["total_um2"] == pytest.approx(8825.0 + found["packing_um2"])
+    # the whole block's MIM against its devices would have given 6,800
+    assert max(found["mim_um2"], found["devices_um2"] * found["allowance"]) == pytest.approx(6800.0)
+
+
+def test_kick_capacitor_lies_beside_the_bias_bank():
+    sizes = flat_sizes()
+    sizes["bias.decouple.w"] = sizes["bias.decouple.l"] = 40.0
+    found = estimate.area(sizes, flat_fits(), CASE_FLOORPLAN)["cells"]["bias_bank"]
+    assert found["estimate_um2"] == pytest.approx(3200.0 + 25.0)
+    sizes["bias.startup.kick_w"] = 20.0
+    found = estimate.area(sizes, flat_fits(), CASE_FLOORPLAN)["cells"]["bias_bank"]
+    assert found["estimate_um2"] == pytest.approx(3200.0 + 100.0)
+
+
+def test_packing_by_hand():
+    # four cells of 16,000 um2 with 5 um along and 3 um between: H = sqrt(16,000 * 5 / 9) = 94.28 um,
+    # (16,000 / H + 9) (H + 5) = 17,742.06 um2
+    height = math.sqrt(16000 * 5 / 9)
+    box = (16000 / height + 9) * (height + 5)
+    assert box - 16000 == pytest.approx(1742.06, abs=0.01)
+    assert estimate.packing([1000.0, 3000.0, 5000.0, 7000.0], 5.0, 3.0) == pytest.approx(box - 16000)
+    # a lone cell has no neighbour, so nothing is added
+    assert estimate.packing([16000.0], 5.0, 3.0) == 0.0
+    assert estimate.read_top(CASE_FLOORPLAN) == pytest.approx((5.0, 2.0))
+
+
+def test_band_pass_mirror_rows_follow_the_ratio():
+    def rows(sizes, kind):
+        return [part.rows[0].gates for part in estimate.bandpass_parts(sizes).parts
+                if part.name == "mirror" and part.rows[0].kind == kind]
+
+    sizes = dict(SIZES)
+    sizes.pop("bandpass.mirror_p.ratio", None)
+    fingers, _ = layout.fingers([sizes["bandpass.mirror_p.w"]], even=True)
+    today = estimate.mirror(sizes, "bandpass.mirror_p", "pmos").rows[0].gates
+    assert rows(sizes, "pmos") == rows(dict(sizes, **{"bandpass.mirror_p.ratio": 1}), "pmos") == [today] * 6
+    assert today == 2 * fingers + 2
+    tripled = dict(sizes, **{"bandpass.mirror_p.ratio": 3})
+    assert rows(tripled, "pmos") == [4 * fingers + 2] * 6
+    assert rows(tripled, "nmos") == rows(sizes, "nmos")
+    assert estimate.stage_parts(tripled, "stage1") == estimate.stage_parts(sizes, "stage1")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[dpamp]\ngap = 3.0\n", r"no \[top\] section"),
+    ("top = 3\n", r"no \[top\] section"),
+    ("[top]\nbetween = [\"b\"]\npitch_um = 1.0\n", "tracks .* not a list of net names"),
+    ("[top]\ntracks = []\nbetween = [\"b\"]\npitch_um = 1.0\n", "tracks .* not a list of net names"),
+    ("[top]\ntracks = [1, 2]\nbetween = [\"b\"]\npitch_um = 1.0\n", "tracks .* not a list of net names"),
+    ("[top]\ntracks = [\"a\"]\npitch_um = 1.0\n", "between .* not a list of net names"),
+    ("[top]\ntracks = [\"a\"]\nbetween = \"b\"\npitch_um = 1.0\n", "between .* not a list of net names"),
+    ("[top]\ntracks = [\"a\"]\nbetween = [\"b\"]\n", "gives no pitch_um"),
+    ("[top]\ntracks = [\"a\"]\nbetween = [\"b\"]\npitch_um = \"x\"\n", "pitch_um .* not a finite number"),
+    ("[top]\ntracks = [\"a\"]\nbetween = [\"b\"]\npitch_um = 0.0\n", "pitch_um .* not above zero"),
+    ("[top\ntracks = 1\n", "not TOML"),
+])
+def test_top_section_missing_or_garbled(fits, tmp_path, text, words):
+    path = tmp_path / "floorplan.toml"
+    path.write_text(text)
+    with pytest.raises(EstimateError, match=words) as raised:
+        estimate.area(SIZES, fits, path)
+    assert "\n" not in str(raised.value)
+
+
+def test_missing_floorplan(fits, tmp_path):
+    with pytest.raises(EstimateError, match="cannot be read"):
+        estimate.area(SIZES, fits, tmp_path / "none.toml")
 
 
 def test_a_cell_is_the_larger_of_its_plates_and_its_devices(fits):

@@ -36,7 +36,13 @@ def spec_variant(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, words", [
     ("gain_db = 63.0 ", "gain_db = 63.0\nspare = 1\n", "unknown key target.spare"),
     ("carrier_khz = 134.2", "carrier_khz = 134.2\nlimit = 4", "unknown key 'limit'"),
-    ("noise_nv = 40.0 ", "noise_nv = \"forty\" ", "target.noise_nv is 'forty', not a number"),
+    ("noise_nv = 48.0 ", "noise_nv = \"forty\" ", "target.noise_nv is 'forty', not a number"),
+    ("noise_nv = 40.0\n", "", "hand has no noise_nv"),
+    ("area_um2 = 64000.0 ", "", "target has no area_um2"),
+    ("temp = 85\nvdd = 2.5", "temp = 85", "every crossing needs"),
+    ("name = \"ff_bcs_85c\"\nprocess = \"ff\"", "name = \"ff_bcs_85c\"\nprocess = \"xx\"",
+     "crossing ff_bcs_85c names no known process"),
+    ("name = \"ff_bcs_85c_2v5\"", "name = \"ff_bcs_85c\"", "share the name ff_bcs_85c"),
     ("loop_fu_khz = 5.0 ", "", "target has no loop_fu_khz"),
     ("name = \"bandpass\"", "name = \"filter\"", "the stages must be"),
     ("[[corner]]\nname = \"tt\"", "[[corner]]\nname = \"tt\"\nvdd = 3", "unknown key corner.vdd"),
@@ -60,7 +66,7 @@ def test_missing_spec_refused(alops, tmp_path):
 @pytest.mark.parametrize("old, new, words", [
     ("gain_db = 63.0 ", "gain_db = 200.0 ", "short of the 200 dB target"),
     ("current_ua = 1.15\ngain_db = 25.3", "current_ua = 1.15\ngain_db = 95.0", "stage1 cannot reach 95 dB"),
-    ("noise_nv = 40.0 ", "noise_nv = 5.0 ", "over its budget"),
+    ("noise_nv = 40.0\n", "noise_nv = 5.0\n", "over its budget"),
 ])
 def test_unreachable_target_refused(tables, tmp_path, old, new, words):
     spec = hand.read_spec(spec_variant(tmp_path, old, new))

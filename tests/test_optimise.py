@@ -155,20 +155,23 @@ def test_no_values_have_no_worst():
 
 # the constraints
 
-AIMS = opt.Targets(current_ua=4.0, gain_db=63.0, noise_nv=40.0, band_lo_tt=93.0, band_hi_tt=246.0, band_lo=120.0, band_hi=150.0,
-                   gain_limit=60.0, offset_stage1_mv=8.0, offset_stage2_mv=10.0, loop_fu_khz=5.0,
-                   area_um2=55000.0, loss_db={"tt": 0.2, "ss_hot": 0.3, "ff_cold": 0.1})
+AIMS = opt.Targets(current_ua=4.0, gain_db=63.0, noise_nv=48.0, band_lo=110.0, band_hi=160.0, gain_limit=60.0,
+                   offset_stage1_mv=8.0, offset_stage2_mv=10.0, loop_fu_khz=5.0, area_um2=64000.0,
+                   loss_db={"tt": 0.2, "ss_hot": 0.3, "ff_cold": 0.1})
+CROSSINGS = [{"name": "ss_bcs_85c", "process": "ss", "vdd": 3.0}, {"name": "ff_bcs_85c_2v5", "process": "ff", "vdd": 2.5}]
 
 # (figure, corner, bound, constraint, sense): + for an upper bound, - for a lower one
 MARGINS = [
     ("current_ua", "ss_hot", 4.0, "current ss_hot", +1), ("gain_db", "ss_hot", 63.0, "gain ss_hot", -1), ("gain_low_db", "tt", 60.2, "gain_mc tt", -1),
-    ("gain_low_db", "ff_cold", 60.1, "gain_mc ff_cold", -1), ("band_lo_khz", "tt", 93.0, "band_lo tt", +1),
-    ("band_lo_khz", "ss_hot", 120.0, "band_lo ss_hot", +1), ("band_hi_khz", "tt", 246.0, "band_hi tt", -1),
-    ("band_hi_khz", "ff_cold", 150.0, "band_hi ff_cold", -1), ("noise_nv", "ss_hot", 40.0, "noise ss_hot", +1),
+    ("gain_low_db", "ff_cold", 60.1, "gain_mc ff_cold", -1), ("band_lo_khz", "tt", 110.0, "band_lo tt", +1),
+    ("band_lo_khz", "ss_hot", 110.0, "band_lo ss_hot", +1), ("band_hi_khz", "tt", 160.0, "band_hi tt", -1),
+    ("band_hi_khz", "ff_cold", 160.0, "band_hi ff_cold", -1), ("noise_nv", "ss_hot", 48.0, "noise ss_hot", +1),
+    ("current_ua", "ss_bcs_85c", 4.0, "current ss_bcs_85c", +1),
+    ("current_ua", "ff_bcs_85c_2v5", 4.0, "current ff_bcs_85c_2v5", +1),
     ("loop1_fu_khz", "ff_cold", 5.0, "loop1_fu ff_cold", +1), ("loop2_fu_khz", "tt", 5.0, "loop2_fu tt", +1),
     ("offset1_mv", "tt", 8.0, "offset1 tt", +1), ("offset2_mv", "ss_hot", 10.0, "offset2 ss_hot", +1),
     ("reach1", "ff_cold", 1.0, "reach1 ff_cold", -1), ("reach2", "tt", 1.0, "reach2 tt", -1),
-    ("area_um2", None, 55000.0, "area", +1),
+    ("area_um2", None, 64000.0, "area", +1),
 ]
 
 
@@ -177,12 +180,13 @@ def met_rows():
            "loop1_fu_khz": 1.0, "loop2_fu_khz": 1.0, "offset1_mv": 6.0, "offset2_mv": 7.0, "reach1": 1.5,
            "reach2": 1.5, "current_ua": 3.0}
     rows = {corner["name"]: dict(row) for corner in CORNERS}
+    rows.update({crossing["name"]: {"current_ua": 3.5} for crossing in CROSSINGS})
     rows["area_um2"] = 40000.0
     return rows
 
 
 def test_a_design_inside_every_margin_is_feasible():
-    assert max(opt.constraints_of(met_rows(), AIMS, CORNERS).values()) < 0
+    assert max(opt.constraints_of(met_rows(), AIMS, CORNERS, CROSSINGS).values()) < 0
 
 
 @pytest.mark.parametrize("figure, corner, bound, name, sense", MARGINS)
@@ -191,14 +195,14 @@ def test_just_past_a_margin_is_infeasible(figure, corner, bound, name, sense):
         rows = met_rows()
         where = rows[corner] if corner else rows
         where[figure] = bound * (1 + sense * step)
-        constraints = opt.constraints_of(rows, AIMS, CORNERS)
+        constraints = opt.constraints_of(rows, AIMS, CORNERS, CROSSINGS)
         assert (max(constraints.values()) <= 0) is feasible
         assert (constraints[name] <= 0) is feasible
 
 
 def test_limits_and_losses_are_read():
     limits = opt.read_limits(ROOT / "signoff" / "rxchain.limits.toml")
-    assert limits == {"current": 4.0, "gain": 60.0, "band_lo": 120.0, "band_hi": 150.0}
+    assert limits == {"current": 4.0, "gain": 60.0}
     fits = {"extraction": {"stage1": {"gain_db": {"corners": ["tt", "ss_hot"], "lost_db": [0.2, 0.3]}},
                            "stage2": {"gain_db": {"corners": ["tt", "ss_hot"], "lost_db": [-0.1, 0.05]}}}}
     assert opt.extraction_loss(fits, ["tt", "ss_hot"]) == pytest.approx({"tt": 0.2, "ss_hot": 0.35})
@@ -210,8 +214,8 @@ def test_limits_and_losses_are_read():
 
 def test_garbled_limits_fail(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text("[[spec]]\nname = \"current\"\nmax = 4\n[[spec]]\nname = \"gain\"\nmin = 60\n")
-    with pytest.raises(opt.SizingError, match="no max for the band_lo row"):
+    path.write_text("[[spec]]\nname = \"current\"\nmax = 4\n[[spec]]\nname = \"gain\"\nmax = 60\n")
+    with pytest.raises(opt.SizingError, match="no min for the gain row"):
         opt.read_limits(path)
     path.write_text("[[spec]\n")
     with pytest.raises(opt.SizingError, match="is not TOML"):
@@ -250,10 +254,11 @@ def test_param_chain_against_the_written_chain(setup, tables):
 
 
 def test_a_run_that_fails_gives_infeasible_trials(setup, tmp_path):
-    broken = opt.Setup(setup.corners[:1], setup.vdd, tmp_path / "none.spice", setup.bench, tmp_path,
-                       setup.nodesets)
-    found = opt.run_batch(broken, [(0, {}), (1, {})], "broken")
+    broken = opt.Setup(setup.corners[:1], setup.vdd, tmp_path / "none.spice", setup.bench, tmp_path)
+    found = opt.run_batch(broken, [(0, {}), (1, {})], "broken", way="param")
     assert all(not outcome.feasible for trial in found.values() for outcome in trial.values())
+    with pytest.raises(opt.SizingError, match="none.spice cannot be read"):
+        opt.run_batch(broken, [(0, {}), (1, {})], "broken")
 
 
 def test_same_seed_same_trials(setup, tables, tmp_path):
@@ -261,21 +266,22 @@ def test_same_seed_same_trials(setup, tables, tmp_path):
     limits = opt.read_limits(ROOT / "signoff" / "rxchain.limits.toml")
     aims = opt.targets(hand.read_spec(ROOT / "spec" / "rx.toml"), limits, fits)
     found = []
-    for jobs in (1, 3):
+    # six jobs split each corner's batch of two into two runs
+    for jobs in (1, 6):
         study = opt.run_study(setup, HAND, aims, fits, 4, 5, jobs, 2, opt.storage_at(tmp_path / f"jobs{jobs}.log"),
                               "determinism", tables)
-        found.append([(trial.number, trial.state, trial.params, trial.value, trial.user_attrs)
+        found.append([(trial.number, trial.state, trial.params, trial.values, trial.user_attrs)
                       for trial in study.get_trials(deepcopy=False)])
     assert len(found[0]) == 4 and found[0] == found[1]
     assert found[0][0][2] == opt.hand_values(HAND)
-    assert not math.isnan(found[0][0][3] or 0.0)
+    assert found[0][0][3] is not None and not any(math.isnan(value) for value in found[0][0][3])
 
 
 class Told:
     """A finished trial as candidates() reads it."""
 
-    def __init__(self, number, value, violations):
-        self.number, self.value = number, value
+    def __init__(self, number, value, violations, area=50000.0):
+        self.number, self.values = number, [value, area]
         self.user_attrs = {"constraints": {f"c{index}": amount for index, amount in enumerate(violations)}}
 
 
@@ -333,7 +339,93 @@ def test_the_choice_prints_each_run(monkeypatch):
     monkeypatch.setattr(opt, "verify", lambda *args, **kwargs: outcomes.pop(0))
     lines = []
     setup = opt.Setup([{"name": "tt"}], 3.0, None, None, None)
-    chosen, _, _, refused = opt.choose(Study(trials), setup, {}, "unused", "test", echo=lines.append)
+    chosen, _, _, refused, _ = opt.choose(Study(trials), setup, {}, "unused", "test", echo=lines.append)
     assert chosen.number == 3 and [number for number, _ in refused] == [4]
     assert lines == ["running trial 4 as the benches run it at tt (1 of at most 2)",
                      "running trial 3 as the benches run it at tt (2 of at most 2)"]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_the_pareto_front_keeps_what_nothing_beats(order):
+    trials = [Told(1, 3.0, [-0.1], 60000.0), Told(2, 3.2, [-0.1], 50000.0), Told(3, 3.3, [-0.1], 55000.0),
+              Told(4, 2.9, [0.2], 40000.0)]
+    front = opt.pareto(Study([trials[index] for index in order]))
+    # 3 is beaten by 2 in both; 4 misses a margin
+    assert [trial.number for trial in front] == [1, 2]
+
+
+def test_equal_trials_leave_the_first_on_the_front():
+    front = opt.pareto(Study([Told(5, 3.0, [-0.1], 50000.0), Told(2, 3.0, [-0.1], 50000.0)]))
+    assert [trial.number for trial in front] == [2]
+
+
+def test_the_front_and_the_choice_are_drawn(tmp_path):
+    trials = [Told(0, 3.5, [0.1], 70000.0), Told(1, 3.0, [-0.1], 60000.0), Told(2, 3.2, [-0.1], 50000.0)]
+    path = tmp_path / "pareto.png"
+    opt.pareto_plot(Study(trials), path, AIMS, trials[1])
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(opt.SizingError, match="no simulated trial"):
+        opt.pareto_plot(Study([]), tmp_path / "none.png", AIMS)
+
+
+def sample(gain0, gain1=70.0, reason=""):
+    return opt.Outcome(0, {"gain0": gain0, "gain1": gain1}, reason)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_mismatch_sample_decides(order):
+    samples = [sample(60.30, 60.05), sample(60.20)]
+    outcomes = {seed + 1: samples[index] for seed, index in enumerate(order)}
+    reason, summary = opt.mismatch_verdict(outcomes, 60.0)
+    assert reason == "" and summary["least_gain_db"] == pytest.approx(60.05)
+    assert summary["least_sample"] == 1 + order.index(0)
+    reason, _ = opt.mismatch_verdict(outcomes, 60.06)
+    assert "gains 60.05 dB, under 60.06 dB" in reason
+
+
+def test_a_mismatch_sample_without_figures_turns_the_trial_down():
+    reason, summary = opt.mismatch_verdict({1: sample(65.0), 2: sample(0.0, reason="no gain0")}, 60.0)
+    assert reason == "sample 2: no gain0" and summary == {}
+    assert opt.mismatch_verdict({}, 60.0)[0] == "no mismatch sample was run"
+
+
+def test_a_crossing_reads_the_supply_current_alone():
+    text = "\n".join(["trial 3 start", "trial 3 plot_op op1", "trial 3 idd_ua 3.912", "trial 3 end"])
+    found = opt.parse(text, [3], supply=True)[0]
+    assert found.feasible and found.figures == {"idd_ua": 3.912}
+    assert not opt.parse(text.replace("trial 3 idd_ua 3.912\n", ""), [3], supply=True)[0].feasible
+    assert not opt.parse(text, [3])[0].feasible
+
+
+def test_the_supply_deck_runs_no_ac():
+    lines = opt.trial_lines(2, {"a": 1.0}, supply=True)
+    assert "op" in lines and not any(line.startswith(("ac ", "noise ")) for line in lines)
+
+
+@pytest.mark.parametrize("hot", [3.95, 4.05])
+def test_the_worst_current_takes_the_crossings(monkeypatch, hot):
+    rows = met_rows()
+    rows["ss_bcs_85c"]["current_ua"] = hot
+    monkeypatch.setattr(opt, "figures_of", lambda *args: rows)
+    objectives, constraints, _ = opt.judge({}, {}, AIMS, None, CORNERS, CROSSINGS)
+    assert objectives == (hot, 40000.0)
+    assert (constraints["current ss_bcs_85c"] <= 0) is (hot <= 4.0)
+
+
+def test_an_unknown_way_is_refused(tmp_path):
+    setup = opt.Setup([{"name": "tt"}], 3.0, tmp_path / "none.spice", None, tmp_path)
+    with pytest.raises(opt.SizingError, match="neither alter nor param"):
+        opt.run_batch(setup, [(0, {})], "x", way="reset")
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_the_front_without_the_area_margin(order):
+    trials = [Told(1, 3.9, [], 70000.0), Told(2, 3.6, [], 75000.0), Told(3, 3.5, [], 72000.0)]
+    trials[0].user_attrs = {"constraints": {"area": 0.09, "gain tt": -0.01}}
+    trials[1].user_attrs = {"constraints": {"area": 0.17, "gain tt": -0.02}}
+    trials[2].user_attrs = {"constraints": {"area": 0.12, "gain tt": 0.001}}
+    study = Study([trials[index] for index in order])
+    assert opt.pareto(study) == []
+    assert [trial.number for trial in opt.pareto(study, ("area",))] == [2, 1]
+    assert not opt.meets(trials[0]) and opt.meets(trials[0], ("area",))
+    assert not opt.meets(trials[2], ("area",))

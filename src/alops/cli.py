@@ -553,7 +553,11 @@ def whole_numbers(*options):
               help="area fits and extraction loss of the drawn stages")
 @click.option("--out", default=None, help="the sizes written (default: design/rxchain/sizes_hand.toml with "
                                           "--hand, design/rxchain/sizes.toml without)")
-def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder, tables, limits_path, fits, out):
+@click.option("--plot", default=None, help="PNG of the trials' current against area (default: FOLDER/pareto.png)")
+@click.option("--wiring", "wiring_path", default="design/rxchain/wiring.toml", show_default=True,
+              help="the drawn stages' wiring capacitance that the study's deck carries")
+def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder, tables, limits_path, fits, out,
+                 plot, wiring_path):
     """Size the chain for the targets of a spec file: the hand sizing, then an Optuna study."""
     from alops.size import gmid
     from alops.size import hand as hand_sizing
@@ -605,7 +609,7 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
         return
 
     from alops.block import writer
-    from alops.size import optimise
+    from alops.size import optimise, wiring
 
     command = f"alops size rxchain --spec {spec_path} --trials {counts['trials']} --seed {counts['seed']}"
     name = study_name or f"rxchain-seed{counts['seed']}"
@@ -616,21 +620,23 @@ def size_rxchain(spec_path, hand, trials, seed, jobs, batch, study_name, folder,
     try:
         sizes = writer.flatten(tomllib.loads(hand_text))
         aims = optimise.targets(spec, optimise.read_limits(limits_path), area)
-        setup = optimise.prepare(spec, sizes, "design/rxchain/topology", "benches/ac.sp", folder, command, jobs)
+        setup = optimise.prepare(spec, sizes, "design/rxchain/topology", "benches/ac.sp", folder, command, jobs,
+                                 wiring.read_model(wiring_path))
         storage = optimise.storage_at(Path(folder) / "study.log")
         study = optimise.run_study(setup, sizes, aims, area, counts["trials"], counts["seed"], jobs,
                                    counts["batch"], storage, name, tables, progress=True)
         report = optimise.report(study, setup)
-    except (optimise.SizingError, writer.BlockError) as error:
+    except (optimise.SizingError, writer.BlockError, wiring.WiringError) as error:
         fail(error, status=1)
     except (gmid.GmidError, kit.KitError) as error:
         fail(error, status=1)
     try:
-        chosen, chosen_sizes, feasible, refused = optimise.choose(study, setup, sizes, folder, command, tables, jobs,
-                                                                  echo=lambda line: click.echo(line, err=True))
+        chosen, chosen_sizes, feasible, refused, summary = optimise.choose(
+            study, setup, sizes, folder, command, tables, jobs, echo=lambda line: click.echo(line, err=True), aims=aims)
+        optimise.pareto_plot(study, plot or Path(folder) / "pareto.png", aims, chosen)
     except (optimise.SizingError, writer.BlockError) as error:
         fail(error, status=1)
-    report += optimise.choice_text(chosen, feasible, refused)
+    report += optimise.choice_text(chosen, feasible, refused, summary)
     click.echo(report, nl=False)
     (Path(folder) / "report.md").write_text(report)
     if chosen is None:
@@ -688,6 +694,57 @@ def size_bench(spec_path, sizes_path, seed, trials, jobs, folder, tables):
     click.echo(report, nl=False)
     if not passed:
         sys.exit(1)
+
+
+@size.command(name="wiring")
+@click.option("--config", default="signoff/rxchain.toml", show_default=True, help="the signoff configuration")
+@click.option("--sizes", "sizes_path", default="design/rxchain/sizes.toml", show_default=True,
+              help="the sizes the stages are drawn from")
+@click.option("--floorplan", default="design/rxchain/floorplan.toml", show_default=True)
+@click.option("--out", default="design/rxchain/wiring.toml", show_default=True)
+@click.option("--check", "checked", is_flag=True, help="also run the stage benches on the schematic, on the study's "
+                                                       "deck with and without the wiring and on the extracted stages")
+@click.option("--spec", "spec_path", default="spec/rx.toml", show_default=True, help="the corners of --check")
+@click.option("--jobs", default="2", show_default=True, help="runs at once for --check")
+@click.option("--folder", default="build/wiring", show_default=True, help="the netlists and runs of --check")
+def size_wiring(config, sizes_path, floorplan, out, checked, spec_path, jobs, folder):
+    """Wiring capacitance of the drawn stages from signoff's extraction, as the study's deck
+    carries it."""
+    from alops.block import views, writer
+    from alops.size import wiring
+
+    jobs = job_count(jobs)
+    try:
+        sizes = writer.read_sizes(sizes_path)
+    except writer.BlockError as error:
+        fail(f"--sizes: {error}")
+    missing = [f"{stage}.load.{key}" for stage in wiring.CELLS.values() for key in ("w", "l")
+               if f"{stage}.load.{key}" not in sizes]
+    if missing:
+        fail(f"--sizes: {sizes_path} has no {', '.join(missing)}")
+    try:
+        segment = wiring.load_segment(floorplan)
+        paths = wiring.extract(config)
+        figures, lengths = {}, {}
+        for cell, stage in wiring.CELLS.items():
+            figures[cell] = wiring.measure(paths[cell].read_text())
+            lengths[cell] = sizes[f"{stage}.load.l"]
+            wiring.check_drawn(cell, figures[cell], sizes[f"{stage}.load.w"], lengths[cell], segment)
+        model = wiring.fit(figures, lengths)
+        path = common.write_atomic(out, wiring.model_text("alops size wiring", paths.values(), model))
+    except (ValueError, views.ViewError, kit.KitError, OSError) as error:
+        fail(views.first_line(error), status=1)
+    click.echo(path.read_text(), nl=False)
+    click.echo(str(path))
+    if not checked:
+        return
+    try:
+        result = wiring.check(wiring.read_model(path), sizes, folder, spec_path, config, jobs=jobs)
+    except (ValueError, kit.KitError, OSError) as error:
+        fail(views.first_line(error), status=1)
+    text = wiring.check_table(result)
+    click.echo(text, nl=False)
+    click.echo(str(common.write_atomic(Path(folder) / "check.md", text)))
 
 
 @main.group()

@@ -2,15 +2,18 @@
 * OTA2 as a resistor 1/G2 to VCM, and OTA1 integrates VOUT on C1 into the feedback pair.
 * Tails from bias_bank: TB1 input pair, TB2 feedback pair, TB3 OTA1, TB4 OTA2.
 .subckt bandpass VDD VSS INP INN VOUT VCM TB1 TB2 TB3 TB4
-* double-input OTA: both pairs sum into one mirror, VOUT = gm1 (INP - INN) - gm2 (X - REF)
+* double-input OTA: both pairs sum into one mirror, VOUT = B (gm1 (INP - INN) - gm2 (X - REF))
+* with B the units of each PMOS output
 xa1 a INN TB1 VSS sg13_hv_nmos w={bandpass.input.w}u l={bandpass.input.l}u ng=1 m=1
 xa2 b INP TB1 VSS sg13_hv_nmos w={bandpass.input.w}u l={bandpass.input.l}u ng=1 m=1
 xf1 a X TB2 VSS sg13_hv_nmos w={bandpass.feedback.w}u l={bandpass.feedback.l}u ng=1 m=1
 xf2 b REF TB2 VSS sg13_hv_nmos w={bandpass.feedback.w}u l={bandpass.feedback.l}u ng=1 m=1
 xm1 a a VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1 m=1
 xm2 b b VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1 m=1
-xm3 c a VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1 m=1
-xm4 VOUT b VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1 m=1
+* repeat bandpass.mirror_p.ratio
+xm3_{n} c a VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1
+* repeat bandpass.mirror_p.ratio
+xm4_{n} VOUT b VDD VDD sg13_hv_pmos w={bandpass.mirror_p.w}u l={bandpass.mirror_p.l}u ng=1
 xm5 c c VSS VSS sg13_hv_nmos w={bandpass.mirror_n.w}u l={bandpass.mirror_n.l}u ng=1 m=1
 xm6 VOUT c VSS VSS sg13_hv_nmos w={bandpass.mirror_n.w}u l={bandpass.mirror_n.l}u ng=1 m=1
 * OTA1 integrates VOUT on C1, OTA2 loads VOUT with 1/G2 to VCM

@@ -1,11 +1,12 @@
 import math
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from alops.size import optimise
+from alops.size import alter, optimise
 
 TRIALS = 24
 SPEEDUP = 5.0
@@ -43,44 +44,77 @@ def draw(hand, seed, count=TRIALS, tables="build/gmid"):
     return trials, refused
 
 
-def fresh_deck(corner, vdd, netlist, bench, number, values, nodesets=()):
+def fresh_deck(corner, vdd, netlist, bench, number, values, supply=False):
     """One trial alone at one corner: its sizes as .param lines and the analyses of a batched
-    trial, without alterparam or reset."""
+    trial, without alter, alterparam or reset, and ngspice's analysis time at the end."""
     lines = [f"* rxchain sizing at {corner['name']}, trial {number} alone",
              *optimise.corner_header(corner, vdd),
              *(f".param {name}={optimise.number_text(value)}" for name, value in values.items()),
              f".include {Path(netlist).resolve()}",
              *optimise.bench_lines(bench),
-             *nodesets,
              ".control",
-             *(line for line in optimise.trial_lines(number, {}) if line.strip().lower() != "reset"),
+             *(line for line in optimise.trial_lines(number, {}, supply) if line.strip().lower() != "reset"),
+             "rusage time",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
+
+
+def analysis_seconds(folder):
+    """The analysis time that ngspice printed last in a run's output, or None."""
+    text = ""
+    for name in ("batch.log", "batch.exe.log"):
+        try:
+            text += (Path(folder) / name).read_text(errors="replace")
+        except OSError:
+            pass
+    try:
+        seconds = float(ANALYSIS.findall(text)[-1])
+    except (IndexError, ValueError):
+        return None
+    return seconds if math.isfinite(seconds) and seconds >= 0 else None
+
+
+def total(seconds):
+    return None if any(value is None for value in seconds) else sum(seconds)
+
+
+def run_batched(setup, trials, jobs=1):
+    """Each trial's Outcome at every case by alter, one ngspice run a case, and the analysis
+    time of all those runs (None when a run printed none)."""
+    result = alter.run_batch(setup, trials, "batched", jobs)
+    seconds = [analysis_seconds(Path(setup.folder) / "runs" / f"batched_{corner['name']}")
+               for corner, _, _ in setup.cases()]
+    return result, total(seconds)
+
+
 def run_fresh(setup, trials, jobs=1):
-    """Each trial's Outcome at every corner, {number: {corner: Outcome}}, one ngspice run a trial
-    and corner, at most jobs at once."""
+    """Each trial's Outcome at every case, {number: {case: Outcome}}, one ngspice run a trial
+    and case, at most jobs at once, and the analysis time of all those runs."""
 
     def one(item):
-        corner, (number, values) = item
-        text = fresh_deck(corner, setup.vdd, setup.netlist, setup.bench, number, values,
-                          setup.nodesets.get(corner["name"], ()))
-        status, output = optimise.run_deck(text, setup.folder / "runs" / f"fresh_{corner['name']}_{number:02d}")
+        (corner, vdd, supply), (number, values) = item
+        text = fresh_deck(corner, vdd, setup.netlist, setup.bench, number, values, supply)
+        folder = Path(setup.folder) / "runs" / f"fresh_{corner['name']}_{number:02d}"
+        status, output = optimise.run_deck(text, folder)
         try:
-            outcome = optimise.parse(output, [number])[0]
+            outcome = optimise.parse(output, [number], supply)[0]
         except optimise.TrialParseError as error:
             outcome = optimise.Outcome(number, reason=f"the run's output cannot be read ({error})")
         if status != 0 and outcome.feasible:
             outcome.reason = f"ngspice exited {status}"
-        return corner["name"], outcome
+        return corner["name"], outcome, analysis_seconds(folder)
 
-    work = [(corner, trial) for corner in setup.corners for trial in trials]
+    work = [(case, trial) for case in setup.cases() for trial in trials]
     result = {number: {} for number, _ in trials}
+    seconds = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for name, outcome in pool.map(one, work):
+        for name, outcome, spent in pool.map(one, work):
             result[outcome.number][name] = outcome
-    return result
+            seconds.append(spent)
+    return result, total(seconds)
 
 
 def relative_difference(first, second):
@@ -158,23 +192,36 @@ def compare(batched, fresh, numbers, corners, tolerance=TOLERANCE):
     return comparison
 
 
-def timing(batched, fresh, trials):
-    """The timing table and the ratio of fresh to batched wall time."""
+def seconds_of(name, value, allow_zero=False):
+    if value is None:
+        raise BenchError(f"the {name} runs have no time")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"the {name} time {value!r} is not a number of seconds")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise BenchError(f"the {name} time is {value:g} s; a run takes some time")
+    return value
+
+
+def timing(batched, fresh, trials, analysis=(None, None)):
+    """The timing table, ngspice's analysis time (None where a run printed none) beside the
+    wall time, and the ratio of fresh to batched wall time."""
     for name, value in (("batched", batched), ("fresh", fresh)):
-        if value is None:
-            raise BenchError(f"the {name} runs have no time")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"the {name} time {value!r} is not a number of seconds")
-        if value <= 0:
-            raise BenchError(f"the {name} time is {value:g} s; a run takes some time")
+        seconds_of(name, value)
+    for name, value in zip(("batched analysis", "fresh analysis"), analysis):
+        if value is not None:
+            seconds_of(name, value, allow_zero=True)
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise BenchError(f"{trials!r} trials cannot be timed")
     ratio = fresh / batched
     # cut, not rounded, so that a ratio just under the limit never reads as the limit
     shown = f"{math.floor(ratio * 100) / 100:.2f}"
-    lines = [f"{'way':8s} {'wall s':>9s} {'per trial s':>12s}",
-             f"{'batched':8s} {batched:9.2f} {batched / trials:12.3f}",
-             f"{'fresh':8s} {fresh:9.2f} {fresh / trials:12.3f}",
+
+    def row(way, wall, spent):
+        inside = f"{spent:11.2f} {spent / trials:12.3f}" if spent is not None else f"{'-':>11s} {'-':>12s}"
+        return f"{way:8s} {wall:9.2f} {wall / trials:12.3f} {inside}"
+
+    lines = [f"{'way':8s} {'wall s':>9s} {'per trial s':>12s} {'analysis s':>11s} {'per trial s':>12s}",
+             row("batched", batched, analysis[0]), row("fresh", fresh, analysis[1]),
              f"ratio {shown}"]
     if ratio >= SPEEDUP:
         lines.append(f"the batch is {shown} times faster than a fresh ngspice a trial, "
@@ -182,6 +229,15 @@ def timing(batched, fresh, trials):
     else:
         lines.append(f"the batch is only {shown} times faster than a fresh ngspice a trial, "
                      f"so the {SPEEDUP:g} sought is not reached")
+    if None not in analysis:
+        inside, outside = analysis[0] / trials, (batched - analysis[0]) / trials
+        lines.append(f"a batched trial spends {inside:.3f} s in ngspice's analyses and {outside:.3f} s outside them; "
+                     f"a fresh one {analysis[1] / trials:.3f} s and {(fresh - analysis[1]) / trials:.3f} s")
+        if analysis[0] > 0:
+            ceiling = math.floor(fresh / analysis[0] * 100) / 100
+            lines.append(f"with no time outside the analyses the batch would be at most {ceiling:.2f} times faster")
+    else:
+        lines.append("ngspice printed no analysis time for some runs")
     return "\n".join(lines), ratio
 
 
@@ -194,29 +250,33 @@ def machine():
 def bench(spec, hand, seed, jobs, folder, command, topology="design/rxchain/topology", bench_path="benches/ac.sp",
           tables="build/gmid", count=TRIALS, echo=print):
     """Draw the trials, run them both ways, compare and time them: the report and whether every
-    run finished and the ways agree. The ratio is reported against SPEEDUP but decides nothing."""
+    run finished, printed its analysis time, and the ways agree. The ratio is reported against
+    SPEEDUP but decides nothing."""
     trials, refused = draw(hand, seed, count, tables)
     numbers = [number for number, _ in trials]
     echo(f"{len(trials)} trials, numbers {numbers[0]} to {numbers[-1]}"
          + (f" ({refused} asked trials had no sizes and were asked again)" if refused else ""))
 
     setup = optimise.prepare(spec, hand, topology, bench_path, folder, command, jobs)
-    corners = [corner["name"] for corner in setup.corners]
+    cases = setup.cases()
+    names = [corner["name"] for corner, _, _ in cases]
+    supply = [corner["name"] for corner, _, alone in cases if alone]
     host = machine()
-    echo(f"corners {', '.join(corners)}, {jobs} run{'s' if jobs > 1 else ''} at once, {host}")
+    echo(f"cases {', '.join(names)}" + (f" ({', '.join(supply)} the supply current alone)" if supply else "")
+         + f", {jobs} run{'s' if jobs > 1 else ''} at once, {host}")
 
     start = time.perf_counter()
-    batched = optimise.run_batch(setup, trials, "batched", jobs)
+    batched, batched_analysis = run_batched(setup, trials, jobs)
     batched_time = time.perf_counter() - start
-    echo(f"batched: {len(corners)} runs in {batched_time:.2f} s")
+    echo(f"batched by alter, each operating point cold: {len(names)} runs in {batched_time:.2f} s")
 
     start = time.perf_counter()
-    fresh = run_fresh(setup, trials, jobs)
+    fresh, fresh_analysis = run_fresh(setup, trials, jobs)
     fresh_time = time.perf_counter() - start
-    echo(f"fresh: {len(corners) * len(trials)} runs in {fresh_time:.2f} s")
+    echo(f"fresh: {len(names) * len(trials)} runs in {fresh_time:.2f} s")
 
-    comparison = compare(batched, fresh, numbers, corners)
-    lines = [f"converged at every corner both ways: {len(comparison.converged)} of {len(trials)} trials, "
+    comparison = compare(batched, fresh, numbers, names)
+    lines = [f"converged at every case both ways: {len(comparison.converged)} of {len(trials)} trials, "
              f"largest relative difference {comparison.largest:.2e} (allowed {TOLERANCE:g})",
              f"without figures both ways: {len(comparison.failed)} trials"]
     lines += [f"  trial {number}: {reason}" for number, reason in comparison.failed.items()]
@@ -230,14 +290,16 @@ def bench(spec, hand, seed, jobs, folder, command, topology="design/rxchain/topo
         lines += [f"  {line}" for line in comparison.disagreements]
     else:
         lines.append("the ways agree on every trial")
-    table, _ = timing(batched_time, fresh_time, len(trials))
-    if comparison.passed:
-        verdict = "the benchmark passes: the runs finished and the ways agree"
+    analysis = (batched_analysis, fresh_analysis)
+    table, _ = timing(batched_time, fresh_time, len(trials), analysis)
+    reasons = [reason for reason, found in (("a run failed", comparison.broken),
+                                            ("the ways disagree", comparison.disagreements),
+                                            ("no trial converged both ways", not comparison.converged),
+                                            ("a run printed no analysis time", None in analysis)) if found]
+    if reasons:
+        verdict = "the benchmark fails: " + ", ".join(reasons)
     else:
-        verdict = "the benchmark fails: " + ", ".join(
-            reason for reason, found in (("a run failed", comparison.broken),
-                                         ("the ways disagree", comparison.disagreements),
-                                         ("no trial converged both ways", not comparison.converged)) if found)
+        verdict = "the benchmark passes: the runs finished and the ways agree"
     text = "\n".join(lines) + "\n\n" + table + "\n" + verdict + "\n"
     (Path(folder) / "report.txt").write_text(f"{command}\n{host}\n\n{text}")
-    return text, comparison.passed
+    return text, not reasons

@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from alops import kit
@@ -143,11 +143,31 @@ def offsets(sizes, op):
 
 # gain over mismatch
 
-def mirror_share(sizes, op, prefix, mirror_p, mirror_n):
+def mirror_ratio(sizes):
+    """Units in each PMOS output of the band-pass OTAs (xm3, xm4) against the one unit of their
+    reference, 1 where the sizes do not give it."""
+    key = "bandpass.mirror_p.ratio"
+    if key not in sizes:
+        return 1
+    ratio = count(sizes, key)
+    if ratio < 1:
+        raise EstimateError(f"size {key} is {ratio}, under one")
+    return ratio
+
+
+def mirror_share(sizes, op, prefix, mirror_p, mirror_n, ratio=1):
     """Relative sigma of the output factor (k_p2 + k_n k_p1) / 2 of a symmetric OTA, each mirror
-    ratio k off by (gm/ID) times its pair's threshold sigma."""
+    ratio k off by (gm/ID) times the threshold sigma of its output against its reference.
+
+    A PMOS output of ratio B is B units of the reference's size at its current density, so its
+    current follows the mean threshold of B units, of sigma s / sqrt(B) for a unit's s. Against
+    the one reference unit the difference has sigma s sqrt(1 + 1/B), which is the pair's
+    sqrt(2) s at B = 1, and the PMOS term is the pair's times sqrt((1 + 1/B) / 2). gm/ID is the
+    reference unit's (mirror_p), which every output unit shares. The NMOS mirror stays 1:1.
+    """
     pmos = gm_id(op, mirror_p) * pair_spread("pmos", positive(sizes, f"{prefix}.mirror_p.w"),
                                               positive(sizes, f"{prefix}.mirror_p.l"))
+    pmos *= math.sqrt((1 + 1 / ratio) / 2)
     nmos = gm_id(op, mirror_n) * pair_spread("nmos", positive(sizes, f"{prefix}.mirror_n.w"),
                                               positive(sizes, f"{prefix}.mirror_n.l"))
     return math.sqrt(2 * pmos ** 2 + nmos ** 2) / 2
@@ -173,9 +193,10 @@ def gain_terms(sizes, op):
         pmos = tail_share(sizes, op, "tail.tp1", "bias.pmos", f"tp{number}")
         terms[stage] = math.hypot(gm_n * nmos, gm_p * pmos) / (gm_n + gm_p)
     terms["gm1_tail"] = tail_share(sizes, op, "tail.tb1", "bias.nmos", "tb1")
-    terms["gm1_mirrors"] = mirror_share(sizes, op, "bandpass", "bp.mp", "bp.mn")
+    ratio = mirror_ratio(sizes)
+    terms["gm1_mirrors"] = mirror_share(sizes, op, "bandpass", "bp.mp", "bp.mn", ratio)
     terms["g2_tail"] = tail_share(sizes, op, "tail.tb4", "bias.nmos_fine", "tb4")
-    terms["g2_mirrors"] = mirror_share(sizes, op, "bandpass", "load.mp", "load.mn")
+    terms["g2_mirrors"] = mirror_share(sizes, op, "bandpass", "load.mp", "load.mn", ratio)
     return terms
 
 
@@ -361,9 +382,23 @@ def units(sizes, key, kind, number):
     return Part("units", [Row(kind, width, l, number * fingers + 2)])
 
 
-def symmetric_ota(sizes, input_key, mirrors):
-    return [pair(sizes, input_key, "nmos"), mirror(sizes, f"{mirrors}.mirror_p", "pmos"),
-            mirror(sizes, f"{mirrors}.mirror_p", "pmos"), mirror(sizes, f"{mirrors}.mirror_n", "nmos")]
+def symmetric_ota(sizes, input_key, mirrors, ratio=1):
+    """The input pair, a PMOS mirror row a side (the reference and its ratio output units) and the
+    NMOS mirror row."""
+    pmos = mirror(sizes, f"{mirrors}.mirror_p", "pmos", 1 + ratio)
+    return [pair(sizes, input_key, "nmos"), pmos, pmos, mirror(sizes, f"{mirrors}.mirror_n", "nmos")]
+
+
+@dataclass
+class Cell:
+    """A sub-block: its transistor parts, its resistor bodies in um, the single plates allowed
+    over it as (w, l) in um, the CapArray pF over it and the plates placed beside it over nothing."""
+
+    parts: list
+    bodies: list
+    plates: list
+    array_pf: float = 0.0
+    beside: list = field(default_factory=list)
 
 
 def stage_parts(sizes, stage):
@@ -380,16 +415,21 @@ def stage_parts(sizes, stage):
     strings = count(sizes, f"{stage}.ri.count")
     if strings:
         bodies.append(2 * strings * positive(sizes, f"{stage}.ri.l"))
-    return parts, bodies, [plate(sizes, f"{loop}.capacitor")]
+    return Cell(parts, bodies, [plate(sizes, f"{loop}.capacitor")])
 
 
 def bandpass_parts(sizes):
+    """The double-input OTA, ota_int and ota_load with their PMOS mirrors at the band-pass ratio,
+    the low-pass resistor, and over them the low-pass plate and C1 and C2. VOUT swings rail to
+    rail, so these plates lie over the band-pass alone (DR31)."""
+    ratio = mirror_ratio(sizes)
+    pmos = mirror(sizes, "bandpass.mirror_p", "pmos", 1 + ratio)
     parts = [pair(sizes, "bandpass.input", "nmos"), pair(sizes, "bandpass.feedback", "nmos"),
-             mirror(sizes, "bandpass.mirror_p", "pmos"), mirror(sizes, "bandpass.mirror_p", "pmos"),
-             mirror(sizes, "bandpass.mirror_n", "nmos"),
-             *symmetric_ota(sizes, "bandpass.integrator", "bandpass"),
-             *symmetric_ota(sizes, "bandpass.load", "bandpass")]
-    return parts, [positive(sizes, "bandpass.filter.l")], [plate(sizes, "bandpass.filter_c")]
+             pmos, pmos, mirror(sizes, "bandpass.mirror_n", "nmos"),
+             *symmetric_ota(sizes, "bandpass.integrator", "bandpass", ratio),
+             *symmetric_ota(sizes, "bandpass.load", "bandpass", ratio)]
+    array_pf = positive(sizes, "bandpass.c1.c_pf") + positive(sizes, "bandpass.c2.c_pf")
+    return Cell(parts, [positive(sizes, "bandpass.filter.l")], [plate(sizes, "bandpass.filter_c")], array_pf)
 
 
 # the bias bank's shared rows: the device they are made of, the core devices on it and the unit
@@ -405,7 +445,8 @@ OWN_ROWS = {"tn1": ("bias.nmos", "nmos"), "tp1": ("bias.pmos", "pmos")}
 def bias_parts(sizes):
     """The bias bank as the block is expected to draw it: each device's units in one row with a
     dummy at each end (the core's xm2 units with the NMOS, xsense with the fine NMOS), stage 1's
-    tails in rows of their own, and the start-up devices in short rows."""
+    tails in rows of their own, and the start-up devices in short rows. The bias-line capacitors
+    lie over the bank's rows and the kick capacitor beside them over nothing (DR23)."""
     extra = {"bias.nmos": count(sizes, "bias.k")}
     parts = []
     for device, (kind, core, groups) in BANK.items():
@@ -424,7 +465,7 @@ def bias_parts(sizes):
                                     feeds + 2)]))
     body = positive(sizes, "bias.resistor.l") * (count(sizes, "bias.resistor.b") + 1)
     kick = (positive(sizes, f"{startup}.kick_w"), positive(sizes, f"{startup}.kick_l"))
-    return parts, [body], [plate(sizes, "bias.decouple"), plate(sizes, "bias.decouple"), kick]
+    return Cell(parts, [body], [plate(sizes, "bias.decouple"), plate(sizes, "bias.decouple")], beside=[kick])
 
 
 def plate(sizes, key):
@@ -500,17 +541,59 @@ def prepare(fits):
     return Fits(model, margin, array, arrays, psub, nwell, allowance, drawn)
 
 
-def area(sizes, fits):
-    """Area estimate of the block in um2 (DR26): the larger of the MIM footprint and the devices'
-    footprint times the wiring allowance.
+def read_top(floorplan=layout.FLOORPLAN):
+    """The widths in um of the top cell's channel along its row of sub-blocks and of the
+    channels between two neighbours, from the [top] section of the floorplan: its tracks and
+    between nets, one net a track at pitch_um."""
+    top = common.read_toml(floorplan, EstimateError).get("top")
+    if not isinstance(top, dict):
+        raise EstimateError(f"{floorplan} has no [top] section")
+    widths = []
+    for key in ("tracks", "between"):
+        nets = top.get(key)
+        if not isinstance(nets, list) or not nets or not all(isinstance(net, str) for net in nets):
+            raise EstimateError(f"[top] {key} of {floorplan} is {nets!r}, not a list of net names")
+        widths.append(len(nets))
+    if "pitch_um" not in top:
+        raise EstimateError(f"[top] of {floorplan} gives no pitch_um")
+    pitch = finite(top["pitch_um"], f"[top] pitch_um of {floorplan}")
+    if pitch <= 0:
+        raise EstimateError(f"[top] pitch_um of {floorplan} is {pitch:g}, not above zero")
+    return widths[0] * pitch, widths[1] * pitch
 
-    The MIM is every single plate at its side and the drawn cmim margin (the two loop
-    capacitors, the two bias-line capacitors, the band-pass low-pass and the kick capacitor)
-    and C1 and C2 of the band-pass at the CapArray's density. The devices are the transistor
-    rows of the row model, which saw only the drawn parts of dpamp1 and dpamp2 (stacked pairs,
-    NMOS pairs, NMOS and PMOS mirrors and a PMOS row), the resistor arrays of the ResArray fit
-    and a psub ring around each cell and an nwell ring around its PMOS rows. fits is the parsed
-    area file or its path.
+
+def packing(areas, along, between):
+    """um2 that the top cell adds to its sub-blocks of the given areas: a channel `along` um wide
+    beside their row and one `between` um wide between each two neighbours.
+
+    The sub-blocks are placed in one row, each drawn to the row's height H, so that its width is
+    its area over H, as dpamp1 and dpamp2 are drawn as columns of about one height. Each carries
+    its own psub ring, so nothing is added around the row. For n sub-blocks of total area S the
+    cell is (S / H + (n - 1) g) (H + c), least at H = sqrt(S c / ((n - 1) g)), where it exceeds S
+    by 2 sqrt((n - 1) g c S) + (n - 1) g c.
+    """
+    total = sum(areas)
+    gaps = (len(areas) - 1) * between
+    return 2 * math.sqrt(gaps * along * total) + gaps * along
+
+
+def sides(plates, margin):
+    return sum((w + 2 * margin) * (l + 2 * margin) for w, l in plates)
+
+
+def area(sizes, fits, floorplan=layout.FLOORPLAN):
+    """Area estimate of the block in um2 (DR31): the sum over the sub-blocks dpamp1, dpamp2,
+    bias_bank and bandpass, and the packing of the top cell.
+
+    A sub-block takes the larger of its devices' footprint times the wiring allowance and the MIM
+    allowed over it, and the bias bank adds the kick capacitor beside it. Each loop capacitor
+    lies over its stage, both bias-line capacitors over the bias bank, and the low-pass plate
+    with C1 and C2 over the band-pass. A single plate takes its side and the drawn cmim margin,
+    C1 and C2 the CapArray's density. The devices are the transistor rows of the row model,
+    which saw only the drawn parts of dpamp1 and dpamp2 (stacked pairs, NMOS pairs, NMOS and PMOS
+    mirrors and a PMOS row), the resistor arrays of the ResArray fit and a psub ring around each
+    sub-block and an nwell ring around its PMOS rows. The packing is that of packing() with the
+    channels of the [top] section of floorplan. fits is the parsed area file or its path.
     """
     fitted = fits if isinstance(fits, Fits) else prepare(fits)
     widths = {positive(sizes, f"{key}.w") for key in RESISTORS}
@@ -520,18 +603,28 @@ def area(sizes, fits):
     resistor = resistor_fit({"resarray": fitted.arrays}, widths.pop())
     cells = {"dpamp1": stage_parts(sizes, "stage1"), "dpamp2": stage_parts(sizes, "stage2"),
              "bias_bank": bias_parts(sizes), "bandpass": bandpass_parts(sizes)}
+    along, between = read_top(floorplan)
+
+    # each sub-block
     breakdown = {}
-    for cell, (parts, bodies, plates) in cells.items():
-        entry = footprint(parts, bodies, fitted.rows, resistor, fitted.psub, fitted.nwell)
-        entry["plates_um2"] = sum((w + 2 * fitted.margin) * (l + 2 * fitted.margin) for w, l in plates)
-        entry["estimate_um2"] = max(entry["plates_um2"], entry["footprint_um2"] * fitted.allowance)
-        breakdown[cell] = entry
-    array_pf = positive(sizes, "bandpass.c1.c_pf") + positive(sizes, "bandpass.c2.c_pf")
-    plates = sum(entry["plates_um2"] for entry in breakdown.values())
-    mim = plates + array_pf * fitted.array
-    devices = sum(entry["footprint_um2"] for entry in breakdown.values())
-    return {"mim_um2": mim, "plates_um2": plates, "array_um2": array_pf * fitted.array,
-            "devices_um2": devices, "allowance": fitted.allowance,
-            "total_um2": max(mim, devices * fitted.allowance), "cells": breakdown,
+    for name, cell in cells.items():
+        entry = footprint(cell.parts, cell.bodies, fitted.rows, resistor, fitted.psub, fitted.nwell)
+        entry["plates_um2"] = sides(cell.plates, fitted.margin)
+        entry["array_um2"] = cell.array_pf * fitted.array
+        entry["mim_um2"] = entry["plates_um2"] + entry["array_um2"]
+        entry["beside_um2"] = sides(cell.beside, fitted.margin)
+        devices = entry["footprint_um2"] * fitted.allowance
+        entry["estimate_um2"] = max(entry["mim_um2"], devices) + entry["beside_um2"]
+        breakdown[name] = entry
+
+    # the block
+    estimates = [entry["estimate_um2"] for entry in breakdown.values()]
+    plates = sum(entry["plates_um2"] + entry["beside_um2"] for entry in breakdown.values())
+    array = sum(entry["array_um2"] for entry in breakdown.values())
+    packed = packing(estimates, along, between)
+    return {"mim_um2": plates + array, "plates_um2": plates, "array_um2": array,
+            "devices_um2": sum(entry["footprint_um2"] for entry in breakdown.values()),
+            "allowance": fitted.allowance, "cells_um2": sum(estimates), "channel_um": along, "between_um": between,
+            "packing_um2": packed, "total_um2": sum(estimates) + packed, "cells": breakdown,
             "row_model": {"end_um": fitted.rows.end, "height_um": fitted.rows.height,
                           "worst": fitted.rows.worst, "cells": fitted.rows.cells}}

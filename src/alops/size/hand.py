@@ -42,10 +42,12 @@ CHOICES = {
 }
 
 KEYS = {
-    "top": {"carrier_khz", "vdd", "corner", "target", "stage"},
+    "top": {"carrier_khz", "vdd", "corner", "target", "hand", "crossing", "stage"},
     "corner": {"name", "process", "res", "cap", "temp"},
-    "target": {"gain_db", "current_ua", "noise_nv", "band_lo_khz_tt", "band_hi_khz_tt",
-               "offset_stage1_mv", "offset_stage2_mv", "loop_fu_khz"},
+    "crossing": {"name", "process", "res", "cap", "temp", "vdd"},
+    "target": {"gain_db", "noise_nv", "area_um2", "band_lo_khz", "band_hi_khz", "offset_stage1_mv",
+               "offset_stage2_mv", "loop_fu_khz"},
+    "hand": {"current_ua", "noise_nv"},
     "stage": {"name", "current_ua", "gain_db", "main_ua", "correction_ua", "q", "f0_khz", "c1_pf", "c2_pf"},
 }
 TEXT = {"name", "process", "res", "cap"}
@@ -75,16 +77,19 @@ def read_spec(path):
     for key in ("carrier_khz", "vdd"):
         number(f"{path}: {key}", spec.get(key))
 
-    target = spec.get("target", {})
-    for key, value in target.items():
-        if key not in KEYS["target"]:
-            raise SpecError(f"{path}: unknown key target.{key}")
-        number(f"{path}: target.{key}", value)
-    missing = sorted(KEYS["target"] - set(target))
-    if missing:
-        raise SpecError(f"{path}: target has no {missing[0]}")
+    for section in ("target", "hand"):
+        table = spec.get(section, {})
+        if not isinstance(table, dict):
+            raise SpecError(f"{path}: {section} is not a table")
+        for key, value in table.items():
+            if key not in KEYS[section]:
+                raise SpecError(f"{path}: unknown key {section}.{key}")
+            number(f"{path}: {section}.{key}", value)
+        missing = sorted(KEYS[section] - set(table))
+        if missing:
+            raise SpecError(f"{path}: {section} has no {missing[0]}")
 
-    for section in ("corner", "stage"):
+    for section in ("corner", "crossing", "stage"):
         for entry in spec.get(section, []):
             for key, value in entry.items():
                 if key not in KEYS[section]:
@@ -98,6 +103,16 @@ def read_spec(path):
         if entry["process"] not in ("tt", "ss", "ff") or entry["res"] not in CAPACITOR_CORNER \
                 or entry["cap"] not in CAPACITOR_CORNER:
             raise SpecError(f"{path}: corner {entry['name']} names no known process, res or cap corner")
+    crossings = spec.get("crossing", [])
+    if any(set(entry) != KEYS["crossing"] for entry in crossings):
+        raise SpecError(f"{path}: every crossing needs {', '.join(sorted(KEYS['crossing']))}")
+    for entry in crossings:
+        if entry["process"] not in ("tt", "ss", "ff") or entry["res"] not in CAPACITOR_CORNER \
+                or entry["cap"] not in CAPACITOR_CORNER:
+            raise SpecError(f"{path}: crossing {entry['name']} names no known process, res or cap corner")
+    names = [entry["name"] for entry in corners + crossings]
+    if len(set(names)) != len(names):
+        raise SpecError(f"{path}: two corners or crossings share the name {next(n for n in names if names.count(n) > 1)}")
     if corners[0]["process"] != "tt":
         raise SpecError(f"{path}: the first corner must be tt, where the sizes are chosen")
     stages = {entry.get("name"): entry for entry in spec.get("stage", [])}
@@ -229,14 +244,14 @@ def hand(spec, tables, rsh, carea):
     gm_id = {kind: inversion * table.peak_gm_id(length) for kind, table in (("nmos", tt_n), ("pmos", tt_p))}
     points = {kind: table.at(length, gm_id[kind]) for kind, table in (("nmos", tt_n), ("pmos", tt_p))}
     factors = {kind: table.slope()[0] * gamma(points[kind]["ic"]) for kind, table in (("nmos", tt_n), ("pmos", tt_p))}
-    noise = 0.9 * (target["noise_nv"] * 1e-9) ** 2
+    noise = 0.9 * (spec["hand"]["noise_nv"] * 1e-9) ** 2
     # (4.8) falls as 1 / I, so the current is its value at 1 A over the noise sought
     current1 = double_noise(gm_id["nmos"], gm_id["pmos"], 1.0, nominal["temp"],
                             factors["nmos"], factors["pmos"]) / noise
     budget1 = stages["stage1"]["current_ua"] * 1e-6
     ota_tail = CHOICES["ota_tail_ua"] * 1e-6
     if current1 + 4 * ota_tail + 2 * CHOICES["stage1_correction_ua"] * 1e-6 > budget1:
-        raise SpecError(f"stage 1 needs {current1 * 1e6:.3g} uA for {target['noise_nv']:g} nV/rtHz, "
+        raise SpecError(f"stage 1 needs {current1 * 1e6:.3g} uA for {spec['hand']['noise_nv']:g} nV/rtHz, "
                         f"over its budget of {budget1 * 1e6:g} uA with its offset loop")
     stage1 = [sized(tt_n, "nmos", length, current1 / 2, inversion),
               sized(tt_p, "pmos", length, current1 / 2, inversion)]
@@ -375,7 +390,7 @@ def report(result, spec):
 
     # the worst corner of each target, as the hand sizes give it
     lines.append("")
-    target = spec["target"]
+    target = {**spec["target"], **spec["hand"]}
     checks = [
         ("gain_db", "total", "gain_db", "min", "dB"),
         ("current_ua", "total", "current_ua", "max", "uA"),
@@ -426,7 +441,9 @@ def sizes_toml(result, command, tables="build/gmid"):
         device_table(f"bandpass.{name}", part)
     for name, kind in (("mirror_n", "nmos"), ("mirror_p", "pmos")):
         lines.extend([f"[bandpass.{name}]", f"model = \"{MODELS[kind]}\"", f"w = {CHOICES['bandpass_mirror_w']:.3f}",
-                      f"l = {CHOICES['bandpass_mirror_l']:.3f}", ""])
+                      f"l = {CHOICES['bandpass_mirror_l']:.3f}"])
+        # units of each PMOS output device against its diode; the hand step's OTAs are 1:1
+        lines.extend(["ratio = 1", ""] if name == "mirror_p" else [""])
     lines.extend(["[bandpass.filter]", "model = \"rppd\"", f"r_mohm = {CHOICES['reference_filter_mohm']:g}",
                   *rppd(CHOICES["reference_filter_mohm"] * 1e6), ""])
     side, _ = kit.cmim_size(CHOICES["reference_filter_pf"] * 1e-12)

@@ -41,8 +41,8 @@ class TrialParseError(ValueError):
 @dataclass(frozen=True)
 class Dimension:
     """One size of the search space: the keys of sizes.toml it sets and its range. A grid
-    dimension counts drawing-grid steps, a unit dimension whole units of the bias bank, `step`
-    of them at a time."""
+    dimension counts drawing-grid steps, a unit dimension whole units, `step` of them at a
+    time, and a permille dimension thousandths of the hand sizing's value."""
 
     name: str
     keys: tuple
@@ -51,10 +51,14 @@ class Dimension:
     kind: str = "grid"
     step: int = 1
 
-    def value(self, number):
+    def value(self, number, hand=None):
+        if self.kind == "permille":
+            return round(hand * number / 1000, 4)
         return round(number * kit.grid(), 3) if self.kind == "grid" else number * self.step
 
-    def number(self, value):
+    def number(self, value, hand=None):
+        if self.kind == "permille":
+            return int(round(1000 * value / hand))
         number = value / kit.grid() if self.kind == "grid" else value / self.step
         if abs(number - round(number)) > 1e-6:
             raise SizingError(f"{self.name} = {value:g} is not a whole number of "
@@ -73,7 +77,7 @@ class Dimension:
 SPACE = (
     Dimension("stage1_wn", ("stage1.nmos.w",), 15.0, 60.0),
     Dimension("stage1_wp", ("stage1.pmos.w",), 30.0, 130.0),
-    Dimension("stage1_l", ("stage1.nmos.l", "stage1.pmos.l"), 2.0, 8.0),
+    Dimension("stage1_l", ("stage1.nmos.l", "stage1.pmos.l"), 1.0, 8.0),
     Dimension("stage1_load", ("stage1.load.l",), 1000.0, 4000.0),
     Dimension("stage1_tail", ("bias.units.tp1", "bias.units.tn1"), 2, 3, "unit", 8),
     Dimension("stage2_wn", ("stage2.nmos.w",), 2.5, 10.0),
@@ -88,21 +92,26 @@ SPACE = (
     Dimension("bandpass_w", ("bandpass.input.w", "bandpass.feedback.w"), 6.0, 25.0),
     Dimension("bandpass_l", ("bandpass.input.l", "bandpass.feedback.l", "bandpass.integrator.l",
                              "bandpass.load.l"), 2.0, 8.0),
-    Dimension("bandpass_tail", ("bias.units.tb1", "bias.units.tb2"), 3, 9, "unit"),
+    Dimension("bandpass_tail", ("bias.units.tb1", "bias.units.tb2"), 1, 9, "unit"),
     Dimension("integrator_w", ("bandpass.integrator.w",), 0.5, 2.0),
-    Dimension("integrator_tail", ("bias.units.tb3",), 3, 9, "unit"),
+    Dimension("integrator_tail", ("bias.units.tb3",), 1, 9, "unit"),
     Dimension("load_w", ("bandpass.load.w",), 0.75, 3.0),
-    Dimension("load_tail", ("bias.units.tb4",), 4, 13, "unit"),
+    Dimension("load_tail", ("bias.units.tb4",), 1, 13, "unit"),
     Dimension("mirror_nw", ("bandpass.mirror_n.w",), 0.3, 1.0),
     Dimension("mirror_nl", ("bandpass.mirror_n.l",), 2.0, 8.0),
     Dimension("mirror_pw", ("bandpass.mirror_p.w",), 0.3, 1.0),
     Dimension("mirror_pl", ("bandpass.mirror_p.l",), 2.0, 8.0),
+    # a PMOS output of B units gives the band-pass OTAs B times the pair's gm, so the same Gm
+    # costs (1 + B) / 2B of a 1:1 OTA's current in weak inversion
+    Dimension("mirror_ratio", ("bandpass.mirror_p.ratio",), 1, 4, "unit"),
     # the length of the bias bank's units, from which bias.py sizes its core and rows again
-    Dimension("bias_l", ("bias.nmos.l", "bias.pmos.l"), 1.5, 4.0),
+    Dimension("bias_l", ("bias.nmos.l", "bias.pmos.l"), 1.0, 4.0),
+    # the core's unit current, which every tail but the fine ones is a whole number of
+    Dimension("unit_current", ("bias.iref_na",), 600, 1200, "permille"),
 )
 
 # searched sizes that reach the bias bank as its choices rather than as sizes
-CHOICE_KEYS = {"bias.nmos.l": "nmos_l", "bias.pmos.l": "pmos_l"}
+CHOICE_KEYS = {"bias.nmos.l": "nmos_l", "bias.pmos.l": "pmos_l", "bias.iref_na": "iref_na"}
 
 # sizes that follow from the searched ones: the bias bank's units, core resistor and VCM level
 # device, which bias.py sizes for the unit length and for the correction currents that come
@@ -132,12 +141,14 @@ def hand_values(sizes):
             raise SizingError(f"the sizes have no {missing}")
         if len(found) != 1:
             raise SizingError(f"{', '.join(dimension.keys)} differ in the sizes, and {dimension.name} sets them alike")
-        values[dimension.name] = dimension.number(found.pop())
+        values[dimension.name] = dimension.number(found.pop(), sizes.get(dimension.keys[0]))
     return values
 
 
-def unit_current(sizes, name):
-    """The current in uA of one unit of a tail output."""
+def unit_current(sizes, name, iref_na=None):
+    """The current in uA of one unit of a tail output, at the core's iref_na when given."""
+    if name not in bias.FINE and iref_na is not None:
+        return iref_na / 1e3
     return float(sizes["bias.nmos_fine.current_na" if name in bias.FINE else "bias.nmos.current_na"]) / 1e3
 
 
@@ -154,16 +165,17 @@ def trial_sizes(values, hand, tables="build/gmid"):
         if not low <= number <= high:
             raise SizingError(f"{dimension.name} = {number} lies outside {low} to {high}")
         for key in dimension.keys:
+            value = dimension.value(number, hand.get(key))
             if key.startswith("bias.units."):
-                units[key.rsplit(".", 1)[1]] = dimension.value(number)
+                units[key.rsplit(".", 1)[1]] = value
             elif key in CHOICE_KEYS:
-                choices[CHOICE_KEYS[key]] = dimension.value(number)
+                choices[CHOICE_KEYS[key]] = value
             else:
-                sizes[key] = dimension.value(number)
+                sizes[key] = value
 
     # the bias bank sizes its units from each output's current, so each output asks exactly its units
     for name, key in bias.OUTPUTS.items():
-        sizes[f"{key}.current_ua"] = round(units[name] * unit_current(hand, name) / 2, 7)
+        sizes[f"{key}.current_ua"] = round(units[name] * unit_current(hand, name, choices.get("iref_na")) / 2, 7)
     for stage in ("stage1", "stage2"):
         sizes[f"{stage}.pmos.current_ua"] = sizes[f"{stage}.nmos.current_ua"]
         sizes[f"{stage}.load.r_mohm"] = round(kit.rppd_resistance(sizes[f"{stage}.load.w"],
@@ -174,7 +186,7 @@ def trial_sizes(values, hand, tables="build/gmid"):
         if made[f"bias.units.{name}"] != count:
             raise SizingError(f"the bias bank built {made[f'bias.units.{name}']} units for {name}, not {count}")
     for key, choice in CHOICE_KEYS.items():
-        if not math.isclose(made[key], choices[choice]):
+        if not math.isclose(made[key], choices[choice], rel_tol=1e-6):
             raise SizingError(f"the bias bank built {key} {made[key]}, not {choices[choice]}")
     sizes.update(made)
 
@@ -231,11 +243,14 @@ def corner_header(corner, vdd):
             f".param vdd={vdd:g}"]
 
 
-def trial_lines(number, values):
+def trial_lines(number, values, supply=False):
+    """One trial's control lines; supply runs the operating point and the supply current alone."""
     tag = f"trial {number}"
     lines = [f'echo "{tag} start"']
     lines += [f"alterparam {name}={number_text(value)}" for name, value in values.items()]
     lines += ["reset", "op", f'echo "{tag} plot_op $curplot"', "let idd = -1e6 * i(vdd)", f'echo "{tag} idd_ua $&idd"']
+    if supply:
+        return lines + ["destroy all", f'echo "{tag} end"']
     for index, (name, (path, kind)) in enumerate(PROBES.items()):
         device = f"@n.xdut.{path}.nsg13_hv_{kind}"
         lines += [f"let gm{index} = {device}[gm]", f'echo "{tag} gm:{name} $&gm{index}"',
@@ -253,19 +268,19 @@ def trial_lines(number, values):
     return lines
 
 
-def deck(corner, vdd, netlist, bench, trials, nodesets=()):
+def deck(corner, vdd, netlist, bench, trials, supply=False):
     """One ngspice run of a corner: the models loaded once, then each trial's sizes by
-    alterparam and reset, its operating point, and the AC and noise runs at each load."""
+    alterparam and reset, its operating point from no nodesets, and the AC and noise runs at
+    each load (or the supply current alone)."""
     first = trials[0][1]
     lines = [f"* rxchain sizing at {corner['name']}, trials {trials[0][0]} to {trials[-1][0]}",
              *corner_header(corner, vdd),
              *(f".param {name}={number_text(value)}" for name, value in first.items()),
              f".include {Path(netlist).resolve()}",
              *bench_lines(bench),
-             *nodesets,
              ".control"]
     for number, values in trials:
-        lines += trial_lines(number, values)
+        lines += trial_lines(number, values, supply)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -288,15 +303,17 @@ class Outcome:
         return not self.reason
 
 
-def expected_keys():
+def expected_keys(supply=False):
     keys = ["plot_op", "idd_ua"]
+    if supply:
+        return keys
     keys += [f"{kind}:{name}" for name in PROBES for kind in ("gm", "gds", "id")]
     for load in range(len(LOADS)):
         keys += [f"plot_ac{load}", *(f"{name}{load}" for name in AC_FIGURES), f"plot_noise{load}", f"vn{load}"]
     return keys
 
 
-def judge_trial(number, entries, chatter):
+def judge_trial(number, entries, chatter, supply=False):
     """The figures of one trial from its printed KEY VALUE pairs, or the reason it has none."""
     outcome = Outcome(number)
     if any(FALLBACK.search(line) for line in chatter):
@@ -308,7 +325,7 @@ def judge_trial(number, entries, chatter):
             outcome.reason = f"{key} printed twice"
             return outcome
         seen[key] = value
-    for key in expected_keys():
+    for key in expected_keys(supply):
         if key not in seen:
             outcome.reason = f"no {key}"
             return outcome
@@ -330,7 +347,7 @@ def judge_trial(number, entries, chatter):
     return outcome
 
 
-def parse(text, numbers):
+def parse(text, numbers, supply=False):
     """Each trial's Outcome from one run's output, in the order numbers gives them. Trials that
     the output never reaches have none, with that reason; a trial printed twice or out of order
     stops the reading."""
@@ -357,7 +374,7 @@ def parse(text, numbers):
         if number != current:
             raise TrialParseError(f"a line of trial {number} lies within trial {current}")
         if key == "end":
-            outcomes[current] = judge_trial(current, entries, chatter)
+            outcomes[current] = judge_trial(current, entries, chatter, supply)
             current = None
             continue
         entries.append((key, value))
@@ -369,7 +386,6 @@ def parse(text, numbers):
 
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-NODE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 def spice_init(folder):
@@ -406,105 +422,127 @@ def run_deck(text, folder):
     return status, output
 
 
-def nodesets(output):
-    """.nodeset lines of every named node of a `print all` listing; the models' inner nodes,
-    whose names carry #, are left to ngspice."""
-    lines = []
-    for line in output.splitlines():
-        found = NODE.match(line)
-        if not found or "#" in found.group(1) or found.group(1).startswith(("i(", "@")):
-            continue
-        name, value = found.groups()
-        if not NUMBER.fullmatch(value):
-            continue
-        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        lines.append(f".nodeset v({name})={value}")
-    return lines
-
-
-def reference_deck(corner, vdd, netlist, bench):
-    """The written chain at one corner: its node voltages for the nodesets and its figures
-    under trial number 0, by the same analyses as a trial."""
+def reference_deck(corner, vdd, netlist, bench, supply=False):
+    """The written chain at one corner, by the same analyses as a trial, under trial number 0."""
     lines = [f"* rxchain written at {corner['name']}", *corner_header(corner, vdd),
-             f".include {Path(netlist).resolve()}", *bench_lines(bench), ".control", "op", "print all",
-             *trial_lines(0, {}), ".endc", ".end"]
+             f".include {Path(netlist).resolve()}", *bench_lines(bench), ".control",
+             *trial_lines(0, {}, supply), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 @dataclass
 class Setup:
-    """What every batch of a study shares: the corners, the netlist and each corner's nodesets."""
+    """What every batch of a study shares: the corners, the crossings where the supply current
+    alone is run, and the netlist."""
 
     corners: list
     vdd: float
     netlist: Path
     bench: Path
     folder: Path
-    nodesets: dict = field(default_factory=dict)
+    crossings: list = field(default_factory=list)
     reference: dict = field(default_factory=dict)
 
+    def cases(self):
+        """(case, its supply, supply current alone) of every run a trial needs."""
+        return [(corner, self.vdd, False) for corner in self.corners] + \
+            [(crossing, float(crossing["vdd"]), True) for crossing in self.crossings]
 
-def written_runs(corners, vdd, bench, sizes, folder, command, topology="design/rxchain/topology", jobs=1):
-    """The chain written from sizes, run as the benches run it at every corner from no nodesets:
-    {corner: (its node voltages as .nodeset lines, Outcome)}."""
-    folder = Path(folder)
+
+def write_chain(topology, sizes, folder, command):
+    """The chain written from sizes as the benches read it, in folder/rxchain.spice."""
     folder.mkdir(parents=True, exist_ok=True)
     texts = writer.render(topology, sizes, command)
     written = folder / "rxchain.spice"
     written.write_text(writer.complete(texts["rxchain"], texts))
+    return written
 
-    def one(corner):
-        status, output = run_deck(reference_deck(corner, vdd, written, bench), folder / corner["name"])
-        outcome = parse(output, [0])[0]
+
+def written_runs(cases, bench, sizes, folder, command, topology="design/rxchain/topology", jobs=1):
+    """The chain written from sizes, run as the benches run it from no nodesets at every case of
+    Setup.cases: {name: Outcome}."""
+    folder = Path(folder)
+    written = write_chain(topology, sizes, folder, command)
+
+    def one(case):
+        corner, vdd, supply = case
+        status, output = run_deck(reference_deck(corner, vdd, written, bench, supply), folder / corner["name"])
+        outcome = parse(output, [0], supply)[0]
         if status != 0 and outcome.feasible:
             outcome.reason = f"ngspice exited {status}"
-        return corner["name"], (nodesets(output.split("trial 0 start")[0]), outcome)
+        return corner["name"], outcome
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return dict(pool.map(one, corners))
+        return dict(pool.map(one, cases))
 
 
-def prepare(spec, hand, topology, bench, folder, command, jobs=1):
-    """Write the .param chain, and run the written chain of the hand sizes at every corner for
-    the nodesets of the batches."""
+def prepare(spec, hand, topology, bench, folder, command, jobs=1, wiring_model=None):
+    """Write the .param chain, with the drawn stages' wiring of wiring_model when given, and run
+    the written chain of the hand sizes at every corner and crossing, which must reach its
+    operating point as the benches run it."""
+    from alops.size import wiring
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "rxchain_param.spice"
-    netlist.write_text(f"* generated by {command}: rxchain with every size of the search as a .param\n"
-                       + param_text(topology, hand, command))
-    setup = Setup(spec["corner"], float(spec["vdd"]), netlist, Path(bench), folder)
-    runs = written_runs(setup.corners, setup.vdd, bench, hand, folder / "runs" / "reference", command, topology, jobs)
-    for name, (lines, outcome) in runs.items():
+    text = param_text(topology, hand, command)
+    if wiring_model is not None:
+        text = wiring.wired(text, wiring_model)
+    carried = " and the drawn stages' wiring" if wiring_model is not None else ""
+    netlist.write_text(f"* generated by {command}: rxchain with every size of the search as a .param{carried}\n"
+                       + text)
+    setup = Setup(spec["corner"], float(spec["vdd"]), netlist, Path(bench), folder, list(spec.get("crossing", [])))
+    runs = written_runs(setup.cases(), bench, hand, folder / "runs" / "reference", command, topology, jobs)
+    for name, outcome in runs.items():
         if not outcome.feasible:
-            raise SizingError(f"the written chain at {name} gives no operating point to start from ({outcome.reason})")
-        if not lines:
-            raise SizingError(f"the written chain at {name} printed no node voltages")
-        setup.nodesets[name] = lines
+            raise SizingError(f"the written chain at {name} gives no operating point ({outcome.reason})")
         setup.reference[name] = outcome
     return setup
 
 
-def run_batch(setup, trials, label, jobs=1):
-    """Each trial's Outcome at every corner: {number: {corner: Outcome}}. trials is a list of
-    (number, .param values); one ngspice run a corner, at most jobs at once."""
-    numbers = [number for number, _ in trials]
+def run_batch(setup, trials, label, jobs=1, way="alter"):
+    """Each trial's Outcome at every corner and crossing: {number: {name: Outcome}}. trials is a
+    list of (number, .param values); each case's trials are split into as many ngspice runs as
+    keep `jobs` runs going, at most jobs at once. way "alter" applies each trial by alter on the
+    devices (src/alops/size/alter.py), way "param" by alterparam and reset."""
+    from alops.size import alter
 
-    def one(corner):
-        text = deck(corner, setup.vdd, setup.netlist, setup.bench, trials, setup.nodesets.get(corner["name"], ()))
-        status, output = run_deck(text, setup.folder / "runs" / f"{label}_{corner['name']}")
+    if way not in ("alter", "param"):
+        raise SizingError(f"way {way!r} is neither alter nor param")
+    if way == "alter":
+        # read once before any run, so that a netlist alter cannot follow stops the batch with one line
         try:
-            outcomes = parse(output, numbers)
+            text = Path(setup.netlist).read_text()
+        except OSError as error:
+            raise SizingError(f"the study's netlist {setup.netlist} cannot be read ({error.strerror})") from None
+        alter.read(text, alter.placed(setup.bench))
+    numbers = [number for number, _ in trials]
+    pieces = max(1, min(len(trials), jobs // max(1, len(setup.corners))))
+    size = -(-len(trials) // pieces)
+    chunks = [trials[start:start + size] for start in range(0, len(trials), size)]
+
+    def one(task):
+        (corner, vdd, supply), index, chunk = task
+        if way == "alter":
+            text = alter.deck(corner, vdd, setup.netlist, setup.bench, chunk, supply=supply)
+        else:
+            text = deck(corner, vdd, setup.netlist, setup.bench, chunk, supply)
+        status, output = run_deck(text, setup.folder / "runs" / f"{label}_{corner['name']}_{index}")
+        chunk_numbers = [number for number, _ in chunk]
+        try:
+            outcomes = parse(output, chunk_numbers, supply)
         except TrialParseError as error:
-            outcomes = [Outcome(number, reason=f"the run's output cannot be read ({error})") for number in numbers]
+            outcomes = [Outcome(number, reason=f"the run's output cannot be read ({error})") for number in chunk_numbers]
         if status != 0:
             for outcome in outcomes:
                 if outcome.feasible:
                     outcome.reason = f"ngspice exited {status}"
         return corner["name"], outcomes
 
+    tasks = [(case, index, chunk) for case in setup.cases() for index, chunk in enumerate(chunks)]
     result = {number: {} for number in numbers}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for name, outcomes in pool.map(one, setup.corners):
+        for name, outcomes in pool.map(one, tasks):
             for outcome in outcomes:
                 result[outcome.number][name] = outcome
     return result
@@ -518,8 +556,6 @@ class Targets:
     current_ua: float
     gain_db: float
     noise_nv: float
-    band_lo_tt: float
-    band_hi_tt: float
     band_lo: float
     band_hi: float
     gain_limit: float
@@ -531,14 +567,11 @@ class Targets:
     sigmas: float = 2.5
 
 
-AREA_BUDGET_UM2 = 55000.0
-
-
 def read_limits(path):
     table = common.read_toml(path, SizingError)
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     found = {}
-    for name, bound in (("current", "max"), ("gain", "min"), ("band_lo", "max"), ("band_hi", "min")):
+    for name, bound in (("current", "max"), ("gain", "min")):
         value = rows.get(name, {}).get(bound)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizingError(f"{path} has no {bound} for the {name} row")
@@ -567,13 +600,15 @@ def extraction_loss(fits, corners):
 
 
 def targets(spec, limits, fits):
+    """The margins of spec/rx.toml's [target], the current and gain limits of the specification
+    and the extraction loss of the drawn stages."""
     target = spec["target"]
     corners = [corner["name"] for corner in spec["corner"]]
-    return Targets(current_ua=limits["current"], gain_db=target["gain_db"], noise_nv=target["noise_nv"], band_lo_tt=target["band_lo_khz_tt"],
-                   band_hi_tt=target["band_hi_khz_tt"], band_lo=limits["band_lo"], band_hi=limits["band_hi"],
-                   gain_limit=limits["gain"], offset_stage1_mv=target["offset_stage1_mv"],
-                   offset_stage2_mv=target["offset_stage2_mv"], loop_fu_khz=target["loop_fu_khz"],
-                   area_um2=AREA_BUDGET_UM2, loss_db=extraction_loss(fits, corners))
+    return Targets(current_ua=limits["current"], gain_db=target["gain_db"], noise_nv=target["noise_nv"],
+                   band_lo=target["band_lo_khz"], band_hi=target["band_hi_khz"], gain_limit=limits["gain"],
+                   offset_stage1_mv=target["offset_stage1_mv"], offset_stage2_mv=target["offset_stage2_mv"],
+                   loop_fu_khz=target["loop_fu_khz"], area_um2=target["area_um2"],
+                   loss_db=extraction_loss(fits, corners))
 
 
 def loop_fu_khz(sizes, figures, stage, corner):
@@ -606,17 +641,20 @@ def worst(values, sense):
     return name, values[name]
 
 
-def judge(outcomes, sizes, aims, fits, corners):
-    """A feasible trial's objective (the worst corner's supply current in uA), its constraints
-    ({name: value}, met at zero or below, as a share of the margin) and its figures by corner."""
-    rows = figures_of(outcomes, sizes, aims, fits, corners)
-    constraints = constraints_of(rows, aims, corners)
-    _, objective = worst({corner["name"]: rows[corner["name"]]["current_ua"] for corner in corners}, "max")
-    return objective, constraints, rows
+def judge(outcomes, sizes, aims, fits, corners, crossings=()):
+    """A simulated trial's two objectives (the worst supply current in uA over the corners and
+    crossings, and the area estimate in um2), its constraints ({name: value}, met at zero or
+    below, as a share of the margin) and its figures by corner and crossing."""
+    rows = figures_of(outcomes, sizes, aims, fits, corners, crossings)
+    constraints = constraints_of(rows, aims, corners, crossings)
+    names = [case["name"] for case in [*corners, *crossings]]
+    _, current = worst({name: rows[name]["current_ua"] for name in names}, "max")
+    return (current, rows["area_um2"]), constraints, rows
 
 
-def figures_of(outcomes, sizes, aims, fits, corners):
-    """The figures of each corner, the worst of both loads, with the estimates."""
+def figures_of(outcomes, sizes, aims, fits, corners, crossings=()):
+    """The figures of each corner, the worst of both loads, with the estimates, and the supply
+    current of each crossing."""
     from alops.size import estimate
 
     rows = {}
@@ -648,11 +686,13 @@ def figures_of(outcomes, sizes, aims, fits, corners):
         }
         row["gain_low_db"] = row["gain_db"] - aims.sigmas * sigma - squeeze
         rows[name] = row
+    for crossing in crossings:
+        rows[crossing["name"]] = {"current_ua": outcomes[crossing["name"]].figures["idd_ua"]}
     rows["area_um2"] = estimate.area(sizes, fits)["total_um2"]
     return rows
 
 
-def constraints_of(rows, aims, corners):
+def constraints_of(rows, aims, corners, crossings=()):
     """Each margin as a constraint, (value - bound) / bound for an upper bound and the other way
     for a lower one, so that zero or below meets it."""
     constraints = {}
@@ -666,13 +706,12 @@ def constraints_of(rows, aims, corners):
     for corner in corners:
         name = corner["name"]
         row = rows[name]
-        tt = corner["process"] == "tt"
         # the objective seeks the least current; the specification's limit holds it as well
         at_most(f"current {name}", row["current_ua"], aims.current_ua)
         at_least(f"gain {name}", row["gain_db"], aims.gain_db)
         at_least(f"gain_mc {name}", row["gain_low_db"], aims.gain_limit + aims.loss_db[name])
-        at_most(f"band_lo {name}", row["band_lo_khz"], aims.band_lo_tt if tt else aims.band_lo)
-        at_least(f"band_hi {name}", row["band_hi_khz"], aims.band_hi_tt if tt else aims.band_hi)
+        at_most(f"band_lo {name}", row["band_lo_khz"], aims.band_lo)
+        at_least(f"band_hi {name}", row["band_hi_khz"], aims.band_hi)
         at_most(f"noise {name}", row["noise_nv"], aims.noise_nv)
         at_most(f"loop1_fu {name}", row["loop1_fu_khz"], aims.loop_fu_khz)
         at_most(f"loop2_fu {name}", row["loop2_fu_khz"], aims.loop_fu_khz)
@@ -680,6 +719,8 @@ def constraints_of(rows, aims, corners):
         at_most(f"offset2 {name}", row["offset2_mv"], aims.offset_stage2_mv)
         at_least(f"reach1 {name}", row["reach1"], 1.0)
         at_least(f"reach2 {name}", row["reach2"], 1.0)
+    for crossing in crossings:
+        at_most(f"current {crossing['name']}", rows[crossing["name"]]["current_ua"], aims.current_ua)
     at_most("area", rows["area_um2"], aims.area_um2)
     return constraints
 
@@ -696,6 +737,9 @@ def suggest(trial):
         values[dimension.name] = trial.suggest_int(dimension.name, low, high, log=dimension.kind == "grid")
     return values
 
+
+# the worst supply current in uA and the area estimate in um2
+DIRECTIONS = ("minimize", "minimize")
 
 # candidates that TPE scores for each trial it asks, more than its default of 24 because the
 # feasible region of 26 sizes is narrow
@@ -728,16 +772,39 @@ def least_off(study):
 
 
 def best_trial(study):
-    """The feasible trial of least objective, the first of equals; None when none is feasible."""
+    """The feasible trial of least worst-case current, the first of equals; None when none is
+    feasible. Its area estimate is within the margin, which is one of the constraints."""
     import optuna
 
     best = None
     for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
         if max(constraint_values(trial)) > 0:
             continue
-        if best is None or trial.value < best.value:
+        if best is None or trial.values[0] < best.values[0]:
             best = trial
     return best
+
+
+def meets(trial, besides=()):
+    """Whether a trial meets every constraint but those named in besides."""
+    values = [value for name, value in trial.user_attrs.get("constraints", {}).items() if name not in besides]
+    return bool(trial.user_attrs.get("constraints")) and max(values, default=0.0) <= 0
+
+
+def pareto(study, besides=()):
+    """The trials meeting every constraint but those named in besides that no other such trial
+    beats in both current and area, by current; of equal pairs the first."""
+    import optuna
+
+    feasible = [trial for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+                if meets(trial, besides)]
+    front = []
+    for trial in feasible:
+        beaten = any(other.values[0] <= trial.values[0] and other.values[1] <= trial.values[1]
+                     and (other.values != trial.values or other.number < trial.number) for other in feasible)
+        if not beaten:
+            front.append(trial)
+    return sorted(front, key=lambda trial: (trial.values[0], trial.number))
 
 
 def run_study(setup, hand, aims, fits, trials, seed, jobs, batch, storage, name, tables="build/gmid",
@@ -751,8 +818,11 @@ def run_study(setup, hand, aims, fits, trials, seed, jobs, batch, storage, name,
     # the area fits are solved once for the whole study
     fits = estimate.prepare(fits)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(study_name=name, storage=storage, direction="minimize", load_if_exists=True,
-                                sampler=sampler_for(seed, 0))
+    try:
+        study = optuna.create_study(study_name=name, storage=storage, directions=list(DIRECTIONS),
+                                    load_if_exists=True, sampler=sampler_for(seed, 0))
+    except ValueError as error:
+        raise SizingError(f"study {name} cannot be resumed ({error}); name another with --study") from None
     states = optuna.trial.TrialState
     for trial in study.get_trials(deepcopy=False, states=(states.RUNNING, states.WAITING)):
         if trial.state == states.RUNNING:
@@ -790,7 +860,8 @@ def run_study(setup, hand, aims, fits, trials, seed, jobs, batch, storage, name,
                 study.tell(trial, state=states.FAIL)
                 continue
             try:
-                objective, constraints, rows = judge(outcome, sizes[trial.number], aims, fits, setup.corners)
+                objectives, constraints, rows = judge(outcome, sizes[trial.number], aims, fits, setup.corners,
+                                                      setup.crossings)
             except (ValueError, KeyError, ZeroDivisionError) as error:
                 trial.set_user_attr("reason", f"no estimate: {error}")
                 study.tell(trial, state=states.FAIL)
@@ -799,10 +870,10 @@ def run_study(setup, hand, aims, fits, trials, seed, jobs, batch, storage, name,
             for key, value in constraints.items():
                 trial.set_constraint(key, value)
             trial.set_user_attr("figures", rows)
-            study.tell(trial, objective)
+            study.tell(trial, list(objectives))
         if bar is not None:
             best = best_trial(study)
-            bar(len(asked), best.value if best else None)
+            bar(len(asked), best.values[0] if best else None)
     return study
 
 
@@ -871,19 +942,25 @@ ROWS = (("current_ua", "current", "uA", ".3f"), ("gain_db", "gain", "dB", ".2f")
         ("reach2", "loop 2 reach", "x", ".2f"))
 
 
-def figure_table(columns, corners):
-    """A text table of figures: one row a figure and corner, one column a trial."""
+def figure_table(columns, corners, crossings=()):
+    """A text table of figures: one row a figure and corner, one column a trial; the crossings
+    give the supply current alone."""
     names = list(columns)
-    lines = [f"{'figure':22s} {'corner':8s} {'unit':8s} " + " ".join(f"{name:>12s}" for name in names)]
+    lines = [f"{'figure':22s} {'corner':14s} {'unit':8s} " + " ".join(f"{name:>12s}" for name in names)]
     for key, label, unit, form in ROWS:
         for corner in corners:
             cells = []
             for name in names:
                 row = columns[name].get(corner, {})
                 cells.append(f"{format(row[key], form):>12s}" if key in row else f"{'-':>12s}")
-            lines.append(f"{label:22s} {corner:8s} {unit:8s} " + " ".join(cells))
+            lines.append(f"{label:22s} {corner:14s} {unit:8s} " + " ".join(cells))
+        if key == "current_ua":
+            for crossing in crossings:
+                cells = [f"{format(columns[name][crossing]['current_ua'], form):>12s}"
+                         if "current_ua" in columns[name].get(crossing, {}) else f"{'-':>12s}" for name in names]
+                lines.append(f"{label:22s} {crossing:14s} {unit:8s} " + " ".join(cells))
     cells = [f"{columns[name].get('area_um2', float('nan')):12.0f}" for name in names]
-    lines.append(f"{'area estimate':22s} {'':8s} {'um2':8s} " + " ".join(cells))
+    lines.append(f"{'area estimate':22s} {'':14s} {'um2':8s} " + " ".join(cells))
     return "\n".join(lines)
 
 
@@ -914,7 +991,8 @@ def report(study, setup):
         lines.append(f"hand sizing (trial 0) misses: {', '.join(unmet) if unmet else 'nothing'}")
     if best is not None:
         columns[f"best ({best.number})"] = best.user_attrs["figures"]
-        lines.append(f"best feasible trial {best.number}: worst-corner current {best.value:.3f} uA")
+        lines.append(f"best feasible trial {best.number}: worst current {best.values[0]:.3f} uA, "
+                     f"area estimate {best.values[1]:,.0f} um2")
     else:
         least = least_off(study)
         if least is not None:
@@ -923,18 +1001,144 @@ def report(study, setup):
             lines.append(f"no feasible trial; trial {least.number} misses least: {', '.join(unmet)}")
         else:
             lines.append("no trial was simulated at every corner")
+    front = pareto(study)
+    if front:
+        lines += ["", f"Pareto front of the feasible trials ({len(front)}):", "", pareto_table(front)]
+    else:
+        front = pareto(study, ("area",))
+        if front:
+            lines += ["", f"Pareto front of the trials that miss the area margin alone ({len(front)}):", "",
+                      pareto_table(front)]
     if columns:
-        lines += ["", figure_table(columns, [corner["name"] for corner in setup.corners])]
+        lines += ["", figure_table(columns, [corner["name"] for corner in setup.corners],
+                                   [crossing["name"] for crossing in setup.crossings])]
     return "\n".join(lines) + "\n"
 
 
+def pareto_table(front):
+    """The Pareto front as a table: trial, worst current and where, area estimate."""
+    lines = ["| trial | worst current uA | at | area estimate um2 |", "|---|---|---|---|"]
+    for trial in front:
+        figures = trial.user_attrs.get("figures", {})
+        currents = {name: row["current_ua"] for name, row in figures.items()
+                    if isinstance(row, dict) and "current_ua" in row}
+        where = worst(currents, "max")[0] if currents else "-"
+        lines.append(f"| {trial.number} | {trial.values[0]:.3f} | {where} | {trial.values[1]:,.0f} |")
+    return "\n".join(lines)
+
+
+def pareto_plot(study, path, aims, chosen=None):
+    """A PNG of every simulated trial's worst current against its area estimate: the feasible
+    ones, the Pareto front, the hand sizing, the written trial and the two margins."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import optuna
+
+    complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+    if not complete:
+        raise SizingError("the study holds no simulated trial to plot")
+    feasible = [trial for trial in complete if meets(trial)]
+    area_only = [trial for trial in complete if not meets(trial) and meets(trial, ("area",))]
+    others = [trial for trial in complete if not meets(trial, ("area",))]
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    axes.scatter([trial.values[1] / 1e3 for trial in others], [trial.values[0] for trial in others], s=8,
+                 color="0.7", label="misses a margin")
+    if area_only:
+        axes.scatter([trial.values[1] / 1e3 for trial in area_only], [trial.values[0] for trial in area_only],
+                     s=12, color="tab:orange", label="misses the area margin alone")
+        front = pareto(study, ("area",))
+        axes.plot([trial.values[1] / 1e3 for trial in front], [trial.values[0] for trial in front], "--",
+                  color="tab:orange", linewidth=1, label="their Pareto front")
+    if feasible:
+        axes.scatter([trial.values[1] / 1e3 for trial in feasible], [trial.values[0] for trial in feasible], s=12,
+                     color="tab:blue", label="meets every margin")
+        front = pareto(study)
+        axes.plot([trial.values[1] / 1e3 for trial in front], [trial.values[0] for trial in front], "-o",
+                  color="tab:red", markersize=4, label="Pareto front")
+    hand = next((trial for trial in complete if trial.number == 0), None)
+    if hand is not None:
+        axes.scatter([hand.values[1] / 1e3], [hand.values[0]], marker="s", s=40, color="black",
+                     label="hand sizing (trial 0)")
+    if chosen is not None:
+        axes.scatter([chosen.values[1] / 1e3], [chosen.values[0]], marker="*", s=160, color="tab:green",
+                     label=f"written (trial {chosen.number})", zorder=5)
+    axes.axhline(aims.current_ua, color="0.3", linestyle="--", linewidth=0.8)
+    axes.axvline(aims.area_um2 / 1e3, color="0.3", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("area estimate (1000 um2)")
+    axes.set_ylabel("worst supply current (uA)")
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def verify(setup, sizes, folder, command, topology="design/rxchain/topology", jobs=1):
-    """The written chain of a trial's sizes at every corner as the benches run it, from no
-    nodesets: {corner: Outcome}. The study's nodesets can carry Newton's iterations to an
-    operating point that the benches reach only through the transient fallback, so a trial
-    chosen by the study is run this way before its sizes are written."""
-    runs = written_runs(setup.corners, setup.vdd, setup.bench, sizes, folder, command, topology, jobs)
-    return {name: outcome for name, (_, outcome) in runs.items()}
+    """The written chain of a trial's sizes at every corner and crossing as the benches run it,
+    from no nodesets: {name: Outcome}. The study runs a netlist of .params; the chain written
+    from the sizes, every unit its own instance, is what the benches will run."""
+    return written_runs(setup.cases(), setup.bench, sizes, folder, command, topology, jobs)
+
+
+MISMATCH_CORNER = "ff_cold"
+MISMATCH_SAMPLES = 40
+
+
+def mismatch_deck(corner, vdd, netlist, bench, seed):
+    """The written chain at a corner with the kit's mismatch models at a fixed seed."""
+    models = kit.Kit().models
+    lines = [f"* rxchain written at {corner['name']}, mismatch sample {seed}",
+             f".lib {models}/cornerMOShv.lib mos_{corner['process']}_mismatch",
+             f".lib {models}/cornerRES.lib res_{corner['res']}_mismatch",
+             f".lib {models}/cornerCAP.lib cap_{corner['cap']}_mismatch",
+             f".option seed={seed}", f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
+             f".include {Path(netlist).resolve()}", *bench_lines(bench), ".control", *trial_lines(0, {}),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_runs(setup, sizes, folder, command, topology="design/rxchain/topology", jobs=1,
+                  corner_name=MISMATCH_CORNER, samples=MISMATCH_SAMPLES):
+    """The written chain's ac bench over mismatch samples 1 to samples (the seeds) at one corner:
+    {seed: Outcome}."""
+    corner = next((corner for corner in setup.corners if corner["name"] == corner_name), None)
+    if corner is None:
+        raise SizingError(f"the spec has no corner {corner_name} for the mismatch samples")
+    folder = Path(folder)
+    written = write_chain(topology, sizes, folder, command)
+
+    def one(seed):
+        status, output = run_deck(mismatch_deck(corner, setup.vdd, written, setup.bench, seed),
+                                  folder / f"{corner_name}_sample_{seed}")
+        outcome = parse(output, [0])[0]
+        if status != 0 and outcome.feasible:
+            outcome.reason = f"ngspice exited {status}"
+        return seed, outcome
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(pool.map(one, range(1, samples + 1)))
+
+
+def mismatch_verdict(outcomes, bound):
+    """(reason, summary) of the mismatch samples: the reason a trial is turned down, empty when
+    every sample reaches its operating point without the fallback and gains at least bound dB
+    at the carrier on both loads; the summary gives the least gain, its sample and the mean."""
+    if not outcomes:
+        return "no mismatch sample was run", {}
+    failed = [f"sample {seed}: {outcome.reason}" for seed, outcome in outcomes.items() if not outcome.feasible]
+    if failed:
+        return "; ".join(failed), {}
+    gains = {seed: min(outcome.figures[f"gain{load}"] for load in range(len(LOADS)))
+             for seed, outcome in outcomes.items()}
+    seed, least = worst(gains, "min")
+    summary = {"samples": len(gains), "least_gain_db": least, "least_sample": seed,
+               "mean_gain_db": sum(gains.values()) / len(gains), "bound_db": bound}
+    if least < bound:
+        return f"mismatch sample {seed} gains {least:.2f} dB, under {bound:.2f} dB", summary
+    return "", summary
 
 
 VERIFIED = 10
@@ -947,36 +1151,55 @@ def candidates(study):
 
     trials = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
     feasible = sorted((trial for trial in trials if max(constraint_values(trial)) <= 0),
-                      key=lambda trial: (trial.value, trial.number))
+                      key=lambda trial: (trial.values[0], trial.number))
     if feasible:
         return feasible, True
     return sorted(trials, key=lambda trial: (sum(max(0.0, value) for value in constraint_values(trial)),
                                              trial.number)), False
 
 
-def choose(study, setup, hand, folder, command, tables="build/gmid", jobs=1, limit=VERIFIED, echo=None):
+def choose(study, setup, hand, folder, command, tables="build/gmid", jobs=1, limit=VERIFIED, echo=None,
+           aims=None):
     """The first of the candidates whose written chain reaches its operating point at every
-    corner without the transient fallback, at most `limit` tried: (trial, sizes, feasible,
-    [(number, reason)] of those turned down). echo, when given, takes a line before each run."""
+    corner and crossing without the transient fallback and, with aims, holds the gain less
+    its sigma margin over 40 mismatch samples at ff_cold; at most `limit` tried: (trial, sizes,
+    feasible, [(number, reason)] of those turned down, the mismatch summary). echo, when
+    given, takes a line before each run."""
     found, feasible = candidates(study)
     refused = []
     for index, trial in enumerate(found[:limit], 1):
         if echo:
-            names = ", ".join(corner["name"] for corner in setup.corners)
+            names = ", ".join(name for name in [*(corner["name"] for corner in setup.corners),
+                                                 *(crossing["name"] for crossing in setup.crossings)])
             echo(f"running trial {trial.number} as the benches run it at {names} "
                  f"({index} of at most {min(limit, len(found))})")
         sizes = trial_sizes({dimension.name: trial.params[dimension.name] for dimension in SPACE}, hand, tables)
-        outcomes = verify(setup, sizes, Path(folder) / "verify" / f"trial{trial.number}", command, jobs=jobs)
+        folder_of = Path(folder) / "verify" / f"trial{trial.number}"
+        outcomes = verify(setup, sizes, folder_of, command, jobs=jobs)
         reasons = [f"{corner}: {outcome.reason}" for corner, outcome in outcomes.items() if not outcome.feasible]
-        if not reasons:
-            return trial, sizes, feasible, refused
-        refused.append((trial.number, "; ".join(reasons)))
-    return None, None, feasible, refused
+        if reasons:
+            refused.append((trial.number, "; ".join(reasons)))
+            continue
+        if aims is None:
+            return trial, sizes, feasible, refused, {}
+        if echo:
+            echo(f"running trial {trial.number}'s ac bench over {MISMATCH_SAMPLES} mismatch samples at "
+                 f"{MISMATCH_CORNER}")
+        samples = mismatch_runs(setup, sizes, folder_of / "mismatch", command, jobs=jobs)
+        reason, summary = mismatch_verdict(samples, aims.gain_limit + aims.loss_db.get(MISMATCH_CORNER, 0.0))
+        if not reason:
+            return trial, sizes, feasible, refused, summary
+        refused.append((trial.number, f"{MISMATCH_CORNER}: {reason}"))
+    return None, None, feasible, refused, {}
 
 
-def choice_text(chosen, feasible, refused):
+def choice_text(chosen, feasible, refused, summary=None):
     """The lines of the report that say which trial is written and which were turned down."""
     lines = [f"trial {number} turned down as the benches run it: {reason}" for number, reason in refused]
+    if chosen is not None and summary:
+        lines.append(f"trial {chosen.number} over {summary['samples']} mismatch samples at {MISMATCH_CORNER}: least gain "
+                     f"{summary['least_gain_db']:.2f} dB (sample {summary['least_sample']}), mean "
+                     f"{summary['mean_gain_db']:.2f} dB, against {summary['bound_db']:.2f} dB")
     if chosen is None:
         lines.append(f"none of the {len(refused)} trials tried reaches its operating point as the benches run it")
     else:

@@ -18,8 +18,8 @@ RFID active devices for applications in the agribusiness industry", chapter 4.
 | `make kitlvs` | runs the kit's own KLayout LVS deck on every example cell, each in `build/kitlvs/CELL` |
 | `make gmid` | sweeps the gm/ID tables of the HV devices at tt, ss and ff into `build/gmid` |
 | `make sizes` | prints the hand table and writes `design/rxchain/sizes_hand.toml` from `spec/rx.toml` |
-| `make optimise` | runs the Optuna study of 150 trials after the hand step and writes `design/rxchain/sizes.toml` from its best trial (not run by CI) |
-| `make bench-size` | times the same 24 trials through one batched ngspice a corner against a fresh ngspice a trial and prints the ratio against the 5 sought; it fails only when a run failed or the two ways disagree (not run by CI) |
+| `make optimise` | runs the Optuna study of 600 trials after the hand step, writes `design/rxchain/sizes.toml` from its chosen trial and `doc/sizing_pareto.png` (not run by CI) |
+| `make bench-size` | times the same 24 trials through one `alter` batch a case against a fresh ngspice a trial and case, and prints the ratio against the 5 sought and the analysis time a trial; it fails only when a run failed, printed no analysis time or the two ways disagree (not run by CI) |
 | `make rxchain` | writes the subcircuits of rxchain in `design/rxchain` from their topology files and the sizes, and draws the stages `build/rxchain/dpamp1.gds` and `dpamp2.gds` from `design/rxchain/floorplan.toml` |
 | `make stages` | runs the bias, stage and offset-loop benches on the schematic at the three corners into `doc/stages/table.md`, then the stage and loop benches on the extracted stages into `doc/stages/extracted.md`, and sets the two side by side in `doc/stages/compare.md` (not run by CI) |
 | `make chain` | runs the rxchain supply, ac, noise and 40-sample offset benches at tt and checks them against `doc/stages/table.md` and a Pelgrom estimate, into `doc/stages/chain.md` (not run by CI) |
@@ -233,27 +233,38 @@ hand table are in doc/sizing.rst. A spec file that cannot be read, an unknown ke
 the tables cannot reach stops with one line and exit status 2.
 
 ```
-alops size rxchain --spec spec/rx.toml --trials 150 --seed 3
+alops size rxchain --spec spec/rx.toml --trials 600 --seed 3
 ```
 
 runs the hand step and then an Optuna study whose trial 0 is the hand sizing. The block
 writer writes the chain with every size of the search as a `.param`
-(`build/size/rxchain_param.spice`); each batch of trials (`--batch`, 8) is one ngspice run a
-corner through spicelib, which loads the corner's models once and applies each trial by
-`alterparam` and `reset`, at most `--jobs` runs at once (default: half the cores). Every trial is
-judged at tt, ss_hot and ff_cold with VOUT unloaded and with 0.1 pF. The objective is the
-worst corner's supply current and every other figure is a constraint at the margins of
-`spec/rx.toml`, the specification's limits and the estimates of doc/sizing.rst. The study is
-kept in the Optuna journal `build/size/study.log`, and the same command with the same seed
-resumes it. The study's summary goes to `build/size/report.md`. Before sizes are written,
-the chosen trial's chain is run as the benches run it, without the study's nodesets, and a
-trial that reaches its operating point only through ngspice's transient fallback is passed
-over for the next (at most ten), with a line on stderr before each such run. The best feasible trial that passes is written to
-`design/rxchain/sizes.toml`, the file that `make rxchain` reads. A trial that does not
-converge or prints a garbled figure has no figures, with its reason in the study. When no
-trial is feasible, the sizes are left as they were, the least-off trial that passes goes to
-`build/size/least_off_sizes.toml` for a look, and the command exits 1; that is the outcome
-today (doc/sizing.rst, section Optuna study), so the committed sizes are the hand step's.
+(`build/size/rxchain_param.spice`), with the drawn stages' wiring capacitance of
+`design/rxchain/wiring.toml` (`--wiring`, written by `alops size wiring` from signoff's
+extraction of dpamp1 and dpamp2). Each batch of trials (`--batch`, 8) runs as ngspice runs
+through spicelib that load the corner's models once and apply each trial by `alter` on the
+device instances, every operating point from a cold start, at most `--jobs` runs at once
+(default: half the cores). Every trial is judged at tt, ss_hot and ff_cold with VOUT unloaded
+and with 0.1 pF, and its supply current at the crossings of `spec/rx.toml`. The two objectives
+are the worst supply current and the area estimate, and every figure is a constraint at the
+margins of `spec/rx.toml`, the specification's limits and the estimates of doc/sizing.rst. The
+study is kept in the Optuna journal `build/size/study.log`, and the same command with the same
+seed resumes it. The study's summary with its Pareto front goes to `build/size/report.md` and
+the plot of current against area to `--plot` (default `build/size/pareto.png`). Before sizes
+are written, the chosen trial's chain is run as the benches run it at every corner and crossing,
+and its ac bench over 40 mismatch samples at ff_cold; a trial that reaches an operating point
+only through ngspice's transient fallback, or whose least sample gains under the gain limit plus
+the extraction loss, is passed over for the next (at most ten), with a line on stderr before
+each run. The feasible trial of least current that passes is written to
+`design/rxchain/sizes.toml`, the file that `make rxchain` reads. A trial that does not converge
+or prints a garbled figure has no figures, with its reason in the study. When no trial is
+feasible, the sizes are left as they were, the least-off trial that passes goes to
+`build/size/least_off_sizes.toml` for a look, and the command exits 1.
+That is the outcome today: the 600-trial study meets every margin but the area estimate at best
+(66,864 against 64,000 um2), and its least-off trials need the fallback on some mismatch
+samples, so the committed sizes are the hand step's (doc/sizing.rst, section Result).
+`alops size wiring` writes `design/rxchain/wiring.toml` from signoff's extraction of the drawn
+stages, and `--check` runs the stage benches on the study's deck with and without it against
+the extracted stages.
 
 `alops study noise-ratio` compares the input noise of the thesis's classic pair with the
 double pair at equal current and equal input devices, at 0.25, 1 and 4 uA and the three
