@@ -9,7 +9,10 @@ deck, DR17 to DR21 by a second review of the block, by reading and short runs, a
 by a review of the plan for the Optuna sizing and the block's layout, by reading the plan, the
 schematic, the benches and a clean run's logs, with short calculations. DR27 and DR28 come from
 the same review and a probe of the chain's operating point, and DR29 to DR33 from a fresh
-review of the plan as DR27 and DR28 changed it, by reading and short calculations. The figures
+review of the plan as DR27 and DR28 changed it, by reading and short calculations. DR34 to
+DR38 come from a fresh review of the band-pass mirror ratio and the sizing study as the repair of
+the study built them, by reading, short calculations, the study's journal and mismatch logs, and
+nine ngspice probes of the band-pass alone with ideal tails. The figures
 quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. DR12 and
 DR13 are covered by the block's benches on the schematic; nothing was simulated for DR14,
 because ``make crossings`` is not built yet. A finding whose
@@ -456,3 +459,56 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        12.7 s a trial (``alops:miss:bench_size_ratio``). The ``.param`` chain still let trials 577
        and 440 through where the written chain needed the fallback
        (``alops:miss:optuna_param_chain_hides_fallback``).
+   * - DR34
+     - high
+     - The gain's sigma estimate leaves out the bias core's own devices, whose threshold error
+       moves every tail on VBN and so both stages and H0 together, and the unit length of the
+       study shrank them about twelvefold (11.815/4 to 2.73/1.455 um in trial 569). Trial 569's
+       40 samples at ff_cold spread by 3.04 dB against the 1.665 dB estimated; the core term alone
+       is about 1.14 dB there against 0.33 dB at the hand sizing, and its supply current spreads
+       by 9.4 %, so a quarter to a third of its dies would pass 4.0 uA at ss, 85 C, bcs (the
+       review's calculation).
+     - The core devices get sizes of their own, held at no less than the hand sizing's area, so
+       that the unit length shrinks only the tail units, and the core's terms join the gain's
+       sigma with their coefficients summed before squaring.
+     - Not built. Listed as ``alops:miss:optuna_gain_sigma_estimate``, which the next study
+       repairs; a test_estimate case against trial 569's samples and the hand sizing's would
+       cover it.
+   * - DR35
+     - high
+     - The band-pass mirrors cannot be drawn: the mirror part splits each device into an even
+       number of equal fingers, so the hand sizing's 0.5 um becomes two 0.25 um fingers and the
+       least-off trials' 0.33 and 0.305 um become 0.165 and 0.155 um, all under the 0.3 um of the
+       PMOS PCell, while the study admits 0.30 to 1 um; with a ratio above one the repeated
+       output units are split as well.
+     - The mirror widths start at 0.60 um for a ratio of 1 or 3, or the mirror part draws 1:B
+       rows unsplit for a ratio of 2 or 4, and the estimate uses the writer's own finger rule so
+       that a trial the writer cannot draw gets no figures.
+     - Not built. Listed as ``alops:miss:bandpass_mirror_undrawable``; the band-pass layout
+       (issue 22) cannot be drawn from today's sizes until it is.
+   * - DR36
+     - medium
+     - A mirror ratio B above one lowers each OTA's diode-node pole by about B(1 + B)/2, near
+       0.6 MHz for ota_load at B = 4, so H0 and Q stop being ratios: at equal Gm the band-pass
+       alone peaks at 21.0 to 22.6 dB with Q 0.61 to 0.74 at B = 4 against 18.6 to 18.7 dB and
+       0.511 to 0.515 at B = 1 (probes at three corners, unloaded).
+     - A constraint holds each OTA's diode-node pole, gm of the diode over its gate and drain
+       capacitance at the operating point, at least 20 times f0 at every corner.
+     - Not built. Listed as ``alops:miss:optuna_mirror_ratio_pole``; the committed sizes keep
+       B = 1, where nothing changes.
+   * - DR37
+     - low
+     - The study samples the band-pass tails apart from the mirror ratio, so B multiplies f0 and
+       a trial with B above one starts off the band (band_lo 244.5 kHz at tt for trial 1 at
+       B = 2); the 24 trials with B of 2 to 4 all missed other margins, so the study says nothing
+       yet about the ratio.
+     - Each OTA's Gm is sampled in units and its tail derived as Gm over B.
+     - Not built. Listed as ``alops:miss:optuna_ratio_couples_band``.
+   * - DR38
+     - low
+     - The packing term takes the row height that makes the top cell least (277 um for trial 596),
+       where the drawn stages are 166 and 158 um tall, and three tracks between neighbours, where
+       the gap between the bias bank and dpamp1 carries five nets; with the drawn height and the
+       gaps' own nets the packing is about 1,030 um2 more (6,121 against 5,091 um2).
+     - The stages' heights come from their drawn boxes and each gap lists its own nets.
+     - Not built. Listed as ``alops:miss:estimate_packing_shapes``.

@@ -503,8 +503,10 @@ Three dimensions reach where the current lies. The band-pass draws 1.52 to 1.67 
 3.4 to 3.7 uA against a budget of 1.0 uA, and each of its three OTAs is a symmetric OTA whose
 1:1 PMOS mirrors carry half its tail into each output branch, so the OTA draws twice its tail.
 With B units in each PMOS output (``* repeat bandpass.mirror_p.ratio`` in the topology files) the
-OTA's Gm is B times its pair's gm and it draws (1 + B)/2 times its tail, so in weak inversion the
-same Gm costs (1 + B)/(2B) of the 1:1 OTA's current, 0.75 at B = 2 and 0.625 at B = 4. The
+OTA's Gm is B times its pair's gm and it draws (1 + B) times its tail, so in weak inversion the
+same Gm costs (1 + B)/(2B) of the 1:1 OTA's current, 0.75 at B = 2 and 0.625 at B = 4. A fresh
+review found that the ratio also lowers each OTA's diode-node pole and is sampled apart from the
+tails (DR36, DR37), so the study has not settled its worth. The
 band-pass tails may therefore fall to one unit. The core's unit current scales every tail but
 the 5 nA fine ones at once, so the study can trade stage 1's noise, which falls as the square
 root of its tail, against the current of all the others. Stage 2's current buys little noise
@@ -689,7 +691,8 @@ of packing. TPE kept the band-pass mirror ratio at one after its first trials: 2
 ratio of 2 to 4, none of them meeting every margin but the area, so the ratio's worth is not
 settled by this study.
 
-Trial 596, the least off, against the hand sizing (trial 0), worse load at each corner:
+Trial 596, the least off, against the hand sizing (trial 0), worse load at each corner, as
+build/size/report.md of that run gives them:
 
 ::
 
@@ -703,11 +706,38 @@ Trial 596, the least off, against the hand sizing (trial 0), worse load at each 
    gain                   tt             dB              64.62        64.30
    gain                   ss_hot         dB              64.62        63.53
    gain                   ff_cold        dB              64.05        64.54
+   gain less 2.5 sigma    tt             dB              62.62        61.20
+   gain less 2.5 sigma    ss_hot         dB              62.98        61.03
    gain less 2.5 sigma    ff_cold        dB              61.48        60.40
+   gain sigma             tt             dB              0.786        1.223
+   gain sigma             ss_hot         dB              0.649        0.991
    gain sigma             ff_cold        dB              1.008        1.630
+   band_lo                tt             kHz              61.9         71.9
+   band_lo                ss_hot         kHz              52.7         59.8
    band_lo                ff_cold        kHz              72.8         87.9
+   band_hi                tt             kHz             230.7        202.2
    band_hi                ss_hot         kHz             199.5        176.4
+   band_hi                ff_cold        kHz             267.9        231.0
+   noise                  tt             nV/rtHz         38.45        33.34
    noise                  ss_hot         nV/rtHz         44.02        38.40
+   noise                  ff_cold        nV/rtHz         32.40        27.75
+   loop 1 f_u             tt             kHz             0.674        0.776
+   loop 1 f_u             ss_hot         kHz             0.560        0.652
+   loop 1 f_u             ff_cold        kHz             0.816        0.921
+   loop 2 f_u             tt             kHz             0.835        0.893
+   loop 2 f_u             ss_hot         kHz             0.694        0.750
+   loop 2 f_u             ff_cold        kHz             1.012        1.060
+   stage-1 offset         tt             mV               5.93         5.92
+   stage-1 offset         ss_hot         mV               5.88         5.87
+   stage-1 offset         ff_cold        mV               5.97         5.97
+   stage-2 offset         tt             mV               5.92         5.92
+   stage-2 offset         ss_hot         mV               5.87         5.87
+   stage-2 offset         ff_cold        mV               5.97         5.97
+   loop 1 reach           tt             x                2.60         2.67
+   loop 1 reach           ss_hot         x                3.11         3.21
+   loop 1 reach           ff_cold        x                2.06         2.08
+   loop 2 reach           tt             x                1.33         2.19
+   loop 2 reach           ss_hot         x                1.60         2.65
    loop 2 reach           ff_cold        x                1.04         1.67
    area estimate                         um2             82210        66864
 
@@ -757,6 +787,9 @@ Cross-checks
   0.1 dB and 1 % at tt. The alter batch against the same sizes written afresh: equal to the last
   digit (tests/test_alter.py), and the 600-trial study repeated the first 272 trials of the
   300-trial one, which ran by alterparam and reset.
+* The supply current of trial 0 at the crossings against the supply bench at the same crossings
+  (benches/crossing.py, doc/rxchain.rst, section Current at the crossings): 4.594, 4.548 and
+  4.516 uA both ways.
 * The study's deck with the wiring against the extracted stages: within 3.1 % of the upper
   edges and 0.15 dB of the gains at three corners (section Wiring of the drawn stages).
 * The gain sigma against 40 samples of the ac bench at ff_cold: 1.008 dB estimated against
