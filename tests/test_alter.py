@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "ac.sp"
 SIZES = writer.read_sizes(ROOT / "design" / "rxchain" / "sizes.toml")
 TT = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
 VDD = 3.0
-# a wiring capacitance of the kind added by hand to the .param chain, on a plain element, and a
+# a wiring capacitance of the kind wiring.py adds to the .param chain, on a plain element, and a
 # MIM plate made to follow a param, so that both kinds are altered as well
 WIRING = "cw1 OUTP VSS {1e-15*(3+0.01*stage1_load_l)}"
 PLATE = re.compile(r"^(xc2 VOUT VSS cap_cmim) w=\S+", re.MULTILINE)

@@ -218,6 +218,11 @@ def spice_cards(path):
         raise KitError(f"kit file {path} cannot be read ({error.strerror})") from None
     except UnicodeDecodeError as error:
         raise KitError(f"kit file {path} is not text ({error})") from None
+    return text_cards(text)
+
+
+def text_cards(text):
+    """The cards of SPICE text as (line number, text), comments dropped and + lines joined."""
     cards = []
     for number, line in enumerate(text.splitlines(), 1):
         line = re.split(r"\s\$|;", line, maxsplit=1)[0].strip()

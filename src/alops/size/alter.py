@@ -373,20 +373,6 @@ class Device:
 
 # the .param netlist
 
-def cards(text):
-    """(line number, card) of a netlist, comments dropped and + lines joined."""
-    found = []
-    for index, line in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s\$|;", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and found:
-            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}")
-        else:
-            found.append((index, line))
-    return found
-
-
 def fields(card, where):
     """The words of a card, a brace expression kept whole and KEY = VALUE closed up."""
     words, word, depth = [], "", 0
@@ -416,7 +402,7 @@ def value_of(text, where):
 
 def subcircuits(text):
     found, current = {}, None
-    for index, card in cards(text):
+    for index, card in kit.text_cards(text):
         words = card.split()
         keyword = words[0].lower()
         where = f"line {index}"
