@@ -520,7 +520,8 @@ crossings, and the area estimate, both sought least (Optuna's multi-objective TP
 constraints are those set with ``Trial.set_constraint``). Every figure is a constraint as well,
 met when ``(value - bound) / bound`` is zero or below for an upper bound (and the other way for
 a lower one), on the worse of the two loads at each corner. The margins are written once, in
-the ``[target]`` section of spec/rx.toml, and the limits come from signoff/rxchain.limits.toml:
+the ``[target]`` section of spec/rx.toml, and the limits come from signoff/rxchain.limits.toml;
+a margin that lies outside its row's limit stops the study with one line:
 
 .. list-table::
    :header-rows: 1
@@ -844,4 +845,6 @@ sizing's nodesets) gave 1.20 on 24 trials at three corners, 23.08 against 27.81 
 nodesets cut each operating point to about 13 iterations, but let trials through that the
 benches reach only through the fallback (DR33). The command prints the ratio against the 5
 sought and the analysis time a trial, exits 0 when every run finished and the two ways agree,
-and exits 1 for a failed run, a disagreement or a run that printed no analysis time.
+and exits 1 for a failed run, a disagreement or a run that printed no analysis time. With
+more than one run at once the analysis time is summed over the runs, so it is not split from
+the wall time.

@@ -249,3 +249,25 @@ def test_no_trial_converged_fails(monkeypatch, tmp_path):
     run = run_bench(monkeypatch, tmp_path)
     assert run.exit_code == 1, run.output
     assert run.output.endswith("the benchmark fails: no trial converged both ways\n")
+
+
+def test_every_run_of_a_batch_is_timed(tmp_path):
+    setup = optimise.Setup([{"name": "tt"}, {"name": "ss_hot"}], 3.0, None, BENCH, tmp_path)
+    for folder, seconds in (("batched_tt_0", 1.5), ("batched_tt_1", 2.0), ("batched_ss_hot_0", 0.25)):
+        (tmp_path / "runs" / folder).mkdir(parents=True)
+        (tmp_path / "runs" / folder / "batch.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    assert benchsize.batch_seconds(setup) == [1.5, 2.0, 0.25]
+    assert benchsize.total(benchsize.batch_seconds(setup)) == 3.75
+    # a case with no run, or a run that printed no time, gives no total
+    (tmp_path / "runs" / "batched_ss_hot_0" / "batch.log").write_text("no time here\n")
+    assert benchsize.total(benchsize.batch_seconds(setup)) is None
+    other = optimise.Setup([{"name": "ff_cold"}], 3.0, None, BENCH, tmp_path)
+    assert benchsize.batch_seconds(other) == [None]
+
+
+def test_the_analysis_time_is_split_only_for_one_run_at_a_time():
+    one, _ = benchsize.timing(10.0, 12.0, 4, (8.0, 8.4))
+    assert "spends 2.000 s in ngspice's analyses and 0.500 s outside them" in one
+    # six runs at once sum 41.8 s of analysis into 9.2 s of wall time
+    many, _ = benchsize.timing(9.22, 7.74, 2, (41.79, 37.28), jobs=6)
+    assert "outside them" not in many and "6 runs went at once" in many

@@ -202,7 +202,8 @@ def test_just_past_a_margin_is_infeasible(figure, corner, bound, name, sense):
 
 def test_limits_and_losses_are_read():
     limits = opt.read_limits(ROOT / "signoff" / "rxchain.limits.toml")
-    assert limits == {"current": 4.0, "gain": 60.0}
+    assert limits == {"current": 4.0, "gain": 60.0, "band_lo": 120.0, "band_hi": 150.0, "noise": 60.0,
+                      "area": 80000.0}
     fits = {"extraction": {"stage1": {"gain_db": {"corners": ["tt", "ss_hot"], "lost_db": [0.2, 0.3]}},
                            "stage2": {"gain_db": {"corners": ["tt", "ss_hot"], "lost_db": [-0.1, 0.05]}}}}
     assert opt.extraction_loss(fits, ["tt", "ss_hot"]) == pytest.approx({"tt": 0.2, "ss_hot": 0.35})
@@ -214,6 +215,9 @@ def test_limits_and_losses_are_read():
 
 def test_garbled_limits_fail(tmp_path):
     path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = \"current\"\nmax = 4\n[[spec]]\nname = \"gain\"\nmin = 60\n")
+    with pytest.raises(opt.SizingError, match="no max for the band_lo row"):
+        opt.read_limits(path)
     path.write_text("[[spec]]\nname = \"current\"\nmax = 4\n[[spec]]\nname = \"gain\"\nmax = 60\n")
     with pytest.raises(opt.SizingError, match="no min for the gain row"):
         opt.read_limits(path)
@@ -429,3 +433,21 @@ def test_the_front_without_the_area_margin(order):
     assert [trial.number for trial in opt.pareto(study, ("area",))] == [2, 1]
     assert not opt.meets(trials[0]) and opt.meets(trials[0], ("area",))
     assert not opt.meets(trials[2], ("area",))
+
+
+FITS = {"extraction": {stage: {"gain_db": {"corners": ["tt", "ss_hot", "ff_cold"], "lost_db": [0.2, 0.3, 0.1]}}
+                       for stage in ("stage1", "stage2")}}
+
+
+@pytest.mark.parametrize("key, past", [("gain_db", 59.99), ("band_lo_khz", 120.01), ("band_hi_khz", 149.99),
+                                       ("noise_nv", 60.01), ("area_um2", 80000.1)])
+def test_a_margin_outside_its_limit_is_refused(key, past):
+    spec = hand.read_spec(ROOT / "spec" / "rx.toml")
+    limits = opt.read_limits(ROOT / "signoff" / "rxchain.limits.toml")
+    assert opt.targets(spec, limits, FITS).area_um2 == 64000.0
+    row = opt.MARGINS[key]
+    spec["target"][key] = limits[row]
+    opt.targets(spec, limits, FITS)
+    spec["target"][key] = past
+    with pytest.raises(opt.SizingError, match=f"the margin {key} = .* lies outside the {row} row"):
+        opt.targets(spec, limits, FITS)

@@ -85,9 +85,17 @@ def run_batched(setup, trials, jobs=1):
     """Each trial's Outcome at every case by alter, one ngspice run a case, and the analysis
     time of all those runs (None when a run printed none)."""
     result = alter.run_batch(setup, trials, "batched", jobs)
-    seconds = [analysis_seconds(Path(setup.folder) / "runs" / f"batched_{corner['name']}")
-               for corner, _, _ in setup.cases()]
-    return result, total(seconds)
+    return result, total(batch_seconds(setup))
+
+
+def batch_seconds(setup, label="batched"):
+    """The analysis time of each run of a batch: every case's runs, folders LABEL_CASE_INDEX, a
+    case without a run counted as a run that printed none."""
+    seconds = []
+    for corner, _, _ in setup.cases():
+        folders = sorted((Path(setup.folder) / "runs").glob(f"{label}_{corner['name']}_*"))
+        seconds += [analysis_seconds(folder) for folder in folders] or [None]
+    return seconds
 
 
 def run_fresh(setup, trials, jobs=1):
@@ -202,9 +210,10 @@ def seconds_of(name, value, allow_zero=False):
     return value
 
 
-def timing(batched, fresh, trials, analysis=(None, None)):
+def timing(batched, fresh, trials, analysis=(None, None), jobs=1):
     """The timing table, ngspice's analysis time (None where a run printed none) beside the
-    wall time, and the ratio of fresh to batched wall time."""
+    wall time, and the ratio of fresh to batched wall time. The analysis time is summed over
+    the runs, so it is split from the wall time only when one run went at a time."""
     for name, value in (("batched", batched), ("fresh", fresh)):
         seconds_of(name, value)
     for name, value in zip(("batched analysis", "fresh analysis"), analysis):
@@ -229,7 +238,10 @@ def timing(batched, fresh, trials, analysis=(None, None)):
     else:
         lines.append(f"the batch is only {shown} times faster than a fresh ngspice a trial, "
                      f"so the {SPEEDUP:g} sought is not reached")
-    if None not in analysis:
+    if None not in analysis and jobs > 1:
+        lines.append(f"{jobs} runs went at once, so the analysis time, summed over the runs, is not split "
+                     "from the wall time")
+    elif None not in analysis:
         inside, outside = analysis[0] / trials, (batched - analysis[0]) / trials
         lines.append(f"a batched trial spends {inside:.3f} s in ngspice's analyses and {outside:.3f} s outside them; "
                      f"a fresh one {analysis[1] / trials:.3f} s and {(fresh - analysis[1]) / trials:.3f} s")
@@ -291,7 +303,7 @@ def bench(spec, hand, seed, jobs, folder, command, topology="design/rxchain/topo
     else:
         lines.append("the ways agree on every trial")
     analysis = (batched_analysis, fresh_analysis)
-    table, _ = timing(batched_time, fresh_time, len(trials), analysis)
+    table, _ = timing(batched_time, fresh_time, len(trials), analysis, jobs)
     reasons = [reason for reason, found in (("a run failed", comparison.broken),
                                             ("the ways disagree", comparison.disagreements),
                                             ("no trial converged both ways", not comparison.converged),

@@ -567,11 +567,19 @@ class Targets:
     sigmas: float = 2.5
 
 
+# the rows of the specification that the study reads, and the sense of each limit
+LIMITS = {"current": "max", "gain": "min", "band_lo": "max", "band_hi": "min", "noise": "max", "area": "max"}
+
+# each margin of spec/rx.toml's [target] and the row whose limit it must lie inside
+MARGINS = {"gain_db": "gain", "band_lo_khz": "band_lo", "band_hi_khz": "band_hi", "noise_nv": "noise",
+           "area_um2": "area"}
+
+
 def read_limits(path):
     table = common.read_toml(path, SizingError)
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     found = {}
-    for name, bound in (("current", "max"), ("gain", "min")):
+    for name, bound in LIMITS.items():
         value = rows.get(name, {}).get(bound)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizingError(f"{path} has no {bound} for the {name} row")
@@ -600,9 +608,14 @@ def extraction_loss(fits, corners):
 
 
 def targets(spec, limits, fits):
-    """The margins of spec/rx.toml's [target], the current and gain limits of the specification
-    and the extraction loss of the drawn stages."""
+    """The margins of spec/rx.toml's [target], each checked to lie inside its limit, the current
+    and gain limits of the specification and the extraction loss of the drawn stages."""
     target = spec["target"]
+    for key, row in MARGINS.items():
+        inside = target[key] <= limits[row] if LIMITS[row] == "max" else target[key] >= limits[row]
+        if not inside:
+            raise SizingError(f"the margin {key} = {target[key]:g} lies outside the {row} row's "
+                              f"{LIMITS[row]} of {limits[row]:g}")
     corners = [corner["name"] for corner in spec["corner"]]
     return Targets(current_ua=limits["current"], gain_db=target["gain_db"], noise_nv=target["noise_nv"],
                    band_lo=target["band_lo_khz"], band_hi=target["band_hi_khz"], gain_limit=limits["gain"],
