@@ -12,7 +12,8 @@ the same review and a probe of the chain's operating point, and DR29 to DR33 fro
 review of the plan as DR27 and DR28 changed it, by reading and short calculations. DR34 to
 DR38 come from a fresh review of the band-pass mirror ratio and the sizing study as the repair of
 the study built them, by reading, short calculations, the study's journal and mismatch logs, and
-nine ngspice probes of the band-pass alone with ideal tails. The figures
+nine ngspice probes of the band-pass alone with ideal tails. DR39 comes from a report of runs at
+the crossings, which were not repeated here. The figures
 quoted for DR15 to DR21 are the review's own, and none of those runs was repeated here. DR12 and
 DR13 are covered by the block's benches on the schematic; nothing was simulated for DR14,
 because ``make crossings`` is not built yet. A finding whose
@@ -512,3 +513,9 @@ signoff/pending. Rows and faults are those of the lock, signoff/rxchain.limits.t
        gaps' own nets the packing is about 1,030 um2 more (6,121 against 5,091 um2).
      - The stages' heights come from their drawn boxes and each gap lists its own nets.
      - Not built. Listed as ``alops:miss:estimate_packing_shapes``.
+   * - DR39
+     - high
+     - At ss, -40 C, 2.5 V, stage 2's correction tail leaves saturation, so the offset loop runs
+       out of range over mismatch and the offset and gain_mc rows fail.
+     - None chosen yet.
+     - Not built. Listed as ``alops:crossings:rxchain``.

@@ -582,8 +582,8 @@ value yet, and lowbatt_gain is at 2.5 V.
 
 Every binding row passes on the schematic at the three corners; the smallest margins are the
 current at ss_hot and gain_mc_extremes at ff_cold. The stretch row burst40u misses: the 40 uV
-burst peaks at 89.0 mV against 100 mV. The current row misses at three crossings of the
-specification's ranges (next section).
+burst peaks at 89.0 mV against 100 mV. The current row misses at 85 C with the rppd at typical
+or bcs (next section), and the offset and gain_mc rows miss at ss, -40 C, 2.5 V over mismatch.
 
 Current at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -626,6 +626,7 @@ The first three miss the current row's 4.0 uA and are listed in signoff/pending 
 has to win that current back. The ss_hot row gives 3.7408 uA, as ``signoff sim`` does at
 ss_hot. tests/test_crossings.py runs the first three and that check, and fails when a crossing
 that misses is not listed or one that is listed meets the limit.
+The current also exceeds 4.0 uA at 85 C with typical passives, and at ss, 85 C, bcs on 2.5 V.
 
 Cross-checks
 ~~~~~~~~~~~~
