@@ -623,10 +623,10 @@ fallback, and both loads gave the same current.
 
 The first three miss the current row's 4.0 uA and are listed in signoff/pending as
 ``alops:miss:current_crossing_ss_bcs_85c``, ``_ff_bcs_85c`` and ``_ff_bcs_85c_2v5``; the sizing
-has to win that current back. The ss_hot row gives 3.7408 uA, as ``signoff sim`` does at
+has to win that current back. The current also exceeds 4.0 uA at 85 C with typical passives,
+and at ss, 85 C, bcs on 2.5 V. The ss_hot row gives 3.7408 uA, as ``signoff sim`` does at
 ss_hot. tests/test_crossings.py runs the first three and that check, and fails when a crossing
 that misses is not listed or one that is listed meets the limit.
-The current also exceeds 4.0 uA at 85 C with typical passives, and at ss, 85 C, bcs on 2.5 V.
 
 Cross-checks
 ~~~~~~~~~~~~
